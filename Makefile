@@ -1,0 +1,46 @@
+# ============================================================================
+# Makefile -- simulation, trim, tests and sign-off of bugle-rail
+# ============================================================================
+
+CONFIG  := signoff/bugle_rail.toml
+CORNER  ?= tt
+MC      ?= 0
+SAMPLES ?= 5
+OUT     ?= build
+
+corner_tt := tt
+corner_ss := slow_cold
+corner_ff := fast_hot
+corner    = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
+mismatch  = $(if $(filter 1,$(MC)),--samples $(SAMPLES),--samples 0)
+
+SOURCES := benches/rail.sp spice/clk_driver.spice spice/pump_core.spice \
+           spice/comparator.spice spice/divider.spice spice/filter.spice
+
+.PHONY: sim trim test probes signoff layout model datasheet clean
+
+# ---------------------------------------------------------------- simulation
+sim:
+	signoff sim $(CONFIG) rail --corner $(corner) $(mismatch) --out $(OUT)/sim_$(CORNER)
+
+trim:
+	signoff sim benches/trim.toml trim --corner tt $(mismatch) --out $(OUT)/trim
+
+# ---------------------------------------------------------------- checks
+test:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------- generated sources
+# Regenerate after any change of the circuit's nets.
+probes:
+	python3 -m measure.netlist $(SOURCES) > benches/probes.inc
+
+# ---------------------------------------------------------------- not built yet
+layout model datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf $(OUT)

@@ -1,0 +1,49 @@
+bugle_rail whole circuit: regulation with no load
+* ============================================================================
+* idle.sp -- no load, steady regulation from a transient
+* ============================================================================
+
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
+.include spice/bugle_rail.spice
+
+* ---------------------------------------------------------------- supply and inputs
+vsupply  supply    0         {vdd}
+rsupply  supply    vdd       1
+vclock   clock_in  0         pulse(0 {vdd} 10n 1n 1n 19n 40n)
+rclock   clock_in  clk       100
+venable  enable_in 0         {vdd}
+renable  enable_in en        100
+vref     ref_in    0         {vref}
+rref     ref_in    vref      100
+
+* ---------------------------------------------------------------- trim code 16
+vtrim4   trim4_in  0         {vdd}
+vtrim3   trim3_in  0         0
+vtrim2   trim2_in  0         0
+vtrim1   trim1_in  0         0
+vtrim0   trim0_in  0         0
+rtrim4   trim4_in  trim4     100
+rtrim3   trim3_in  trim3     100
+rtrim2   trim2_in  trim2     100
+rtrim1   trim1_in  trim1     100
+rtrim0   trim0_in  trim0     100
+
+* ---------------------------------------------------------------- device under test
+xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_rail
+
+* ---------------------------------------------------------------- photodiode capacitance
+* Start the filter near regulation so that the window is steady, not start-up.
+cload    vrail     0         0.5p
+.ic v(vpump)=2.45 v(vrail)=2.43
+
+* ---------------------------------------------------------------- analysis
+.tran 50p 8u 0 250p
+.include benches/probes.inc
+.save v(vdd) v(clk) v(en) v(vrail) v(vpump) v(pump_req) i(vsupply)
+
+.control
+set filetype = binary
+run
+write idle.raw
+.endc
+.end

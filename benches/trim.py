@@ -1,0 +1,276 @@
+# ============================================================================
+# trim.py -- production trim search and crossing runs of the rail
+# ============================================================================
+
+import os
+import resource
+import shutil
+import string
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import trim
+from measure.rail import MeasureError
+from measure.shared_ngspice import Session, SimulationError
+
+TEMPLATE = os.path.join(ROOT, "benches", "trim_rail.sp")
+
+# ---------------------------------------------------------------- conditions
+TRIM_SUPPLY  = 1.20
+TRIM_TEMP    = 27
+LOW_SUPPLY   = 1.14
+HIGH_SUPPLY  = 1.32
+EXTREMES     = (("m40", -40), ("85", 85))
+
+# ---------------------------------------------------------------- timing
+ENABLE       = 10e-9      # the operating point holds the pump at rest
+SETTLED      = 1.5e-6     # end of the first settling interval
+STEP         = 1.5e-6     # one search step, from the code change
+WINDOW       = 0.6e-6     # mean over the last part of each interval
+RAMP         = 0.1e-6     # supply step of the crossing runs
+MAX_STEP     = 100e-12
+PERIOD       = 40e-9
+CLOCK_DELAY  = 10e-9
+EDGE         = 1e-9
+SAVED        = "v(vrail) v(supply)"
+
+# ---------------------------------------------------------------- start
+BELOW        = 0.05       # vfb exactly at vref stalls the comparator
+FILTER_DROP  = 0.08       # 53 uA through the filter's 1.5 kOhm
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_SELF).ru_utime
+
+
+# ---------------------------------------------------------------- environment
+def environment():
+    names = ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "TEMP", "SEED")
+    found = {name: os.environ.get(f"SIGNOFF_{name}") for name in names}
+    missing = [f"SIGNOFF_{name}" for name in names[:6] if not found[name]]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    for name in ("DIR", "HEADER", "NETLIST"):
+        found[name] = os.path.abspath(found[name])
+    return found
+
+
+def open_session(folder):
+    """A session working in folder, with the kit's OSDI models loaded."""
+    # libngspice reads .spiceinit from the working folder only, not from SPICE_USERINIT_DIR
+    os.chdir(folder)
+    init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    if os.path.isfile(init) and not os.path.exists(".spiceinit"):
+        shutil.copyfile(init, ".spiceinit")
+    session = Session("ngspice.log")
+    session.command("set filetype=binary")
+    return session
+
+
+# ---------------------------------------------------------------- decks
+def level_pwl(points):
+    return "pwl(" + " ".join(f"{when:.6e} {volts:.6g}" for when, volts in points) + ")"
+
+
+def write_deck(folder, name, fields):
+    with open(TEMPLATE) as stream:
+        text = string.Template(stream.read()).substitute(fields)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as stream:
+        stream.write(text)
+    return path
+
+
+def common_fields(env, temperature, stop, initial):
+    return {"header": env["HEADER"], "netlist": env["NETLIST"], "root": ROOT,
+            "temperature": temperature, "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:.3e}",
+            "vrail_start": f"{initial:.4f}", "vpump_start": f"{initial + FILTER_DROP:.4f}"}
+
+
+def search_deck(env, code, stop):
+    """Whole rail at 1.2 V and 27 C, trim sources at the code."""
+    fields = common_fields(env, TRIM_TEMP, stop, trim.TARGET - BELOW)
+    fields |= {"supply": f"dc {TRIM_SUPPLY}", "clock_high": TRIM_SUPPLY, "clock_step": "dc 0",
+               "enable": level_pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, TRIM_SUPPLY)])}
+    for bit, level in zip(range(4, -1, -1), trim.code_bits(code)):
+        fields[f"trim{bit}"] = level_pwl([(0, level * TRIM_SUPPLY), (1, level * TRIM_SUPPLY)])
+    return write_deck(env["DIR"], "search", fields)
+
+
+def crossing_deck(env, name, temperature, code, initial):
+    """Whole rail at the code, supply stepped from low to high after settling."""
+    stop = SETTLED + RAMP + STEP
+    supply = [(0, LOW_SUPPLY), (SETTLED, LOW_SUPPLY), (SETTLED + RAMP, HIGH_SUPPLY)]
+    # the clock's high level steps at the first clock period past the supply ramp
+    periods = int((SETTLED + RAMP - CLOCK_DELAY) / PERIOD) + 1
+    fields = common_fields(env, temperature, stop, initial)
+    fields |= {"supply": level_pwl(supply), "clock_high": LOW_SUPPLY,
+               "clock_step": (f"pulse(0 {HIGH_SUPPLY - LOW_SUPPLY:.6g} "
+                              f"{CLOCK_DELAY + periods * PERIOD:.6e} 1n 1n 19n 40n)"),
+               "enable": level_pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, LOW_SUPPLY)] + supply[1:])}
+    for bit, level in zip(range(4, -1, -1), trim.code_bits(code)):
+        fields[f"trim{bit}"] = level_pwl([(when, level * volts) for when, volts in supply])
+    return write_deck(env["DIR"], name, fields), stop
+
+
+# ---------------------------------------------------------------- simulation
+class Rail:
+    """One whole-rail circuit in a libngspice session, advanced in steps."""
+
+    def __init__(self, session, deck):
+        self.session = session
+        self.deck = deck
+        session.command(f"source {deck}")
+        self.now = 0.0
+        self.started = False
+
+    def pause_at(self, until):
+        """Replace the pause point; the saves go with it, so name them again."""
+        self.session.command("delete all")
+        self.session.command(f"save {SAVED}")
+        if until is not None:
+            self.session.command(f"stop when time > {until:.6e}")
+
+    def advance(self, until):
+        """Run on to the first time point past until, and return the time reached."""
+        self.pause_at(until)
+        self.session.command("resume" if self.started else "run")
+        self.started = True
+        self.check_start()
+        time = self.session.vector("time")
+        if time[-1] < until:
+            raise SimulationError(f"the transient stopped at {time[-1]:.4g} s, short of {until:.4g} s")
+        self.now = float(time[-1])
+        return self.now
+
+    def check_start(self):
+        """Fail where an initial condition names a net that the circuit lacks."""
+        with open(self.session.log.name, errors="replace") as stream:
+            missing = [line for line in stream if "non-existent node" in line]
+        if missing:
+            raise SimulationError(missing[0].strip())
+
+    def finish(self, stop):
+        """Run to the end of the transient."""
+        self.pause_at(None)
+        self.session.command("resume" if self.started else "run")
+        self.started = True
+        time = self.session.vector("time")
+        if time[-1] < stop * (1 - 1e-9):
+            raise SimulationError(f"the transient stopped at {time[-1]:.4g} s, short of {stop:.4g} s")
+        self.now = float(time[-1])
+        return self.now
+
+    def mean(self, stop):
+        return trim.settled_mean(self.session.vector("time"), self.session.vector("vrail"),
+                                 stop, WINDOW)
+
+    def drift_mv(self, stop):
+        """Change of the mean from the window before to the last; a check of settling."""
+        return 1e3 * (self.mean(stop) - self.mean(stop - WINDOW))
+
+    def set_code(self, old, new):
+        """Move each changed trim source to its new level in 1 ns from now."""
+        for bit, before, after in zip(range(4, -1, -1), trim.code_bits(old), trim.code_bits(new)):
+            if before != after:
+                self.session.command(
+                    f"alter @vtrim{bit}[pwl] = [ 0 {before * TRIM_SUPPLY} {self.now:.9e} "
+                    f"{before * TRIM_SUPPLY} {self.now + EDGE:.9e} {after * TRIM_SUPPLY} ]")
+
+    def close(self):
+        """Keep the waveform beside the deck, and free the circuit."""
+        self.session.command(f"write {os.path.splitext(self.deck)[0]}.raw {SAVED}")
+        self.session.command("destroy all")
+        self.session.command("remcirc")
+
+
+def run_search(session, env):
+    """Settle at code 16, then search; returns the untrimmed mean, the code and the steps."""
+    # each step runs to the first time point past its end, so the run needs slack
+    stop = SETTLED + 4 * STEP + 0.1e-6
+    rail = Rail(session, search_deck(env, 16, stop))
+    state = {"code": 16, "mean": None}
+    start = cpu_seconds()
+    rail.advance(SETTLED)
+    state["mean"] = rail.mean(rail.now)
+    log(f"search: code 16 settled at {rail.now * 1e6:.3f} us, mean {state['mean']:.5f} V, "
+        f"drift {rail.drift_mv(rail.now):+.2f} mV, {cpu_seconds() - start:.0f} s")
+
+    def measure(code):
+        # the first trial is code 16, already settled: its mean is the one just taken
+        if code != state["code"]:
+            rail.set_code(state["code"], code)
+            state["code"] = code
+            rail.advance(rail.now + STEP)
+            state["mean"] = rail.mean(rail.now)
+            log(f"search: code {code:2d} to {rail.now * 1e6:.3f} us, mean {state['mean']:.5f} V, "
+                f"drift {rail.drift_mv(rail.now):+.2f} mV, {cpu_seconds() - start:.0f} s")
+        return state["mean"]
+
+    code, steps = trim.search(measure)
+    rail.close()
+    return steps[0][1], code, steps
+
+
+def run_crossing(session, env, name, temperature, code, initial):
+    """Low and high supply means at one temperature; returns them by crossing name."""
+    deck, stop = crossing_deck(env, f"crossing_{name}", temperature, code, initial)
+    rail = Rail(session, deck)
+    start = cpu_seconds()
+    rail.advance(SETTLED)
+    low, low_drift = rail.mean(SETTLED), rail.drift_mv(SETTLED)
+    rail.finish(stop)
+    high, high_drift = rail.mean(stop), rail.drift_mv(stop)
+    rail.close()
+    log(f"crossing {name}: {temperature} C, mean {low:.5f} V at {LOW_SUPPLY} V "
+        f"(drift {low_drift:+.2f} mV), {high:.5f} V at {HIGH_SUPPLY} V "
+        f"(drift {high_drift:+.2f} mV), {cpu_seconds() - start:.0f} s")
+    return {f"1v14_{name}": low, f"1v32_{name}": high}
+
+
+# ---------------------------------------------------------------- main
+def main():
+    env = environment()
+    log(f"trim: corner {env['CORNER']} ({env['VDD']} V, {env['TEMP']} C), "
+        f"sample {env['SEED'] or 'none'}; search at {TRIM_SUPPLY} V and {TRIM_TEMP} C")
+    start = cpu_seconds()
+    session = open_session(env["DIR"])
+    try:
+        untrimmed, code, steps = run_search(session, env)
+        # start each crossing run below the mean that the search measured at the code found
+        initial = dict(steps).get(code, trim.TARGET) - BELOW
+        means = {}
+        for name, temperature in EXTREMES:
+            means |= run_crossing(session, env, name, temperature, code, initial)
+    finally:
+        session.close()
+    errors = trim.crossing_errors(means)
+    _, error = trim.worst(errors)
+    figure("code", code)
+    figure("untrimmed_mv", trim.untrimmed_mv(untrimmed))
+    for name, value in errors.items():
+        figure(name, value)
+    figure("error_mv", error)
+    log(f"trim: case took {cpu_seconds() - start:.0f} s of CPU")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, SimulationError, OSError) as problem:
+        print(f"trim: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,37 @@
+=========================================
+Clock driver past the 1.32 V device limit
+=========================================
+
+1 Failure
+=========
+
+In the whole-rail bench the worst sg13_lv terminal pair was 1.75 V at tt,
+1.65 V at slow_cold and 1.94 V at fast_hot (``signoff sim
+signoff/bugle_rail.toml rail --corner CORNER``, schematic, 2026-12-24). The
+device that set it was each time one of the clock driver's sense-delay
+inverters (xm98, xm110, xm130: drain to source, 0.15 um by 1 um NMOS), and the
+delay line and the enable hold device (1.4 um and 8 um long) came next. A run
+at ff, 1.32 V and -40 C outside CI gave 1.93 V on the same device.
+
+2 Cause
+=======
+
+A long device leaves its channel charge on a light node when it turns off,
+and its large gate-drain capacitance kicks that node past the rail when its
+input moves. The first cut used long channels for every delay, and stacked
+gates whose released middle nodes were kicked below ground.
+
+3 Attempts
+==========
+
+Attempt 1 is the committed first cut: unmet, figures above.
+
+Attempt 2, a rework on the clock driver's block bench, put the logic on a
+local supply about 80 mV below vdd, made every delay a minimum inverter into
+a MIM capacitor and every gate a pass gate driven from full inverters. It
+reached 1.22 V at tt and 1.34 V at fast_hot on that bench, with the bottom-plate
+drivers' own pairs still at the supply. In the whole rail, its operating point
+did not converge at slow_cold or at fast_hot, with a 1e12 or a 1e10 ohm node
+shunt, so it was not taken in; the committed driver is the first cut. The
+driver's block bench waits for that rework, and the item is in the pending
+list.

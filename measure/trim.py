@@ -1,0 +1,85 @@
+# ============================================================================
+# trim.py -- trim code search and accuracy figures of the rail
+# ============================================================================
+
+import math
+
+from measure.rail import MeasureError, mean
+
+TARGET     = 2.400
+THRESHOLD  = 2.405
+CROSSINGS  = ("1v14_m40", "1v32_m40", "1v14_85", "1v32_85")
+
+
+def _volts(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{what} is not finite: {number}")
+    return number
+
+
+# ---------------------------------------------------------------- windows
+def settled_mean(time, value, stop, window):
+    """Mean of value over the last window before stop."""
+    if window <= 0:
+        raise MeasureError(f"window {window} is not positive")
+    return _volts(mean(time, value, stop - window, stop), f"mean before {stop}")
+
+
+# ---------------------------------------------------------------- code
+def code_bits(code, bits=5):
+    """Levels of the code's bits, most significant first (trim4 .. trim0)."""
+    if not 0 <= code < 1 << bits:
+        raise MeasureError(f"code {code} outside {bits} bits")
+    return [(code >> bit) & 1 for bit in reversed(range(bits))]
+
+
+def search(measure, bits=5, threshold=THRESHOLD):
+    """Set each bit from the top; keep it while the measured rail stays at or below threshold.
+
+    measure(code) returns the settled mean output at that code. The output rises with the
+    code, so the result is the largest code whose output does not pass threshold. Returns
+    the code and the list of (code, value) measurements in the order made.
+    """
+    if bits < 1:
+        raise MeasureError(f"{bits} bits to search")
+    code = 0
+    steps = []
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        value = _volts(measure(trial), f"output at code {trial}")
+        steps.append((trial, value))
+        if value <= threshold:
+            code = trial
+    return code, steps
+
+
+# ---------------------------------------------------------------- accuracy
+def untrimmed_mv(value, target=TARGET):
+    """Signed error of the untrimmed output, in mV."""
+    return 1e3 * (_volts(value, "untrimmed output") - target)
+
+
+def crossing_errors(means, target=TARGET):
+    """|mean - target| in mV at each supply and temperature crossing.
+
+    means maps each name of CROSSINGS to the settled mean in volts. Returns a dict keyed
+    error_NAME_mv, in the order of CROSSINGS.
+    """
+    missing = [name for name in CROSSINGS if name not in means]
+    if missing:
+        raise MeasureError(f"no mean at {', '.join(missing)}")
+    return {f"error_{name}_mv": 1e3 * abs(_volts(means[name], f"mean at {name}") - target)
+            for name in CROSSINGS}
+
+
+def worst(errors):
+    """Name and value of the largest error."""
+    if not errors:
+        raise MeasureError("no errors to compare")
+    checked = {name: _volts(value, name) for name, value in errors.items()}
+    name = max(checked, key=checked.get)
+    return name, checked[name]

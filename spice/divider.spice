@@ -1,0 +1,112 @@
+* ============================================================================
+* divider.spice -- trimmed, compensated feedback divider
+* ============================================================================
+
+* ---------------------------------------------------------------- transmission gate
+.subckt divider_gate a b on off vdd vss
+xn a on  b vss sg13_lv_nmos w=0.5u l=0.13u   $ tap levels near 0.8 V, so both devices conduct
+xp a off b vdd sg13_lv_pmos w=1u   l=0.13u
+.ends divider_gate
+
+* ---------------------------------------------------------------- 2 to 1
+.subckt divider_mux2 in0 in1 out sel selb vdd vss
+x0 in0 out selb sel  vdd vss divider_gate
+x1 in1 out sel  selb vdd vss divider_gate
+.ends divider_mux2
+
+* ---------------------------------------------------------------- 4 to 1
+.subckt divider_mux4 in0 in1 in2 in3 out s0 s0b s1 s1b vdd vss
+x0 in0 in1 m0  s0 s0b vdd vss divider_mux2
+x1 in2 in3 m1  s0 s0b vdd vss divider_mux2
+x2 m0  m1  out s1 s1b vdd vss divider_mux2
+.ends divider_mux4
+
+* ---------------------------------------------------------------- 16 to 1
+.subckt divider_mux16 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 out
++ s0 s0b s1 s1b s2 s2b s3 s3b vdd vss
+x0 in0  in1  in2  in3  m0  s0 s0b s1 s1b vdd vss divider_mux4
+x1 in4  in5  in6  in7  m1  s0 s0b s1 s1b vdd vss divider_mux4
+x2 in8  in9  in10 in11 m2  s0 s0b s1 s1b vdd vss divider_mux4
+x3 in12 in13 in14 in15 m3  s0 s0b s1 s1b vdd vss divider_mux4
+x4 m0   m1   m2   m3   out s2 s2b s3 s3b vdd vss divider_mux4
+.ends divider_mux16
+
+* ---------------------------------------------------------------- divider
+.subckt divider vdd vss vrail trim4 trim3 trim2 trim1 trim0 vfb
+
+* top arm: 554 kOhm in four units; narrow, to keep its substrate capacitance
+* small against the compensation capacitor
+xrt0 vrail t1  vss rppd w=0.5u l=269.3u b=0
+xrt1 t1    t2  vss rppd w=0.5u l=269.3u b=0
+xrt2 t2    t3  vss rppd w=0.5u l=269.3u b=0
+xrt3 t3    p0  vss rppd w=0.5u l=269.3u b=0
+
+* tap string: 31 equal 1.2 kOhm steps of about 10 mV at the rail
+xs0  p0  p1  vss rppd w=0.5u l=2.07u b=0
+xs1  p1  p2  vss rppd w=0.5u l=2.07u b=0
+xs2  p2  p3  vss rppd w=0.5u l=2.07u b=0
+xs3  p3  p4  vss rppd w=0.5u l=2.07u b=0
+xs4  p4  p5  vss rppd w=0.5u l=2.07u b=0
+xs5  p5  p6  vss rppd w=0.5u l=2.07u b=0
+xs6  p6  p7  vss rppd w=0.5u l=2.07u b=0
+xs7  p7  p8  vss rppd w=0.5u l=2.07u b=0
+xs8  p8  p9  vss rppd w=0.5u l=2.07u b=0
+xs9  p9  p10 vss rppd w=0.5u l=2.07u b=0
+xs10 p10 p11 vss rppd w=0.5u l=2.07u b=0
+xs11 p11 p12 vss rppd w=0.5u l=2.07u b=0
+xs12 p12 p13 vss rppd w=0.5u l=2.07u b=0
+xs13 p13 p14 vss rppd w=0.5u l=2.07u b=0
+xs14 p14 p15 vss rppd w=0.5u l=2.07u b=0
+xs15 p15 p16 vss rppd w=0.5u l=2.07u b=0
+xs16 p16 p17 vss rppd w=0.5u l=2.07u b=0
+xs17 p17 p18 vss rppd w=0.5u l=2.07u b=0
+xs18 p18 p19 vss rppd w=0.5u l=2.07u b=0
+xs19 p19 p20 vss rppd w=0.5u l=2.07u b=0
+xs20 p20 p21 vss rppd w=0.5u l=2.07u b=0
+xs21 p21 p22 vss rppd w=0.5u l=2.07u b=0
+xs22 p22 p23 vss rppd w=0.5u l=2.07u b=0
+xs23 p23 p24 vss rppd w=0.5u l=2.07u b=0
+xs24 p24 p25 vss rppd w=0.5u l=2.07u b=0
+xs25 p25 p26 vss rppd w=0.5u l=2.07u b=0
+xs26 p26 p27 vss rppd w=0.5u l=2.07u b=0
+xs27 p27 p28 vss rppd w=0.5u l=2.07u b=0
+xs28 p28 p29 vss rppd w=0.5u l=2.07u b=0
+xs29 p29 p30 vss rppd w=0.5u l=2.07u b=0
+xs30 p30 p31 vss rppd w=0.5u l=2.07u b=0
+
+* bottom arm: 269 kOhm in two units, so that code 16 gives exactly a third
+xrb0 p31 b1  vss rppd w=0.5u l=261.1u b=0
+xrb1 b1  vss vss rppd w=0.5u l=261.1u b=0
+
+* ---------------------------------------------------------------- code inverters
+xi0n s0b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi0p s0b trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi1n s1b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi1p s1b trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi2n s2b trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi2p s2b trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi3n s3b trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi3p s3b trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi4n s4b trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi4p s4b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* ---------------------------------------------------------------- tap select
+* code 0 takes the highest tap (lowest rail), code 31 the lowest
+xlo p0  p1  p2  p3  p4  p5  p6  p7  p8  p9  p10 p11 p12 p13 p14 p15 ml
++ trim0 s0b trim1 s1b trim2 s2b trim3 s3b vdd vss divider_mux16
+xhi p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 mh
++ trim0 s0b trim1 s1b trim2 s2b trim3 s3b vdd vss divider_mux16
+xtop ml mh vfb trim4 s4b vdd vss divider_mux2
+
+* ---------------------------------------------------------------- filter caps
+* ctap absorbs comparator kickback; ccomp matches the resistive ratio at
+* code 16, so vfb follows vrail with no pole. ccomp is 10% above a third of
+* the tap capacitance to cancel the top arm's substrate capacitance.
+xctap0 vfb   vss cap_cmim w=31.4u l=31.4u
+xctap1 vfb   vss cap_cmim w=31.4u l=31.4u
+xccomp vrail vfb cap_cmim w=33u l=33u
+
+* ---------------------------------------------------------------- wire loads
+cwfb vfb vss 20f
+cwtap ml vss 5f
+.ends divider

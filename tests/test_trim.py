@@ -1,0 +1,175 @@
+# ============================================================================
+# test_trim.py -- trim search and accuracy figures on known answers
+# ============================================================================
+
+import math
+import os
+
+import numpy
+import pytest
+
+from measure.rail import MeasureError
+from measure.raw import read_raw
+from measure.trim import (CROSSINGS, code_bits, crossing_errors, search, settled_mean,
+                          untrimmed_mv, worst)
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def rail(offset, step=0.010):
+    return lambda code: 2.24 + offset + step * code
+
+
+# ---------------------------------------------------------------- settled mean
+@pytest.fixture(scope="module")
+def limit_cycle(raw_cases):
+    waves = read_raw(raw_cases / "trim_limit_cycle.raw")
+    return waves.time, waves["rail"]
+
+
+def test_mean_of_limit_cycle_is_not_its_midpoint(limit_cycle):
+    time, value = limit_cycle
+    assert settled_mean(time, value, 3e-6, 1e-6) == pytest.approx(2.39375, abs=2e-5)
+
+
+def test_doubled_window_reaches_back_into_settling(limit_cycle):
+    time, value = limit_cycle
+    assert settled_mean(time, value, 3e-6, 2e-6) == pytest.approx(2.365625, abs=1e-4)
+
+
+def test_window_past_the_run_fails(limit_cycle):
+    time, value = limit_cycle
+    with pytest.raises(MeasureError):
+        settled_mean(time, value, 4e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        settled_mean(time, value, 3e-6, -1e-6)
+
+
+def test_mean_of_garbled_wave_fails():
+    time = numpy.linspace(0, 1e-6, 101)
+    value = numpy.full_like(time, 2.4)
+    value[50] = math.nan
+    with pytest.raises(MeasureError):
+        settled_mean(time, value, 1e-6, 0.8e-6)
+
+
+# ---------------------------------------------------------------- code
+def test_code_bits_most_significant_first():
+    assert code_bits(16) == [1, 0, 0, 0, 0]
+    assert code_bits(1) == [0, 0, 0, 0, 1]
+    assert code_bits(22) == [1, 0, 1, 1, 0]
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_outside_five_bits_fails(code):
+    with pytest.raises(MeasureError):
+        code_bits(code)
+
+
+# ---------------------------------------------------------------- search
+def test_untrimmed_part_lands_on_code_16():
+    code, steps = search(rail(0.0))
+    assert code == 16
+    assert [trial for trial, _ in steps] == [16, 24, 20, 18, 17]
+
+
+@pytest.mark.parametrize("offset, expected", [(-0.018, 18), (0.018, 14), (0.031, 13)])
+def test_offset_is_trimmed_out(offset, expected):
+    code, _ = search(rail(offset))
+    assert code == expected
+    assert abs(rail(offset)(code) - 2.400) <= 0.005 + 1e-9
+
+
+def test_search_stays_in_range():
+    assert search(rail(-1.0))[0] == 31
+    assert search(rail(1.0))[0] == 0
+
+
+@pytest.mark.parametrize("reading", [math.nan, None, "2.4 V"])
+def test_search_on_garbled_measurement_fails(reading):
+    with pytest.raises(MeasureError):
+        search(lambda code: reading if code == 24 else rail(0.0)(code))
+
+
+# ---------------------------------------------------------------- accuracy
+def test_untrimmed_error_keeps_its_sign():
+    assert untrimmed_mv(2.3875) == pytest.approx(-12.5)
+    assert untrimmed_mv(2.4210) == pytest.approx(21.0)
+
+
+def test_crossing_errors_above_and_below_target():
+    means = {"1v14_m40": 2.3880, "1v32_m40": 2.4060, "1v14_85": 2.3990, "1v32_85": 2.4215}
+    errors = crossing_errors(means)
+    assert list(errors) == [f"error_{name}_mv" for name in CROSSINGS]
+    assert errors["error_1v14_m40_mv"] == pytest.approx(12.0)
+    assert errors["error_1v32_m40_mv"] == pytest.approx(6.0)
+    assert errors["error_1v14_85_mv"] == pytest.approx(1.0)
+    assert errors["error_1v32_85_mv"] == pytest.approx(21.5)
+
+
+def test_missing_crossing_fails():
+    with pytest.raises(MeasureError):
+        crossing_errors({"1v14_m40": 2.4, "1v32_m40": 2.4, "1v14_85": 2.4})
+
+
+@pytest.mark.parametrize("reading", [math.nan, math.inf, None, "garbled"])
+def test_garbled_crossing_fails(reading):
+    means = {name: 2.4 for name in CROSSINGS} | {"1v32_85": reading}
+    with pytest.raises(MeasureError):
+        crossing_errors(means)
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ({"a": 3.0, "b": 7.0}, ("b", 7.0)),
+    ({"b": 7.0, "a": 3.0}, ("b", 7.0)),
+    ({"a": 7.0, "b": 3.0}, ("a", 7.0)),
+    ({"b": 3.0, "a": 7.0}, ("a", 7.0)),
+])
+def test_worst_takes_the_largest_in_either_order(errors, expected):
+    assert worst(errors) == expected
+
+
+def test_worst_of_nothing_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        worst({})
+    with pytest.raises(MeasureError):
+        worst({"a": 3.0, "b": math.nan})
+
+
+# ---------------------------------------------------------------- bench decks
+@pytest.fixture(scope="module")
+def bench():
+    import importlib.util
+    path = os.path.join(os.path.dirname(CASES), os.pardir, "benches", "trim.py")
+    spec = importlib.util.spec_from_file_location("trim_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_environment(folder):
+    return {"DIR": str(folder), "HEADER": "header.spice", "NETLIST": "cells.spice"}
+
+
+def test_search_deck_sets_code_16(bench, tmp_path):
+    with open(bench.search_deck(bench_environment(tmp_path), 16, 7.6e-6)) as stream:
+        deck = stream.read()
+    assert "$" not in deck
+    assert "vtrim4      trim4_in  0          pwl(0.000000e+00 1.2 " in deck
+    for bit in range(4):
+        assert f"vtrim{bit}      trim{bit}_in  0          pwl(0.000000e+00 0 " in deck
+    assert ".temp 27" in deck
+    assert "vsupply     supply    0          dc 1.2" in deck
+
+
+def test_crossing_deck_steps_supply_and_levels(bench, tmp_path):
+    path, stop = bench.crossing_deck(bench_environment(tmp_path), "crossing_m40", -40, 19, 2.35)
+    with open(path) as stream:
+        deck = stream.read()
+    assert stop == pytest.approx(3.1e-6)
+    assert "$" not in deck
+    assert ".temp -40" in deck
+    assert "pwl(0.000000e+00 1.14 1.500000e-06 1.14 1.600000e-06 1.32)" in deck
+    assert "vtrim3      trim3_in  0          pwl(0.000000e+00 0 " in deck
+    assert "vtrim0      trim0_in  0          pwl(0.000000e+00 1.14 " in deck
+    assert "pulse(0 0.18 1.610000e-06 1n 1n 19n 40n)" in deck
