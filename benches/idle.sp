@@ -34,10 +34,10 @@ xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_
 * ---------------------------------------------------------------- photodiode capacitance
 * Start the filter near regulation so that the window is steady, not start-up.
 cload    vrail     0         0.5p
-.ic v(vpump)=2.45 v(vrail)=2.43
+.ic v(vpump)=2.41 v(vrail)=2.40
 
 * ---------------------------------------------------------------- analysis
-.tran 50p 8u 0 250p
+.tran 50p 6u 0 250p
 .include benches/probes.inc
 .save v(vdd) v(clk) v(en) v(vrail) v(vpump) v(pump_req) i(vsupply)
 

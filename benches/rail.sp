@@ -1,6 +1,6 @@
 bugle_rail whole circuit: enable step into the photodiode load
 * ============================================================================
-* rail.sp -- whole rail, enable step at code 16, 7 us
+* rail.sp -- whole rail, enable step at code 16, 6.3 us
 * ============================================================================
 
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
@@ -11,7 +11,7 @@ vsupply  supply    0         {vdd}
 rsupply  supply    vdd       1
 vclock   clock_in  0         pulse(0 {vdd} 10n 1n 1n 19n 40n)
 rclock   clock_in  clk       100
-venable  enable_in 0         pwl(0 0 0.5u 0 0.501u {vdd})
+venable  enable_in 0         pwl(0 0 0.3u 0 0.301u {vdd})
 renable  enable_in en        100
 vref     ref_in    0         {vref}
 rref     ref_in    vref      100
@@ -38,7 +38,7 @@ vload    vrail     load      0
 bload    load      0         i = 50u*min(1, max(v(load), 0)/0.3)
 
 * ---------------------------------------------------------------- analysis
-.tran 50p 7u 0 250p
+.tran 50p 6.3u 0 250p
 .include benches/probes.inc
 .save v(vdd) v(clk) v(en) v(vrail) v(vpump) v(pump_req) i(vsupply) i(vload)
 

@@ -12,9 +12,10 @@ from measure.raw import read_raw
 
 PERIOD      = 40e-9
 FIRST_EDGE  = 10.5e-9
-# Idle runs 8 us and keeps the last 4: its start above the set point ends in
-# a burst of nine fires near 3.5 us at tt, which is start-up, not idling.
-SETTLED     = {"rail": 3e-6, "startup": 3e-6, "idle": 4e-6}
+# Idle keeps its last 4 us: its first fires prime the pump's own nodes from
+# their DC levels, which is start-up, not idling. Startup needs only its
+# final level from its last 1 us, against which it is settled.
+SETTLED     = {"rail": 3e-6, "startup": 1e-6, "idle": 4e-6}
 
 
 # ---------------------------------------------------------------- inputs

@@ -41,7 +41,7 @@ vload    vrail     load      0
 bload    load      0         i = 50u*min(1, max(v(load), 0)/0.3)
 
 * ---------------------------------------------------------------- analysis
-.tran 50p 7.5u 0 250p
+.tran 50p 5u 0 250p
 .include benches/probes.inc
 .save v(vdd) v(clk) v(en) v(vrail) v(vpump) v(pump_req) i(vsupply) i(vload)
 

@@ -118,7 +118,7 @@ the reason for none) and the run that covers it.
 
 The table below gives the figure of each covering run that exists so far. The
 rail, startup and idle figures come from ``signoff sim signoff/bugle_rail.toml
-BENCH --corner CORNER`` on 2026-12-24 (schematic); the pump core and divider
+BENCH --corner CORNER`` on 2026-12-25 (schematic, 6.3 us rail, 5 us startup); the pump core and divider
 figures from their block benches, whose documents give the runs; the trim
 figures from one case of the trim bench at tt on the committed cells.
 
@@ -131,7 +131,7 @@ figures from one case of the trim bench at tt on the committed cells.
      - Result
    * - DR1
      - rail at fast_hot; divider AC
-     - ripple 16.0 mV with bursts of 2 (unmet, pending); divider ratio within
+     - ripple 15.8 mV with bursts of 2 (unmet, pending); divider ratio within
        1.4% of DC up to 10 MHz
    * - DR2
      - pump core bench, slow_cold and fast_hot
@@ -147,7 +147,8 @@ figures from one case of the trim bench at tt on the committed cells.
    * - DR5
      - rail at each corner; ff, 1.32 V, -40 C run
      - worst sg13_lv pair 1.75, 1.65 and 1.94 V, and 1.93 V at ff, 1.32 V,
-       -40 C, each set by the clock driver's xm130 (unmet, pending)
+       -40 C (7 us bench), each set by the clock driver's xm130 (unmet,
+       pending)
    * - DR6
      - rail and startup over the whole run
      - no device or well figure is set before enable

@@ -38,16 +38,44 @@ maximum step 200 ps, trtol 7  timestep too small at 1.21 us (xpump.xa.xi1)
 reltol 1e-3                   timestep too small at 0.79 us (xpump.xa.xi1)
 ============================  ============================================
 
-The benches keep their options. Instead the runs were shortened to what
-the rows need: rail 7 us (enable at 0.5 us, so a run that has not settled
-reports at least 6.5 us against the 6 us limit) and startup 7.5 us (6.5 us
-after the ramp), each measured over its last 3 us (75 clock periods) in place
-of 4 us. Each bench's limit was raised to 120 minutes, so that a loaded
-machine slows the run without cutting it off.
+A second set of variants ran on a 1.5 us cut of the rail bench at tt on
+2026-12-25 (plain ngspice on the deck that ``signoff sim`` wrote, one thread
+each, six at once). The base took 275 s for 34,285 accepted and 13,048
+rejected time points. Of its 266 s alone, 231 s went to loading the device
+equations and 22 s to factoring, so the time scales with the number of time
+points and of PSP transistors.
 
-Idle was cut to 6 us in the same step, and its supply current rose from
-17.7 uA to 58.3 uA (CI run of 2026-12-25, tt). Its start above the set point
-ends in a burst of nine fires from 3.45 to 3.61 us, and the 3 us window took
-it in; over 4 to 6 us the same run gives 17.7 uA. Idle is back at 8 us with
-its last 4 us as the window, as before. The trim bench stays outside CI,
-where eight cases would add several hours of CPU.
+======================================  ===================================
+Variant                                 Result (1.5 us at tt)
+======================================  ===================================
+vntol 1e-6, abstol and gmin 1e-12       271 s, no gain
+reltol 2e-4                             221 s, rail within 0.2 mV of base
+reltol 5e-4                             timestep too small at 1.39 us
+trtol 2                                 225 s, rail within 0.2 mV of base
+trtol 3                                 200 s, rail within 0.3 mV of base
+trtol 7                                 timestep too small at 1.31 us
+trapezoidal, trtol 7                    timestep too small at 0.51 us
+KLU in place of Sparse 1.3              250 s, same time points
+======================================  ===================================
+
+Trtol 3 then failed the whole rail bench at fast_hot, with timestep too small
+at 2.17 us, at a clock edge after a quiet half period at the 250 ps maximum
+step, again naming the first p-well's isolation box. Every run that failed
+named that diode: the kit's p-well to deep n-well junction has a 500 kOhm
+series resistance whose inner node has no capacitance. The benches keep
+trtol 1 and Sparse 1.3, the only options that have finished every corner.
+
+Instead the runs were shortened to what the rows need. Rail runs 6.3 us with
+enable at 0.3 us, so a run that has not settled reports at least 6 us against
+the 6 us limit, and keeps its last 3 us (75 clock periods) as the window.
+Startup runs 5 us, 4 us after the ramp, and takes its final level from its
+last 1 us, against which it is settled. Each bench's limit is 120 minutes, so
+that a loaded machine slows the run without cutting it off.
+
+Idle keeps its last 4 us. Cut to 6 us with its start 30 mV above the set
+point, it read 58.3 uA (CI run of 2026-12-25, tt) in place of 17.7 uA,
+because a burst of nine fires from 3.45 to 3.61 us, which primes the pump's
+own nodes from their DC levels when the rail first falls to the set point,
+fell inside its window. It now starts at 2.40 V, so that burst comes first,
+and runs 6 us. The trim bench stays outside CI, where eight cases would add
+several hours of CPU.

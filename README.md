@@ -57,44 +57,42 @@ The top-level subcircuit `bugle_rail` has the ports below.
 
 All figures below are from the schematic (no layout is drawn yet), with the
 kit's models at the three corners of the specification: tt (1.20 V, 27 C),
-slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). The rail and
-startup figures come from the sign-off run of CI on 2026-12-25 with the
-7 us rail and 7.5 us startup benches, each measured over its last 3 us. The
-table below gives the whole-rail figures at code 16 and 50 uA.
+slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). The whole-rail
+figures come from `signoff sim signoff/bugle_rail.toml BENCH --corner CORNER`
+runs of the committed benches on 2026-12-25: rail 6.3 us with enable at
+0.3 us, startup 5 us and idle 6 us. The table below gives the rail bench's
+figures at code 16 and 50 uA, each measured over its last 3 us.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Output, untrimmed (regulate, regulate_typical) | 2.25 to 2.55 V | 2.398 V | 2.397 V | 2.399 V | met |
-| Ripple at the pin, peak to peak | 10 mV (stretch 5 mV) | 8.2 mV | 10.7 mV | 16.1 mV | unmet, pending |
+| Output, untrimmed (regulate, regulate_typical) | 2.25 to 2.55 V | 2.398 V | 2.397 V | 2.400 V | met |
+| Ripple at the pin, peak to peak | 10 mV (stretch 5 mV) | 8.5 mV | 12.7 mV | 15.8 mV | unmet, pending |
 | Longest burst of fired halves (DR1) | none | 2 | 3 | 2 | printed |
 | Settling to 2% after enable | 6 us | 2.12 us | 2.47 us | 1.69 us | met |
 | sg13_hv terminal pair, enable and steady state | 3.3 V | 2.36 V | 2.22 V | 2.71 V | met |
 | sg13_lv terminal pair, enable and steady state | 1.32 V | 1.75 V | 1.65 V | 1.94 V | unmet, pending |
 | Isolation-well forward bias (own row) | 0.3 V | -0.33 V | -0.20 V | -0.49 V | met |
-| Efficiency at 50 uA | 30% (stretch 50% at tt) | 49.7% | 52.0% | 42.8% | met, stretch unmet |
-| Supply current at 50 uA | none | 202 uA | 203 uA | 213 uA | printed |
+| Efficiency at 50 uA | 30% (stretch 50% at tt) | 50.9% | 52.5% | 44.1% | met |
+| Supply current at 50 uA | none | 197 uA | 201 uA | 207 uA | printed |
 
 The ripple depends on the window. The earlier 12 us bench, measured over its
 last 4 us, gave 13.8 mV at tt, 9.8 mV at slow_cold and 16.0 mV at fast_hot,
-so the 8.2 mV at tt above does not show that tt meets the limit: a 3 us window
+so the 8.5 mV at tt above does not show that tt meets the limit: a 3 us window
 sees too few of the loop's bursts to bound the ripple.
 
 One further rail run outside CI, at ff, 1.32 V and -40 C (`signoff sim
-signoff/bugle_rail.toml rail --corner fast_hot --at temp=-40`, 2026-12-25),
-gave 1.93 V on sg13_lv (xclk.xm130, drain to source), 2.54 V on sg13_hv,
-ripple 17.2 mV and 2.400 V at the output.
+signoff/bugle_rail.toml rail --corner fast_hot --at temp=-40`, 7 us bench with
+enable at 0.5 us, 2026-12-25), gave 1.93 V on sg13_lv (xclk.xm130, drain to
+source), 2.54 V on sg13_hv, ripple 17.2 mV and 2.400 V at the output.
 
 The device that sets each stress figure is printed with it. The sg13_hv figure
 is set by the well-supply selector (xpump.xmwh, gate to source) at tt and
-slow_cold and by the storage-node diode (xpump.xa.xmdc) at fast_hot; the
-sg13_lv figure by the clock driver's long-channel sense-delay inverters. A
-negative well figure means that every isolation-well junction stayed reverse
-biased.
+slow_cold and by the storage-node diode (xpump.xa.xmdc, drain to source) at
+fast_hot; the sg13_lv figure by the clock driver's long-channel sense-delay
+inverters (xclk.xm130 in the rail bench, 14 ns after enable). A negative well
+figure means that every isolation-well junction stayed reverse biased.
 
-The table below gives the other benches. The idle figure comes from the
-8 us idle bench in the earlier sign-off run of CI on 2026-12-25; the later
-run cut idle to 6 us, took in its start-up burst and read 58.3 uA, and the
-bench is back at 8 us (`doc/failures/bench_cpu_time.rst`).
+The table below gives the other benches from the same runs.
 
 | Bench | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -102,11 +100,17 @@ bench is back at 8 us (`doc/failures/bench_cpu_time.rst`).
 | startup | stress_hv_power_up | 3.3 V | 2.36 V | 2.21 V | 2.71 V | met |
 | startup | stress_lv_power_up | 1.32 V | 1.74 V | 1.65 V | 1.94 V | unmet, pending |
 | startup | well_forward_power_up (own row) | 0.3 V | 0.14 V | 0.17 V | 0.12 V | met |
-| idle (no load, 8 us) | quiescent | 40 uA | 17.7 uA | - | - | met |
+| idle (no load, 6 us) | quiescent | 40 uA | 17.9 uA | - | - | met |
 | noise (.noise, estimate) | noise_estimate | none | 5.06 uV | 4.71 uV | 5.81 uV | printed |
 | divider (operating points, AC) | divider_setpoint (own row) | 2.395 to 2.405 V | 2.4001 V | 2.4002 V | 2.3999 V | met |
 | divider | divider_step_down, divider_step_up (own rows) | 8 to 12 mV | 10.06, 10.13 mV | 10.02, 10.11 mV | 10.11, 10.17 mV | met |
 | divider | divider_span (own row) | 300 mV | 312.8 mV | 312.0 mV | 314.1 mV | met |
+
+The idle bench starts with the rail at 2.40 V. Its first nine fires, from
+0.35 to 0.51 us, prime the pump's own nodes from their DC levels; after them
+the pump fires once every 1.6 to 1.7 us, and the supply current is averaged
+over the last 4 us. The noise and divider figures come from the sign-off run
+of CI on 2026-12-25; neither bench has changed since.
 
 The sign-off run plants one circuit fault in a copy of the project.
 `tests/faults/swapped_divider_halves.patch` swaps the two halves of the
@@ -143,24 +147,21 @@ had found code 16 at each corner (untrimmed -0.4, -0.6 and -1.5 mV) and code
 Each search step lasts 1.5 us, while the rail follows a code change with a
 time constant of about 1.3 us (the tap's resistance into vfb's capacitance),
 so a step's mean reads short of its settled value and the found code can be
-one step off. The search starts from charged filter capacitors. The block benches' results are in `doc/pump_core_bench.rst` and
-`doc/divider_bench.rst`.
+one step off. The search starts from charged filter capacitors. The block
+benches' results are in `doc/pump_core_bench.rst` and `doc/divider_bench.rst`.
 
-The table below gives the wall time of each bench in the later sign-off run
-of CI on 2026-12-25 (8 cores, seven long single-thread simulations at once,
-each on a core of its own, so CPU time is close to these figures). The
-earlier run's 12 us benches took about 40 minutes with nine simulations at
-once, so each simulated microsecond took about twice as long in the later run.
+The table below gives the wall time of each bench in the `signoff sim` runs
+above, seven single-thread simulations at once on 8 cores, each on a core of
+its own, so CPU time is close to these figures.
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| rail (7 us) | 53 min | 57 min | 48 min |
-| startup (7.5 us) | 53 min | 58 min | 49 min |
-| idle (8 us, tt only, earlier run) | 25 min | - | - |
-| noise (.noise) | 1 s | 1 s | 1 s |
-| divider (operating points, AC) | 2 s | 2 s | 2 s |
+| rail (6.3 us) | 17.8 min | 19.8 min | 16.8 min |
+| startup (5 us) | 13.7 min | 14.8 min | 13.0 min |
+| idle (6 us, tt only) | 13.4 min | - | - |
+| noise (.noise, CI run) | 1 s | 1 s | 1 s |
+| divider (operating points and AC, CI run) | 2 s | 2 s | 2 s |
 | trim (one case, outside CI) | 43 min | cut off at 90 min | cut off at 90 min |
-
 
 ## 4 Use
 
@@ -193,14 +194,8 @@ what it uses, runs `make test` and runs `signoff run` on every configuration in
 
 ## 5 Open items
 
-In the earlier sign-off run of CI on 2026-12-25, with the 12 us benches,
-every failing item of the specification check was on the pending list
-`signoff/pending`, so that check ended OPEN (10 of 21 items passed). In the
-later run, with the shorter benches, the check ended FAIL (13 of 25 items
-passed) on one item outside the list, quiescent, which the 6 us idle bench
-read as 58.3 uA. The idle bench is back at its 8 us form, which gave 17.7 uA,
-and no full sign-off run has been made since that change.
-
+Every failing item of the specification check is meant to stand on the
+pending list `signoff/pending`, which CI prints, so that the check ends OPEN.
 The unmet rows are the ripple, which the pump's larger packets and the
 filter's lag turn into a limit cycle of bursts
 (`doc/failures/ripple_limit_cycle.rst`), and the sg13_lv stress, which the
@@ -210,9 +205,9 @@ to enter CI. The model, the control logic rail_ctrl (with the reload of the
 trim code from the chip's non-volatile store at every reset), the pump core's
 layout and its extracted rows, the datasheet, the model, layout and logic
 faults, a short whole-loop bench for the comparator-inputs fault, and the
-negative companion rail are not built yet. Each whole-rail transient takes
-40 to 58 minutes, so the sign-off run takes well over the 30 minutes that CI
-aims at (`doc/failures/bench_cpu_time.rst`).
+negative companion rail are not built yet. The whole-rail benches take 13 to
+20 minutes each, and the sign-off run about 20 minutes on 8 cores
+(`doc/failures/bench_cpu_time.rst`).
 
 ## 6 Documents
 
