@@ -60,7 +60,8 @@ kit's models at the three corners of the specification: tt (1.20 V, 27 C),
 slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). The whole-rail
 figures come from `signoff sim signoff/bugle_rail.toml BENCH --corner CORNER`
 runs of the committed benches on 2026-12-25: rail 6.3 us with enable at
-0.3 us, startup 5 us and idle 6 us. The table below gives the rail bench's
+0.3 us, startup 5 us and idle 6 us. The sign-off run of CI on a clean clone of
+the same benches that day gave the same figures. The table below gives the rail bench's
 figures at code 16 and 50 uA, each measured over its last 3 us.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
@@ -72,7 +73,7 @@ figures at code 16 and 50 uA, each measured over its last 3 us.
 | sg13_hv terminal pair, enable and steady state | 3.3 V | 2.36 V | 2.22 V | 2.71 V | met |
 | sg13_lv terminal pair, enable and steady state | 1.32 V | 1.75 V | 1.65 V | 1.94 V | unmet, pending |
 | Isolation-well forward bias (own row) | 0.3 V | -0.33 V | -0.20 V | -0.49 V | met |
-| Efficiency at 50 uA | 30% (stretch 50% at tt) | 50.9% | 52.5% | 44.1% | met |
+| Efficiency at 50 uA | 30% (stretch 50% at tt) | 50.9% | 52.5% | 44.1% | met, stretch met at tt |
 | Supply current at 50 uA | none | 197 uA | 201 uA | 207 uA | printed |
 
 The ripple depends on the window. The earlier 12 us bench, measured over its
@@ -205,9 +206,11 @@ to enter CI. The model, the control logic rail_ctrl (with the reload of the
 trim code from the chip's non-volatile store at every reset), the pump core's
 layout and its extracted rows, the datasheet, the model, layout and logic
 faults, a short whole-loop bench for the comparator-inputs fault, and the
-negative companion rail are not built yet. The whole-rail benches take 13 to
-20 minutes each, and the sign-off run about 20 minutes on 8 cores
-(`doc/failures/bench_cpu_time.rst`).
+negative companion rail are not built yet. In the sign-off run of CI on a
+clean clone on 2026-12-25 every failing item was on that list, so the run
+ended SIGNOFF OPEN (14 of 25 specification items passed, the planted fault
+was caught). The whole-rail benches take 13 to 20 minutes each, and that
+whole CI run took 20 minutes on 8 cores (`doc/failures/bench_cpu_time.rst`).
 
 ## 6 Documents
 
