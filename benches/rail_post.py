@@ -53,10 +53,9 @@ def regulation_figures(waves, start, bench):
     report("ripple_mv", 1e3 * rail.ripple(time, vrail, begin, stop))
     if bench == "idle":
         return begin, stop
-    try:
-        report("settle_us", 1e6 * rail.settle_time(time, vrail, start, vout))
-    except rail.MeasureError:
-        report("settle_us", 1e6 * (stop - start), "not settled by the end of the run: a lower bound")
+    # Let a run that never settles fail: its length after enable is no longer
+    # above the 6 us limit, so that lower bound would read as a pass.
+    report("settle_us", 1e6 * rail.settle_time(time, vrail, start, vout))
     flags = rail.fired_halves(time, waves["xdut.a2"], waves["xdut.b2"], PERIOD,
                               FIRST_EDGE, stop, 0.5 * waves["vdd"][-1])
     settled = flags[-int(SETTLED[bench] / (PERIOD / 2)):]

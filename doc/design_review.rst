@@ -118,9 +118,10 @@ the reason for none) and the run that covers it.
 
 The table below gives the figure of each covering run that exists so far. The
 rail, startup and idle figures come from ``signoff sim signoff/bugle_rail.toml
-BENCH --corner CORNER`` on 2026-12-25 (schematic, 6.3 us rail, 5 us startup); the pump core and divider
-figures from their block benches, whose documents give the runs; the trim
-figures from one case of the trim bench at tt on the committed cells.
+BENCH --corner CORNER`` on 2026-12-25 (schematic, 6.3 us rail, 5 us
+startup); the pump core and divider figures from their block benches, whose
+documents give the runs; the trim figures from one case of the trim bench at
+tt on the committed cells.
 
 .. list-table::
    :header-rows: 1

@@ -41,20 +41,21 @@ reltol 1e-3                   timestep too small at 0.79 us (xpump.xa.xi1)
 A second set of variants ran on a 1.5 us cut of the rail bench at tt on
 2026-12-25 (plain ngspice on the deck that ``signoff sim`` wrote, one thread
 each, six at once). The base took 275 s for 34,285 accepted and 13,048
-rejected time points. Of its 266 s alone, 231 s went to loading the device
-equations and 22 s to factoring, so the time scales with the number of time
-points and of PSP transistors.
+rejected time points. Run alone it took 266 s, of which 231 s went to loading
+the device equations and 22 s to factoring, so the time scales with the
+number of time points and of PSP transistors. The variants marked with an
+asterisk also had vntol 1e-6, abstol 1e-12 and gmin 1e-12.
 
 ======================================  ===================================
 Variant                                 Result (1.5 us at tt)
 ======================================  ===================================
 vntol 1e-6, abstol and gmin 1e-12       271 s, no gain
 reltol 2e-4                             221 s, rail within 0.2 mV of base
-reltol 5e-4                             timestep too small at 1.39 us
+reltol 5e-4 *                           timestep too small at 1.39 us
 trtol 2                                 225 s, rail within 0.2 mV of base
 trtol 3                                 200 s, rail within 0.3 mV of base
-trtol 7                                 timestep too small at 1.31 us
-trapezoidal, trtol 7                    timestep too small at 0.51 us
+trtol 7 *                               timestep too small at 1.31 us
+trapezoidal, trtol 7 *                  timestep too small at 0.51 us
 KLU in place of Sparse 1.3              250 s, same time points
 ======================================  ===================================
 
@@ -66,8 +67,10 @@ series resistance whose inner node has no capacitance. The benches keep
 trtol 1 and Sparse 1.3, the only options that have finished every corner.
 
 Instead the runs were shortened to what the rows need. Rail runs 6.3 us with
-enable at 0.3 us, so a run that has not settled reports at least 6 us against
-the 6 us limit, and keeps its last 3 us (75 clock periods) as the window.
+enable at 0.3 us and keeps its last 3 us (75 clock periods) as the window.
+Neither rail nor startup now runs more than 6 us after its start, so a run
+that has not settled by its end gives no settling figure and fails, in place
+of reporting its length as a lower bound.
 Startup runs 5 us, 4 us after the ramp, and takes its final level from its
 last 1 us, against which it is settled. Each bench's limit is 120 minutes, so
 that a loaded machine slows the run without cutting it off.

@@ -60,8 +60,8 @@ kit's models at the three corners of the specification: tt (1.20 V, 27 C),
 slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). The whole-rail
 figures come from `signoff sim signoff/bugle_rail.toml BENCH --corner CORNER`
 runs of the committed benches on 2026-12-25: rail 6.3 us with enable at
-0.3 us, startup 5 us and idle 6 us. The sign-off run of CI on a clean clone of
-the same benches that day gave the same figures. The table below gives the rail bench's
+0.3 us, startup 5 us and idle 6 us. The sign-off run of CI on a clean clone
+gave the same figures that day. The table below gives the rail bench's
 figures at code 16 and 50 uA, each measured over its last 3 us.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
