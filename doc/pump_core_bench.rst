@@ -52,7 +52,7 @@ is the first phase low and the second high.
 3 Bench
 =======
 
-``benches/blocks/pump_core_tb.sp`` clocks both branches on every half period
+``benches/pump.sp`` clocks both branches on every half period
 of 40 ns from pulse sources through 60 ohm with 1 ns edges. Each end of a
 transfer has 2 ns between the 50% points of the two phases, with both phases
 low. The supply is fed through 1 ohm. vpump carries 80 pF of cap_cmim and a
@@ -77,7 +77,7 @@ to within 2 mV.
 =========
 
 The table below gives the figures of ``signoff sim
-benches/blocks/pump_core.toml pump_core_tb --corner CORNER``, run on
+benches/blocks/pump_core.toml pump --corner CORNER``, run on
 2026-12-24 at each corner on the schematic.
 
 =======================  ==========  ==========  ==========

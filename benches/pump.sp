@@ -1,6 +1,6 @@
 pump_core continuous clocking into 54 uA with an 80 pF reservoir
 * ============================================================================
-* pump_core_tb.sp -- both branches fire every half, settled figures
+* pump.sp -- pump core alone, both branches fire every half
 * ============================================================================
 *
 * Branch A transfers in the first half of each 40 ns period, branch B in the
