@@ -164,3 +164,161 @@ tt on the committed cells.
    * - R3
      - rail and startup, own rows
      - worst well forward bias -0.33 V (rail, tt) and 0.14 V (startup, tt)
+
+3 Review of the loop, divider and clock driver changes
+======================================================
+
+The proposed changes (a lead capacitor from vpump with a blanked half as
+fallback, divider compensation matched at code 16, a PMOS-only tap select and
+a clock driver with its logic on a local supply) were worked through by hand,
+with a behavioural model of the loop (packets fitted to the pump core bench
+and the rail's fired share, which reproduces the committed rail's bursts of 2
+to 4 fires and 11 to 18 mV) and with ``signoff sim`` runs of single blocks
+from scratch decks outside the repository on 2026-12-25 (one branch of phase
+gates and bottom-plate drivers into 9.9 pF at every corner and at ff, 1.32 V,
+-40 C, the pump core bench with a 0.6 ns phase gap at fast_hot and with one
+branch clocked at tt and slow_cold, a five-deep pass path at every corner),
+while no whole-rail bench was run, and the table below gives each fault
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - Lead MIM of 0.45 pF from vpump to vfb (k about 0.1), enable at each
+       corner. At the end of the ramp vpump stands 0.20 to 0.23 V above vrail
+       (the charging current through 1.5 kOhm), and 0.08 V in regulation.
+       vfb's only DC path is the divider (190 kOhm with 4.6 pF, 0.9 us), so
+       over the 2 us ramp it forgets that difference, and when the difference
+       collapses vfb reads about 15 mV low. The loop then holds the pin 36 to
+       50 mV high, decaying with 0.9 us. In the model the rail bench's window
+       (3.3 to 6.3 us) reads 16.2, 18.9 and 10.8 mV peak to peak at tt,
+       slow_cold and fast_hot (5.0, 4.9 and 8.2 mV once settled) and its mean
+       5 to 7 mV high.
+     - serious
+     - Give the lead a short memory. About 2 pF from vpump to a node held at
+       vrail through about 40 kOhm of rppd (0.1 us), and 0.5 pF from that
+       node to vfb in place of the same amount of the vrail MIM. Model: one
+       fire per decision, window ripple 8.2, 6.3 and 9.2 mV, settled 5.0,
+       4.9 and 7.6 mV, overshoot at most 22 mV.
+     - rail bench ripple_mv, burst and vout at every corner, with the mean of
+       the window's first and last microsecond printed; startup bench.
+   * - CR2
+     - Blanked half after each fire, from enable. The half after a fired half
+       always belongs to the other branch, so while the request stays high
+       only one branch fires, once every 40 ns, and the pump's current
+       halves. The pump core bench with branch B held at rest gave 2.614 V
+       into 54 uA at slow_cold (2.876 V at tt), against the 2.75 V that the
+       core must deliver and the 2.65 V that code 31 needs at vpump. In the
+       model the settling time at slow_cold grows from 2.06 to 4.57 us
+       (about 5.5 us when scaled to the transistors' 2.47 us), and the rail
+       bench's window at tt and slow_cold is still on the ramp.
+     - serious
+     - Build the lead of CR1, not the fallback. Blanking caps the pump at one
+       branch in regulation too, so code 31 cannot be held at slow_cold.
+     - pump core bench with one branch clocked at slow_cold; rail and startup
+       settle_us at slow_cold.
+   * - CR3
+     - The lead gives one fire per decision, but each fire still carries 3.3
+       to 5.8 pC (41 to 72 mV at vpump) from 1.14 to 1.32 V. The model gives
+       3.6, 5.0 and 7.3 mV at the pin at 1.14, 1.20 and 1.32 V (tt) and
+       8.2 mV at fast_hot, not 2 to 4 mV, so the 5 mV stretch row stays unmet
+       at high supply. The 10 mV limit holds.
+     - minor
+     - None for the limit. Expect 4 to 8 mV. The stretch row needs a smaller
+       packet at high supply, which also sets the ripple at no load.
+     - rail bench ripple_mv at fast_hot, with burst beside it.
+   * - CR4
+     - With 0.45 pF of the compensation moved to vpump, the divider bench's
+       AC run, which drives vrail alone, reads 1.18 pF over 4.6 pF, a ratio
+       of 0.255 above about 1 MHz against 0.333 at DC. That is the pole that
+       the AC run covering DR1 must rule out, while the loop sees vpump and
+       vrail move together.
+     - minor
+     - Drive vrail and vpump together in the AC run, and print the lead path
+       from vpump alone as its own figure.
+     - divider bench AC run.
+   * - CR5
+     - Matching does not settle a code change. With vfb held at vref by the
+       loop, the rail follows a code step with a time constant of R_top
+       C_top (573 kOhm and 1.63 pF, 0.93 us now, 0.87 us matched, about
+       1.3 us in the trim bench's runs), whatever C_bottom is. In the last 0.6 us of a
+       1.5 us search step 28% of the step remains, so the first step (code 16
+       to 24, 81 mV) reads 20 to 23 mV short. With 0.87 us a third of the
+       untrimmed offsets within 27 mV get a wrong code. A part 20 mV low reads
+       1.8 mV above 2.405 V at code 18, although it is 4.8 mV below, and ends
+       at code 17, 9.9 mV low. The worst residue is 11.7 mV against the 5 mV
+       budgeted.
+     - serious
+     - Bring the step's time constant (R_bottom C_bottom once matched) to
+       0.3 us or less, which leaves at most 5.4 mV. Either about 1 pF on vfb
+       with the comparator's input balance cut to match, or a MIM across
+       each arm (top arm, tap string, bottom arm, equal RC) so that every tap
+       holds its ratio at all frequencies. A string of a third of the
+       resistance costs about 20 uA at the supply (38 of the 40 uA quiescent
+       limit). Longer steps (4.5 us for the first two) add about 6 us of
+       whole-rail transient to each trim case, about 17 CPU-minutes today,
+       past the 12-minute budget.
+     - divider bench printing the rail's residual 1.5 us after a code step
+       from 16 to 24; trim bench at tt and at mismatch seed 1 with each
+       step's drift printed.
+   * - CR6
+     - A capacitor ratio matched at code 16 (R_bottom over R_top 0.501) is 9%
+       off at code 0 (0.553) and at code 31 (0.455), so the AC ratio there is
+       6.3% low and 6.7% high, with the divider's 0.9 us doublet. The model
+       gives an overshoot of 61 to 77 mV after enable at code 0 (2.7 to 3.4%
+       of 2.25 V) and a tail from -36 to -5 mV over 2.3 to 4.3 us at code 31,
+       so the rail bench's window reads 19 to 24 mV at those codes.
+     - minor
+     - Compensate each arm as in CR5, which holds at every code, or state the
+       codes over which the rail settles inside the bench.
+     - divider bench AC ratio at codes 0, 16 and 31; one rail run at code 31
+       at slow_cold.
+   * - CR7
+     - Bottom-plate drivers on vdd at fast_hot, whose 1.32 V supply is the
+       sg13_lv limit. Phase gates on a supply 80 mV below vdd driving the
+       first cut's drivers on vdd into 9.9 pF kicked pre1 to 1.336 V and
+       pre2 to 1.342 V. With pre1 and pre2 also on the local supply the
+       output stage still drove the phase to 1.3228 V and to -1.4 mV (final
+       NMOS and PMOS drain to source 1.3228 and 1.322 V), to 1.3235 V at ff,
+       1.32 V, -40 C, and to 1.3227 V with 94 pF of MIM on vdd. Its kickback
+       lifted vdd itself up to 0.9 mV above the 1.32 V source (0.4 mV with
+       the MIM), and the phase-sense inverters' gates see the same
+       overshoot.
+     - serious
+     - Keep every sg13_lv node on the local supply. Make the final
+       bottom-plate stages and the first sense stage of each phase sg13_hv
+       devices (3.3 V), sized for 60 ohm at slow_cold. They are placed in
+       the pump core, so that the clock driver stays all sg13_lv. Keep the
+       MIM on vdd, which holds vdd at or below its source.
+     - clock driver block bench vmax_lv at fast_hot and at ff, 1.32 V, -40 C
+       from 5 ps steps at edges, with the device named; rail and startup
+       stress_lv.
+   * - CR8
+     - Sensing each phase through minimum inverters alone makes the
+       non-overlap 0.99 ns at tt, 1.36 ns at slow_cold, 0.63 ns at fast_hot
+       and 0.59 ns at ff, 1.32 V, -40 C between 50% points, with grounded
+       9.9 pF loads that give the slowest edges. That is below the 1 to 3 ns
+       for which the pump core is designed. The pump core bench at fast_hot
+       with a 0.6 ns gap gave a reverse share of 0.042 against 0.028 at 2 ns
+       (at most 0.05), 3.251 V against 3.301 V and 41.5% against 44.4%
+       efficiency.
+     - minor
+     - Add an inverter into a MIM of about 0.4 ns at fast_hot to each sense
+       path, which keeps slow_cold near 2.2 ns, inside 3 ns. Measure again
+       with the final stages of CR7.
+     - clock driver block bench non-overlap at slow_cold, fast_hot and ff,
+       1.32 V, -40 C; pump core bench reverse_share.
+
+No fault was found in the PMOS-only tap select, whose five-deep path at the
+taps' 0.75 to 0.85 V measured 20 to 30 kOhm at tt, 25 to 47 kOhm at slow_cold
+and 16 to 22 kOhm at fast_hot, the same as the transmission gates whose NMOS
+is already off there, opening only below about 0.6 V during the ramp when
+vfb follows its capacitors, nor in the lead's shift of the mean over supply,
+5 mV from 1.14 to 1.32 V in the model against the 8 mV budgeted.
