@@ -17,7 +17,10 @@ mismatch  = $(if $(filter 1,$(MC)),--samples $(SAMPLES),--samples 0)
 SOURCES := benches/rail.sp spice/clk_driver.spice spice/pump_core.spice \
            spice/comparator.spice spice/divider.spice spice/filter.spice
 
-.PHONY: sim trim test probes signoff layout model datasheet clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: sim trim test probes signoff layout picture model datasheet clean
 
 # ---------------------------------------------------------------- simulation
 sim:
@@ -38,8 +41,20 @@ signoff:
 probes:
 	python3 -m measure.netlist $(SOURCES) > benches/probes.inc
 
+# ---------------------------------------------------------------- layout
+# The GDS and the extracted netlist of the pump core; signoff/pump_core.toml
+# then runs DRC, LVS, extraction and the pump bench on them.
+layout:
+	@mkdir -p $(OUT)/layout
+	klayout -zz -r layout/pump_core.py -rd out=$(OUT)/layout/pump_core.gds
+	python3 layout/extracted.py $(OUT)/layout/pump_core.gds spice/pump_core.spice $(OUT)/layout/pump_core.spice
+
+# Regenerate doc/pump_core_layout.png after a change of the layout.
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=$(OUT)/layout/pump_core.gds -rd png=doc/pump_core_layout.png
+
 # ---------------------------------------------------------------- not built yet
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

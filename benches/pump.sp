@@ -142,9 +142,10 @@ meas tran vwell_v    avg v(xdut.vwell) from=$&begin to=$&tend
 let vmax_hv_v = 0
 set worst = none
 set devices = ( ms1 mn1 mp1 wa1 wb1 su1 ms2 mn2 mf2 mp2 wa2 wb2 su2 msa mno mfo wa3 wb3 su3 mdc mpo mpk mso wa4 wb4 su4 )
-foreach branch xa xb
-  set p = xdut.$branch
-  set terminals = ( {$p}.n1 {$p}.g1 vdd {$p}.pw1  {$p}.g1 {$p}.n1 vdd {$p}.pw1  {$p}.g1 {$p}.n1 {$p}.n2 {$p}.n2  {$p}.pw1 {$p}.n1 vdd {$p}.pw1  {$p}.pw1 {$p}.g1 {$p}.n1 {$p}.pw1  vdd vdd {$p}.n1 {$p}.pw1  {$p}.n2 {$p}.g2 {$p}.n1 {$p}.pw2  {$p}.g2 {$p}.n2 {$p}.n1 {$p}.pw2  {$p}.g2 vpump {$p}.n1 {$p}.pw2  {$p}.g2 {$p}.n2 {$p}.na {$p}.na  {$p}.pw2 {$p}.n2 {$p}.n1 {$p}.pw2  {$p}.pw2 {$p}.g2 {$p}.n2 {$p}.pw2  {$p}.n1 {$p}.n1 {$p}.n2 {$p}.pw2  {$p}.na {$p}.go {$p}.n2 {$p}.pw3  {$p}.go {$p}.na {$p}.n2 {$p}.pw3  {$p}.go xdut.vref {$p}.n2 {$p}.pw3  {$p}.pw3 {$p}.na {$p}.n2 {$p}.pw3  {$p}.pw3 {$p}.go {$p}.na {$p}.pw3  {$p}.n2 {$p}.n2 {$p}.na {$p}.pw3  {$p}.ns {$p}.ns {$p}.na {$p}.ns  {$p}.go {$p}.na {$p}.ns {$p}.ns  {$p}.ns xdut.vhigh xdut.vhigh xdut.vwell  vpump {$p}.go {$p}.n2 {$p}.pw4  {$p}.pw4 vpump {$p}.n2 {$p}.pw4  {$p}.pw4 {$p}.go vpump {$p}.pw4  {$p}.n2 {$p}.n2 vpump {$p}.pw4 )
+* Spell each branch's prefix out, so that the extracted netlist's flat names
+* (xdut.xa_n1) replace it as they replace every literal probe.
+foreach p xdut.xa. xdut.xb.
+  set terminals = ( {$p}n1 {$p}g1 vdd {$p}pw1  {$p}g1 {$p}n1 vdd {$p}pw1  {$p}g1 {$p}n1 {$p}n2 {$p}n2  {$p}pw1 {$p}n1 vdd {$p}pw1  {$p}pw1 {$p}g1 {$p}n1 {$p}pw1  vdd vdd {$p}n1 {$p}pw1  {$p}n2 {$p}g2 {$p}n1 {$p}pw2  {$p}g2 {$p}n2 {$p}n1 {$p}pw2  {$p}g2 vpump {$p}n1 {$p}pw2  {$p}g2 {$p}n2 {$p}na {$p}na  {$p}pw2 {$p}n2 {$p}n1 {$p}pw2  {$p}pw2 {$p}g2 {$p}n2 {$p}pw2  {$p}n1 {$p}n1 {$p}n2 {$p}pw2  {$p}na {$p}go {$p}n2 {$p}pw3  {$p}go {$p}na {$p}n2 {$p}pw3  {$p}go xdut.vref {$p}n2 {$p}pw3  {$p}pw3 {$p}na {$p}n2 {$p}pw3  {$p}pw3 {$p}go {$p}na {$p}pw3  {$p}n2 {$p}n2 {$p}na {$p}pw3  {$p}ns {$p}ns {$p}na {$p}ns  {$p}go {$p}na {$p}ns {$p}ns  {$p}ns xdut.vhigh xdut.vhigh xdut.vwell  vpump {$p}go {$p}n2 {$p}pw4  {$p}pw4 vpump {$p}n2 {$p}pw4  {$p}pw4 {$p}go vpump {$p}pw4  {$p}n2 {$p}n2 vpump {$p}pw4 )
   let k = 0
   while k lt 26
     let j  = k + 1
@@ -165,7 +166,7 @@ foreach branch xa xb
     let spread = vecmax((hi - lo)*steady)
     if spread gt vmax_hv_v
       let vmax_hv_v = spread
-      set worst = {$branch}.$devices[$&j]
+      set worst = {$p}$devices[$&j]
     end
     let k = k + 1
   end
@@ -202,8 +203,8 @@ echo "worst device: $worst"
 * ---------------------------------------------------------------- junction forward bias
 * Each p-well over the isolation well around it.
 let well_forward_v = -10
-foreach well xa.pw1 xa.pw2 xa.pw3 xa.pw4 xb.pw1 xb.pw2 xb.pw3 xb.pw4
-  let bias = vecmax((v(xdut.$well) - v(xdut.vwell))*steady - 10*(1 - steady))
+foreach well xdut.xa.pw1 xdut.xa.pw2 xdut.xa.pw3 xdut.xa.pw4 xdut.xb.pw1 xdut.xb.pw2 xdut.xb.pw3 xdut.xb.pw4
+  let bias = vecmax((v($well) - v(xdut.vwell))*steady - 10*(1 - steady))
   if bias gt well_forward_v
     let well_forward_v = bias
   end

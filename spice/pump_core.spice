@@ -18,19 +18,13 @@
 .subckt pump_branch vdd vss x1 x2 vpump vhigh vwell vref
 
 * ---------------------------------------------------------------- pumping capacitors
-xc1  n1  x1  cap_cmim w=77u l=77u                $ 8.9 pF first stage
-xc2  n2  x2  cap_cmim w=77u l=77u                $ 8.9 pF output stage
+* A MIM holds at most 5625 um2, so each 8.9 pF stage capacitor is two halves.
+xc1a n1  x1  cap_cmim w=77u l=38.5u              $ 8.9 pF first stage
+xc1b n1  x1  cap_cmim w=77u l=38.5u
+xc2a n2  x2  cap_cmim w=77u l=38.5u              $ 8.9 pF output stage
+xc2b n2  x2  cap_cmim w=77u l=38.5u
 xca  na  x1  cap_cmim w=26u l=26u                $ 1.0 pF auxiliary, drives g2 and ns
 xcs  ns  x2  cap_cmim w=26u l=26u                $ 1.0 pF storage, drives go
-
-* ---------------------------------------------------------------- wiring estimate
-cw1  n1  vss 30f
-cw2  n2  vss 30f
-cwa  na  vss 10f
-cws  ns  vss 10f
-cwo  go  vss 10f
-cwg1 g1  vss 5f
-cwg2 g2  vss 5f
 
 * ---------------------------------------------------------------- first stage
 xms1 n1  g1    vdd pw1 sg13_hv_nmos w=20u l=0.45u ng=4   $ recharges n1 in the transfer
@@ -39,7 +33,7 @@ xmp1 g1  n1    n2  n2  sg13_hv_pmos w=2u  l=0.40u ng=1
 xwa1 pw1 n1    vdd pw1 sg13_hv_nmos w=1u  l=0.45u ng=1
 xwb1 pw1 g1    n1  pw1 sg13_hv_nmos w=1u  l=0.45u ng=1   $ gate g1: holds pw1 on n1 with |vds| < Vt
 xsu1 vdd vdd   n1  pw1 sg13_hv_nmos w=1u  l=0.45u ng=1   $ start-up diode
-xi1  pw1 vwell vss isolbox l=12u w=10u
+xi1  pw1 vwell vss isolbox l=21u w=10u   $ drawn size
 
 * ---------------------------------------------------------------- second stage
 xms2 n2  g2    n1  pw2 sg13_hv_nmos w=20u l=0.45u ng=4   $ shares n1 into n2 at rest
@@ -49,7 +43,7 @@ xmp2 g2  n2    na  na  sg13_hv_pmos w=4u  l=0.40u ng=1
 xwa2 pw2 n2    n1  pw2 sg13_hv_nmos w=1u  l=0.45u ng=1
 xwb2 pw2 g2    n2  pw2 sg13_hv_nmos w=1u  l=0.45u ng=1   $ gate g2: holds pw2 on n2 at rest
 xsu2 n1  n1    n2  pw2 sg13_hv_nmos w=1u  l=0.45u ng=1   $ start-up diode
-xi2  pw2 vwell vss isolbox l=12u w=10u
+xi2  pw2 vwell vss isolbox l=23.5u w=10u   $ drawn size
 
 * ---------------------------------------------------------------- auxiliary switch and gate drive
 xmsa na  go    n2  pw3 sg13_hv_nmos w=2u  l=0.45u ng=1
@@ -58,7 +52,7 @@ xmfo go  vref  n2  pw3 sg13_hv_nmos w=24u l=0.45u ng=4   $ drops go within 0.3 n
 xwa3 pw3 na    n2  pw3 sg13_hv_nmos w=1u  l=0.45u ng=1
 xwb3 pw3 go    na  pw3 sg13_hv_nmos w=1u  l=0.45u ng=1   $ gate go: holds pw3 on na in the transfer
 xsu3 n2  n2    na  pw3 sg13_hv_nmos w=1u  l=0.45u ng=1   $ start-up diode
-xi3  pw3 vwell vss isolbox l=8u  w=8u
+xi3  pw3 vwell vss isolbox l=22.5u w=10.5u   $ drawn size
 xmdc ns  ns    na  ns  sg13_hv_pmos w=4u  l=0.40u ng=1   $ charges ns at rest
 xmpo go  na    ns  ns  sg13_hv_pmos w=4u  l=0.40u ng=1   $ passes ns to go in the transfer
 
@@ -72,7 +66,7 @@ xmso vpump go    n2    pw4 sg13_hv_nmos w=8u l=0.45u ng=2
 xwa4 pw4   vpump n2    pw4 sg13_hv_nmos w=4u l=0.45u ng=1   $ pulls pw4 to n2 as x2 falls
 xwb4 pw4   go    vpump pw4 sg13_hv_nmos w=1u l=0.45u ng=1   $ gate go: holds pw4 on vpump in the transfer
 xsu4 n2    n2    vpump pw4 sg13_hv_nmos w=1u l=0.45u ng=1   $ start-up diode
-xi4  pw4   vwell vss   isolbox l=10u w=10u
+xi4  pw4   vwell vss   isolbox l=16u w=9u   $ drawn size
 
 .ends pump_branch
 
