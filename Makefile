@@ -20,7 +20,7 @@ SOURCES := benches/rail.sp spice/clk_driver.spice spice/pump_core.spice \
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: sim trim test probes signoff layout picture model datasheet clean
+.PHONY: sim trim test probes signoff layout lvs picture model datasheet clean
 
 # ---------------------------------------------------------------- simulation
 sim:
@@ -48,6 +48,10 @@ layout:
 	@mkdir -p $(OUT)/layout
 	klayout -zz -r layout/pump_core.py -rd out=$(OUT)/layout/pump_core.gds
 	python3 layout/extracted.py $(OUT)/layout/pump_core.gds spice/pump_core.spice $(OUT)/layout/pump_core.spice
+
+# netgen match of the extracted devices and isolation boxes; fails on a mismatch.
+lvs:
+	python3 layout/lvs.py --check $(OUT)/layout/pump_core.spice spice/pump_core.spice
 
 # Regenerate doc/pump_core_layout.png after a change of the layout.
 picture: layout

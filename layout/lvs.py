@@ -2,11 +2,12 @@
 # lvs.py -- netgen match of the extracted pump core
 # ============================================================================
 #
-# python3 layout/lvs.py EXTRACTED SCHEMATIC [CELL]
+# python3 layout/lvs.py [--check] EXTRACTED SCHEMATIC [CELL]
 #
 # Compares the devices of the extracted netlist (Magic's, with the traced
 # isolation boxes) with the schematic in netgen, under the kit's setup. The
-# wiring capacitors are left out first, since they are no devices.
+# wiring capacitors are left out first, since they are no devices. With
+# --check a mismatch also ends the script in failure.
 
 import os
 import re
@@ -31,8 +32,10 @@ def counts(text, circuit):
 
 
 def main(arguments):
+    strict = "--check" in arguments
+    arguments = [word for word in arguments if word != "--check"]
     if len(arguments) not in (3, 4):
-        raise SystemExit("usage: lvs.py EXTRACTED SCHEMATIC [CELL]")
+        raise SystemExit("usage: lvs.py [--check] EXTRACTED SCHEMATIC [CELL]")
     extracted, schematic = map(os.path.abspath, arguments[1:3])
     cell = arguments[3] if len(arguments) == 4 else "pump_core"
     for path in (extracted, schematic):
@@ -57,7 +60,10 @@ def main(arguments):
     print(f"devices_schematic = {wanted_devices}")
     print(f"nets_layout = {nets}")
     print(f"nets_schematic = {wanted_nets}")
-    print(f"match = {int('Circuits match uniquely.' in done.stdout)}")
+    match = "Circuits match uniquely." in done.stdout
+    print(f"match = {int(match)}")
+    if strict and not match:
+        raise SystemExit(f"lvs.py: the netlists do not match; see {folder}/netgen.out")
 
 
 if __name__ == "__main__":

@@ -2,16 +2,18 @@
 # rules.py -- latch-up reach and wide-line spacing on a GDS
 # ============================================================================
 #
-# python3 layout/rules.py GDS [TOP]
+# python3 layout/rules.py GDS [TOP [NETLIST]]
 #
 # lu_b_um is the largest distance from any point of an N+ area outside an
 # n-well to the nearest p+ tie outside an n-well, as the kit's deck derives
 # both (an isolated p-well counts as p-well). Each wide_space figure is the
 # least space beside a line wider than the bar's width over a parallel run
 # longer than the bar's run; the search reach is printed where no such pair
-# lies within it.
+# lies within it. Given a netlist, every port of its TOP must be labelled in
+# the layout, so that the figures belong to the circuit simulated.
 
 import math
+import re
 import sys
 
 import klayout.db as db
@@ -27,6 +29,7 @@ BARS = [
     ("wide_space_10um_um",      ["metal1", "metal2", "metal3", "metal4", "metal5"], 10.0, 10.0, 5.0),
     ("wide_space_topmetal2_um", ["topmetal2"],                               5.0, 50.0, 20.0),
 ]
+LABEL_PURPOSE = 25
 GRID = 0.005
 CIRCLE_POINTS = 256
 
@@ -98,8 +101,27 @@ def least_space(layout, cell, layers, width, run, reach):
     return found
 
 
-def figures(path, top=None):
+def check_ports(layout, cell, netlist):
+    """Every port of the netlist's subcircuit of cell is a label on metal in the top cell."""
+    try:
+        with open(netlist) as stream:
+            text = stream.read().replace("\n+", " ")
+    except OSError as error:
+        raise RuleError(f"cannot read {netlist}: {error}") from None
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", text)
+    if not found:
+        raise RuleError(f"{netlist} has no subcircuit {cell.name}")
+    labels = {text.string.lower() for index in layout.layer_indexes() if layout.get_info(index).datatype == LABEL_PURPOSE
+              for text in db.Texts(cell.shapes(index)).each()}
+    ports = [word.lower() for word in found[1].split() if "=" not in word]
+    if missing := [port for port in ports if port not in labels]:
+        raise RuleError(f"the layout of {cell.name} labels none of the ports {', '.join(missing)}")
+
+
+def figures(path, top=None, netlist=None):
     layout, cell = load(path, top)
+    if netlist:
+        check_ports(layout, cell, netlist)
     values = {"lu_b_um": latchup_reach(layout, cell)}
     for name, layers, width, run, reach in BARS:
         values[name] = least_space(layout, cell, layers, width, run, reach)
@@ -107,8 +129,8 @@ def figures(path, top=None):
 
 
 def main(arguments):
-    if len(arguments) not in (2, 3):
-        raise SystemExit("usage: rules.py GDS [TOP]")
+    if len(arguments) not in (2, 3, 4):
+        raise SystemExit("usage: rules.py GDS [TOP [NETLIST]]")
     try:
         values = figures(*arguments[1:])
     except RuleError as error:

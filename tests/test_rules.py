@@ -87,3 +87,29 @@ def test_n_plus_without_any_tie_fails(tmp_path):
     _cell(n_plus(0, 0, 1, 1)).write(str(path))
     with pytest.raises(RuleError):
         figures(str(path))
+
+
+# ---------------------------------------------------------------- ports of the netlist
+def labelled_case(tmp_path, labels):
+    import klayout.db as db
+    layout = db.Layout()
+    cell = layout.create_cell("case")
+    cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 1, 1))
+    for text, layer in labels:
+        cell.shapes(layout.layer(layer, 25)).insert(db.DText(text, 0.5, 0.5))
+    path = tmp_path / "labelled.gds"
+    layout.write(str(path))
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(".subckt case vdd out\n.ends case\n")
+    return str(path), str(netlist)
+
+
+def test_every_port_labelled(tmp_path):
+    path, netlist = labelled_case(tmp_path, [("vdd", 8), ("out", 10)])
+    assert "lu_b_um" in figures(path, "case", netlist)
+
+
+def test_unlabelled_port_fails(tmp_path):
+    path, netlist = labelled_case(tmp_path, [("vdd", 8)])
+    with pytest.raises(RuleError, match="out"):
+        figures(path, "case", netlist)

@@ -55,7 +55,7 @@ The top-level subcircuit `bugle_rail` has the ports below.
 
 ## 3 Results
 
-All figures below are from the schematic (no layout is drawn yet), with the
+All whole-rail figures below are from the schematic, with the
 kit's models at the three corners of the specification: tt (1.20 V, 27 C),
 slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). The whole-rail
 figures come from `signoff sim signoff/bugle_rail.toml BENCH --corner CORNER`
@@ -151,6 +151,28 @@ so a step's mean reads short of its settled value and the found code can be
 one step off. The search starts from charged filter capacitors. The block
 benches' results are in `doc/pump_core_bench.rst` and `doc/divider_bench.rst`.
 
+The pump core is drawn (`doc/pump_core_layout.rst`) and signed off on its
+own in `signoff/pump_core.toml`, whose row pump_headroom simulates its
+extracted netlist. The whole-rail runs above predate the drawing, which took
+the wiring estimates out of the pump core's schematic, split each stage
+capacitor into two MIMs and gave the isolation boxes their drawn sizes; the
+whole-rail benches have not been rerun on that schematic. The table below
+gives the pump core's figures from `signoff run signoff/pump_core.toml`
+(2026-12-25, 269 s of CPU) and from `signoff sim signoff/pump_core.toml pump
+--corner CORNER --schematic` the same day.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| pump_headroom, extracted | 2.75 V | 3.056 V | 2.890 V | 3.283 V | met |
+| pump_headroom, schematic | 2.75 V | 3.070 V | 2.917 V | 3.302 V | met |
+| DRC, kit's KLayout decks | 0 | 0 | | | met |
+| LVS, Magic and netgen (own row netgen_match) | match | match | | | met |
+| LVS, signoff's check | match | cannot read an isolbox | | | open, tool row |
+| Wiring capacitance | none | 847.9 fF | | | printed |
+| Area | none | 58,667 um2 | | | printed |
+| LU.b reach (own row) | 20 um | 11.15 um | | | met |
+| Space beside wide Metal1, Metal2 to 5, 10 um lines (own rows) | 0.22, 0.24, 0.6 um | 1.19, 2.80, 2.80 um | | | met |
+
 The table below gives the wall time of each bench in the `signoff sim` runs
 above, seven single-thread simulations at once on 8 cores, each on a core of
 its own, so CPU time is close to these figures.
@@ -180,18 +202,23 @@ search at 27 C and 1.2 V and the four crossings at the tt corner, from its own
 configuration `benches/trim.toml`; `make trim MC=1` adds the five mismatch
 samples. `make probes` regenerates `benches/probes.inc`, the
 generated list of nets that the stress measurement needs, after a change of
-the circuit's nets. `make layout`, `make model` and `make datasheet` are not
+the circuit's nets. `make layout` draws the pump core and writes its GDS and
+extracted netlist under `build/layout` (`doc/pump_core_layout.rst`), `make
+lvs` matches that netlist with the schematic in netgen, and `make picture`
+redraws `doc/pump_core_layout.png`. `make model` and `make datasheet` are not
 built yet and say so.
 
 The project needs `signoff`, the sign-off command installed on this machine,
-and ngspice 45 with libngspice and the IHP SG13G2 kit under `$PDK_ROOT`.
+ngspice 45 with libngspice, KLayout 0.30 (with its Python module), Magic and
+netgen, all of which come with the machine, and the IHP SG13G2 kit under
+`$PDK_ROOT`.
 `signoff run signoff/bugle_rail.toml` runs every bench at every corner and
 judges each figure against the specification's limits in
 `signoff/bugle_rail.limits.toml`. The last line of its output is the verdict,
 and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item
 is on the pending list `signoff/pending`, which CI prints. `.ci/run` installs
-what it uses, runs `make test` and runs `signoff run` on every configuration in
-`signoff/`.
+what it uses, runs `make test`, builds the layout with `make layout` and runs
+`signoff run` on every configuration in `signoff/`.
 
 ## 5 Open items
 
@@ -204,18 +231,22 @@ first-cut clock driver's long-channel delays set
 (`doc/failures/clk_driver_stress.rst`). The trim rows wait for the trim bench
 to enter CI. The model, the control logic rail_ctrl (with the reload of the
 trim code from the chip's non-volatile store at every reset), the pump core's
-layout and its extracted rows, the datasheet, the model, layout and logic
-faults, a short whole-loop bench for the comparator-inputs fault, and the
-negative companion rail are not built yet. In the sign-off run of CI on a
+extracted netlist in the whole-rail benches and the extracted rows there, the
+datasheet, the model and logic faults, a short whole-loop bench for the
+comparator-inputs fault, and the negative companion rail are not built yet. In the sign-off run of CI on a
 clean clone on 2026-12-25 every failing item was on that list, so the run
 ended SIGNOFF OPEN (14 of 25 specification items passed, the planted fault
-was caught). The whole-rail benches take 13 to 20 minutes each, and that
+was caught). signoff's own LVS check cannot read an isolation box, so its
+item for the pump core stands on the list as a tool fault, with the own
+netgen row in its place. The whole-rail benches take 13 to 20 minutes each, and that
 whole CI run took 20 minutes on 8 cores (`doc/failures/bench_cpu_time.rst`).
 
 ## 6 Documents
 
 The design review's findings and their coverage are in
 `doc/design_review.rst`. Each design failure met so far has a short note in
-`doc/failures/`, and the block benches' results are in `doc/`. The design
+`doc/failures/`, and the block benches' results are in `doc/`. The pump
+core's floorplan, extraction and layout results are in
+`doc/pump_core_layout.rst`. The design
 follows High Efficiency MOS Charge Pumps Based on Exponential-Gain Structure
 With Pumping Gain Increase Circuits (Section II.A) for the output stage.
