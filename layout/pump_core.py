@@ -305,6 +305,11 @@ def capacitor_pair(canvas, halves, x, top):
     return outline
 
 
+def all_placed(capacitors, placed):
+    if missing := [device.name for device in capacitors if device not in placed]:
+        raise LayoutError(f"no place in the floorplan for the capacitors {', '.join(missing)}")
+
+
 def by_plate(capacitors, top_net):
     found = [device for device in capacitors if device.nets[0] == top_net]
     if not found:
@@ -330,6 +335,7 @@ def draw_branch(canvas, top):
     auxiliary_device, storage_device = by_plate(capacitors, "na")[0], by_plate(capacitors, "ns")[0]
     auxiliary = place_capacitor(canvas, auxiliary_device, outer_x, column_top - auxiliary_device.size("l"))
     storage = place_capacitor(canvas, storage_device, outer_x, second.top - storage_device.size("l"))
+    all_placed(capacitors, [*by_plate(capacitors, "n1"), *by_plate(capacitors, "n2"), auxiliary_device, storage_device])
 
     # Top plates
     strap(canvas, "n1", first.center().x, first.top - 1.0, top, drops)
@@ -375,6 +381,7 @@ def draw_centre(canvas, top):
     hold = place_capacitor(canvas, hold_device, middle - hold_device.size("w") / 2,
                            reservoir.bottom - MIM_JOINT - hold_device.size("l"))
     canvas.rect("metal5", hold.left - 0.6, hold.top, hold.right + 0.6, reservoir.bottom)
+    all_placed(capacitors, [reference_device, reservoir_device, hold_device])
     if {reference_device.nets[1], reservoir_device.nets[1], hold_device.nets[1]} != {"vpump", "vss"} or \
             reservoir_device.nets[1] != hold_device.nets[1]:
         raise LayoutError("the centre column expects the reference on vpump and the other plates on vss")
