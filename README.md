@@ -158,7 +158,7 @@ the wiring estimates out of the pump core's schematic, split each stage
 capacitor into two MIMs and gave the isolation boxes their drawn sizes; the
 whole-rail benches have not been rerun on that schematic. The table below
 gives the pump core's figures from `signoff run signoff/pump_core.toml`
-(2026-12-25, 269 s of CPU) and from `signoff sim signoff/pump_core.toml pump
+(2026-12-25, 287 s of CPU) and from `signoff sim signoff/pump_core.toml pump
 --corner CORNER --schematic` the same day.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
