@@ -39,7 +39,7 @@ signoff:
 # ---------------------------------------------------------------- generated sources
 # Regenerate after any change of the circuit's nets.
 probes:
-	python3 -m measure.netlist $(SOURCES) > benches/probes.inc
+	python3 -m measure.netlist --drawn xdut.xpump $(SOURCES) > benches/probes.inc
 
 # ---------------------------------------------------------------- layout
 # The GDS and the extracted netlist of the pump core; signoff/pump_core.toml
@@ -47,7 +47,7 @@ probes:
 layout:
 	@mkdir -p $(OUT)/layout
 	klayout -zz -r layout/pump_core.py -rd out=$(OUT)/layout/pump_core.gds
-	python3 layout/extracted.py $(OUT)/layout/pump_core.gds spice/pump_core.spice $(OUT)/layout/pump_core.spice
+	python3 layout/extract.py $(OUT)/layout/pump_core.gds spice/pump_core.spice $(OUT)/layout/pump_core.spice
 
 # netgen match of the extracted devices and isolation boxes; fails on a mismatch.
 lvs:

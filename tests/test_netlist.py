@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from measure.netlist import NetlistError, devices_of, probe_nets
+from measure.netlist import NetlistError, devices_of, drawn_spelling, probe_nets
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -51,3 +51,15 @@ def test_wrong_node_count_fails():
 def test_missing_file_fails():
     with pytest.raises(NetlistError):
         devices_of([os.path.join(CASES, "absent.spice")])
+
+
+# ---------------------------------------------------------------- drawn spelling
+def test_drawn_spelling_flattens_below_the_drawn_instance():
+    assert drawn_spelling("xdut.xpump.xa.n1", "xdut.xpump") == "xdut.xpump.xa_n1"
+    assert drawn_spelling("xdut.xpump.xa.xi.n", "xdut.xpump") == "xdut.xpump.xa_xi_n"
+    assert drawn_spelling("xdut.xpump.vwell", "xdut.xpump") == "xdut.xpump.vwell"
+
+
+def test_drawn_spelling_leaves_other_cells_alone():
+    assert drawn_spelling("xdut.xclk.a.n1", "xdut.xpump") == "xdut.xclk.a.n1"
+    assert drawn_spelling("xdut.xpumpx.a.n1", "xdut.xpump") == "xdut.xpumpx.a.n1"

@@ -1,10 +1,10 @@
 # ============================================================================
-# test_extracted.py -- naming of extracted devices and the netgen summary
+# test_extract.py -- naming of extracted devices and the netgen summary
 # ============================================================================
 
 import pytest
 
-from layout.extracted import assign, mos_line
+from layout.extract import assign, mos_line
 from layout.lvs import counts, main as lvs_main
 
 FINGER = {"w": "4u", "l": "0.45u", "ad": "1p", "pd": "3u", "as": "2p", "ps": "5u"}
