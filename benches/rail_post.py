@@ -10,12 +10,20 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import netlist, rail, stress
 from measure.raw import read_raw
 
-PERIOD      = 40e-9
-FIRST_EDGE  = 10.5e-9
-# Idle keeps its last 4 us: its first fires prime the pump's own nodes from
-# their DC levels, which is start-up, not idling. Startup needs only its
-# final level from its last 1 us, against which it is settled.
-SETTLED     = {"rail": 3e-6, "startup": 1e-6, "idle": 4e-6}
+PERIOD       = 40e-9
+HALF         = PERIOD / 2
+FIRST_EDGE   = 10.5e-9
+# The rail's window runs back from the end until it holds this many fired
+# halves, so that it sees enough of the loop's pattern to bound the ripple.
+WINDOW_FIRES = 30
+# Startup needs only its final level from its last 1 us, against which it is
+# settled. Idle skips its first fires, which prime the pump's own nodes from
+# their DC levels: that is start-up, not idling.
+STARTUP_TAIL = 1e-6
+IDLE_PRIMED  = 1e-6
+IDLE_FIRES   = 3
+# A fire's packet reaches the pin through the filter within about 0.3 us.
+FIRE_SETTLE  = 0.5e-6
 
 
 # ---------------------------------------------------------------- inputs
@@ -43,25 +51,61 @@ def stress_figures(waves, devices):
 
 
 # ---------------------------------------------------------------- regulation
-def regulation_figures(waves, start, bench):
+def fired(waves):
+    return rail.fired_halves(waves.time, waves["xdut.a2"], waves["xdut.b2"], PERIOD,
+                             FIRST_EDGE, waves.time[-1], 0.5 * waves["vdd"][-1])
+
+
+def rail_figures(waves, start):
     time = waves.time
     stop = time[-1]
-    begin = stop - SETTLED[bench]
+    vrail = waves["vrail"]
+    flags = fired(waves)
+    begin = rail.settled_window(flags, FIRST_EDGE, HALF, stop, WINDOW_FIRES)
+    window = flags[int(round((begin - FIRST_EDGE) / HALF)):]
+    vout = rail.mean(time, vrail, begin, stop)
+    report("vout_v", vout)
+    report("ripple_mv", 1e3 * rail.ripple(time, vrail, begin, stop))
+    report("window_us", 1e6 * (stop - begin), f"last {WINDOW_FIRES} fired halves")
+    report("drift_mv", 1e3 * rail.drift(time, vrail, begin, stop),
+           "second half less first half of the window; above 1 mV it is not settled")
+    report("burst", rail.longest_burst(window), "longest run of fired halves in the window")
+    report("fired_share", sum(window) / len(window))
+    # Let a run that never settles fail: its length after enable is no longer
+    # above the 6 us limit, so that lower bound would read as a pass.
+    report("settle_us", 1e6 * rail.settle_time(time, vrail, start, vout))
+    return begin, stop
+
+
+def startup_figures(waves, start):
+    time = waves.time
+    stop = time[-1]
+    begin = stop - STARTUP_TAIL
     vrail = waves["vrail"]
     vout = rail.mean(time, vrail, begin, stop)
     report("vout_v", vout)
     report("ripple_mv", 1e3 * rail.ripple(time, vrail, begin, stop))
-    if bench == "idle":
-        return begin, stop
-    # Let a run that never settles fail: its length after enable is no longer
-    # above the 6 us limit, so that lower bound would read as a pass.
     report("settle_us", 1e6 * rail.settle_time(time, vrail, start, vout))
-    flags = rail.fired_halves(time, waves["xdut.a2"], waves["xdut.b2"], PERIOD,
-                              FIRST_EDGE, stop, 0.5 * waves["vdd"][-1])
-    settled = flags[-int(SETTLED[bench] / (PERIOD / 2)):]
-    report("burst", rail.longest_burst(settled), "longest run of fired halves, settled")
+    settled = fired(waves)[-int(round(STARTUP_TAIL / HALF)):]
+    report("burst", rail.longest_burst(settled), "longest run of fired halves, last 1 us")
     report("fired_share", sum(settled) / len(settled))
     return begin, stop
+
+
+def idle_figures(waves):
+    time = waves.time
+    stop = time[-1]
+    events = [event for event in rail.fire_events(fired(waves), FIRST_EDGE, HALF)
+              if IDLE_PRIMED <= event[0] <= stop - FIRE_SETTLE]
+    if len(events) < IDLE_FIRES:
+        raise rail.MeasureError(f"{len(events)} fires after priming, fewer than {IDLE_FIRES}")
+    events = events[-IDLE_FIRES:]
+    steps = rail.steps_per_fire(time, waves["vrail"], events, FIRE_SETTLE)
+    begin, end = events[0][0], events[-1][0]
+    report("vout_v", rail.mean(time, waves["vrail"], begin, end))
+    report("step_mv", 1e3 * max(steps), f"largest pin step per fired half, last {IDLE_FIRES} fires")
+    report("fire_interval_us", 1e6 * (end - begin) / (IDLE_FIRES - 1))
+    return begin, end
 
 
 def power_figures(waves, begin, stop):
@@ -80,7 +124,12 @@ def main(arguments):
     start = float(arguments[2])
     waves, devices = load(bench)
     stress_figures(waves, devices)
-    begin, stop = regulation_figures(waves, start, bench)
+    if bench == "rail":
+        begin, stop = rail_figures(waves, start)
+    elif bench == "startup":
+        begin, stop = startup_figures(waves, start)
+    else:
+        begin, stop = idle_figures(waves)
     power_figures(waves, begin, stop)
 
 

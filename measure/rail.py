@@ -1,5 +1,5 @@
 # ============================================================================
-# rail.py -- mean, ripple, settling, efficiency and burst of the rail
+# rail.py -- mean, ripple, settling, efficiency and bursts of the rail
 # ============================================================================
 
 import numpy
@@ -56,6 +56,8 @@ def efficiency(time, load_power, supply_power, start, stop):
 
 def fired_halves(time, phase_a, phase_b, period, first_edge, stop, threshold):
     """One flag for each half period: did the branch of that half transfer."""
+    if not len(time) == len(phase_a) == len(phase_b):
+        raise MeasureError("time and phases differ in length")
     flags = []
     half = period / 2
     edge = first_edge
@@ -74,3 +76,42 @@ def longest_burst(flags):
         run = run + 1 if fired else 0
         longest = max(longest, run)
     return longest
+
+
+def settled_window(flags, first_edge, half, stop, fires=30):
+    """Start of the window that ends at stop and holds the last `fires` fired halves."""
+    fired = [index for index, flag in enumerate(flags) if flag]
+    if len(fired) < fires:
+        raise MeasureError(f"{len(fired)} fired halves in the run, fewer than {fires}")
+    begin = first_edge + fired[-fires] * half
+    if begin >= stop:
+        raise MeasureError("window starts after the run")
+    return begin
+
+
+def drift(time, value, start, stop):
+    """Mean of the window's second half less the mean of its first."""
+    middle = start + (stop - start) / 2
+    return mean(time, value, middle, stop) - mean(time, value, start, middle)
+
+
+def fire_events(flags, first_edge, half):
+    """Start time and size of each run of consecutive fired halves."""
+    events = []
+    run = 0
+    for index, fired in enumerate(list(flags) + [False]):
+        if fired:
+            run += 1
+        elif run:
+            events.append((first_edge + (index - run) * half, run))
+            run = 0
+    return events
+
+
+def steps_per_fire(time, value, events, settle):
+    """Rise of value over each event, from its start to its peak within settle, per fired half."""
+    steps = []
+    for start, size in events:
+        t, v = _window(time, value, start, start + settle)
+        steps.append((v.max() - v[0]) / size)
+    return steps

@@ -31,14 +31,16 @@ xm_tail     tail      evaluate  vss        vss        sg13_lv_nmos w=4u    l=0.1
 * ---------------------------------------------------------------- input pair
 * Short and wide: same 4.8 um2 for 2.5 mV pair sigma, half the channel
 * charge per unit of drain capacitance of a 0.6 um device.
-xm_inp      drain_p   inp       tail       vss        sg13_lv_nmos w=24u   l=0.2u  ng=12
+xm_inp      drain_p   ref_gate  tail       vss        sg13_lv_nmos w=24u   l=0.2u  ng=12
 xm_inn      drain_n   inn       tail       vss        sg13_lv_nmos w=24u   l=0.2u  ng=12
 
 * ---------------------------------------------------------------- input balance
-* vfb sits on 4.6 pF of divider capacitance; give inp the like, or the tail's
-* turn-on kicks inp down through the pair's gate capacitance and the
-* comparator decides with about 20 mV of offset.
-xc_balance  inp       vss       cap_cmim   w=45u    l=45u                   $ 3.0 pF
+* The tail's turn-on kicks both gates down through the pair's gate
+* capacitance. vfb holds about 0.75 pF behind the tap select's 20 to 50 kOhm,
+* so give inp the same: a resistor that keeps the reference's source from
+* restoring the gate before the latch decides, and a matching MIM.
+xr_ref      inp       ref_gate  vss        rppd     w=0.5u l=38u b=0       $ 20 kOhm
+xc_balance  ref_gate  vss       cap_cmim   w=22.4u  l=22.4u                 $ 0.76 pF
 
 * ---------------------------------------------------------------- regenerative latch
 xm_latch_np latch_p   latch_n   drain_p    vss        sg13_lv_nmos w=2u    l=0.13u ng=2

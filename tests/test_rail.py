@@ -5,8 +5,9 @@
 import numpy
 import pytest
 
-from measure.rail import (MeasureError, efficiency, fired_halves, longest_burst, mean,
-                          ripple, settle_time)
+from measure.rail import (MeasureError, drift, efficiency, fire_events, fired_halves,
+                          longest_burst, mean, ripple, settle_time, settled_window,
+                          steps_per_fire)
 
 TIME = numpy.linspace(0, 10e-6, 100001)
 
@@ -92,3 +93,72 @@ def test_longest_burst():
     assert longest_burst([True, True, False, True]) == 2
     assert longest_burst([True, False, True, True]) == 2
     assert longest_burst([False, False]) == 0
+
+
+def test_fired_halves_with_unequal_vectors_fails():
+    time, a, b = _phases([1, 0, 1, 1])
+    with pytest.raises(MeasureError):
+        fired_halves(time, a[:-1], b, 40e-9, 0.0, time[-1], 0.6)
+
+
+# ---------------------------------------------------------------- settled window
+def test_window_starts_at_the_thirtieth_fire_from_the_end():
+    flags = [True, False, False, False] * 40
+    begin = settled_window(flags, 10.5e-9, 20e-9, 3.2e-6, fires=30)
+    assert begin == pytest.approx(10.5e-9 + 40 * 20e-9)
+    every_other = [True, False] * 80
+    assert settled_window(every_other, 10.5e-9, 20e-9, 3.2e-6, fires=30) == pytest.approx(
+        10.5e-9 + 100 * 20e-9)
+
+
+def test_window_with_too_few_fires_fails():
+    with pytest.raises(MeasureError):
+        settled_window([True, False] * 29 + [False] * 10, 0.0, 20e-9, 2e-6, fires=30)
+
+
+def test_drift_of_a_ramp_and_its_sign():
+    rising = 2.4 + 1e3 * TIME
+    assert drift(TIME, rising, 2e-6, 6e-6) == pytest.approx(2e-3, rel=1e-3)
+    assert drift(TIME, 4.8 - rising, 2e-6, 6e-6) == pytest.approx(-2e-3, rel=1e-3)
+
+
+def test_drift_of_a_steady_sawtooth_is_nil():
+    value = 2.4 + 0.004 * ((TIME * 5e6) % 1)
+    assert abs(drift(TIME, value, 2e-6, 6e-6)) < 1e-6
+
+
+# ---------------------------------------------------------------- fires at no load
+def test_fire_events_group_consecutive_halves():
+    flags = [False, True, False, False, True, True, False, True]
+    assert fire_events(flags, 10e-9, 20e-9) == [
+        (pytest.approx(30e-9), 1), (pytest.approx(90e-9), 2), (pytest.approx(150e-9), 1)]
+
+
+def _steps(sizes, droop=10e3, tau=80e-9):
+    """Droop of 10 mV/us with a step of each size at 1, 3, 5 ... us. The peak
+    after a step of S comes where S/tau exp(-t/tau) meets the droop."""
+    value = 2.4 - droop * TIME
+    for index, size in enumerate(sizes):
+        at = (2 * index + 1) * 1e-6
+        value += numpy.where(TIME >= at, size * (1 - numpy.exp(-(TIME - at) / tau)), 0.0)
+    return value
+
+
+def test_steps_per_fire_read_each_packet_in_both_orders():
+    events = [(1e-6, 1), (3e-6, 1)]
+    small_first = steps_per_fire(TIME, _steps([0.010, 0.020]), events, 0.5e-6)
+    large_first = steps_per_fire(TIME, _steps([0.020, 0.010]), events, 0.5e-6)
+    assert small_first == pytest.approx([0.00718, 0.01663], abs=1e-4)
+    assert large_first == pytest.approx([0.01663, 0.00718], abs=1e-4)
+    assert max(small_first) == pytest.approx(max(large_first))
+
+
+def test_step_per_fire_divides_by_the_fired_halves():
+    value = _steps([0.020])
+    assert steps_per_fire(TIME, value, [(1e-6, 2)], 0.5e-6)[0] == pytest.approx(
+        steps_per_fire(TIME, value, [(1e-6, 1)], 0.5e-6)[0] / 2)
+
+
+def test_step_past_the_run_fails():
+    with pytest.raises(MeasureError):
+        steps_per_fire(TIME, _steps([0.01]), [(9.8e-6, 1)], 0.5e-6)
