@@ -1,6 +1,6 @@
 bugle_rail whole circuit: regulation with no load
 * ============================================================================
-* idle.sp -- no load, steady regulation from a transient
+* idle.sp -- no load, steady regulation from a transient, 7 us
 * ============================================================================
 
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
@@ -11,7 +11,9 @@ vsupply  supply    0         {vdd}
 rsupply  supply    vdd       1
 vclock   clock_in  0         pulse(0 {vdd} 10n 1n 1n 19n 40n)
 rclock   clock_in  clk       100
-venable  enable_in 0         {vdd}
+* Enable after 20 ns: with the pump enabled at the operating point, Newton
+* finds no solution for the .ic below.
+venable  enable_in 0         pwl(0 0 20n 0 21n {vdd})
 renable  enable_in en        100
 vref     ref_in    0         {vref}
 rref     ref_in    vref      100
@@ -37,7 +39,7 @@ cload    vrail     0         0.5p
 .ic v(vpump)=2.41 v(vrail)=2.40
 
 * ---------------------------------------------------------------- analysis
-.tran 50p 6u 0 250p
+.tran 50p 7u 0 250p
 .include benches/probes.inc
 .save v(vdd) v(clk) v(en) v(vrail) v(vpump) v(pump_req) i(vsupply)
 
