@@ -21,7 +21,7 @@ vtrim0   trim0     0         0
 
 * ---------------------------------------------------------------- filter and divider
 xfilter  0         vpump     vrail     filter
-xdiv     vdd       0         vrail     trim4 trim3 trim2 trim1 trim0 vfb divider
+xdiv     vdd       0         vpump     vrail     trim4 trim3 trim2 trim1 trim0 vfb divider
 * comparator input pair gate, estimated
 cinput   vfb       0         10f
 
