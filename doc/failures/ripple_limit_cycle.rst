@@ -56,3 +56,16 @@ the loop and filter, not at the core. The remedies still to try are a smaller pa
 supply is high (one branch per decision, or stage capacitors split so that
 only part of each fires once vpump is within reach), a larger output
 capacitor, and a divider tap taken partly from vpump to lead the filter's lag.
+
+4 Fix
+=====
+
+The divider takes a lead from vpump (1.95 pF into a node held at vrail by
+40 kOhm, 0.12 pF from it into vfb), so the comparator sees each packet as it
+lands on the reservoir and stops after one fire. The rail bench (``signoff
+sim signoff/bugle_rail.toml rail --corner CORNER``, schematic, 2026-12-25,
+with the pump core whose stage capacitors are split into halves) then fired
+once per decision at every corner, over a window of its last 30 fired halves:
+6.07 mV at tt, 4.33 mV at slow_cold and 7.82 mV at fast_hot, each with a
+drift below 1 mV. The record "Ripple at the pin: run record" gives the other
+figures.

@@ -1,0 +1,98 @@
+==============================
+Ripple at the pin: run record
+==============================
+
+1 Design
+========
+
+The comparator sees vfb from the divider, which takes the rail through its
+resistive ratio and a pump lead: 1.95 pF from vpump into a node held at vrail
+through 40 kOhm of rppd (0.1 us), and 0.12 pF from that node into vfb. Each
+packet therefore reaches vfb as it lands on the 80 pF reservoir, 240 ns
+before the filter passes it to the pin, and the loop stops after one fire. A
+MIM across each divider arm brings a code step's time constant to 0.13 to
+0.16 us, so the rail settles inside the bench and a trim step reads its
+settled value. The divider's block bench record gives its figures.
+
+2 Measurement
+=============
+
+The rail bench (6.3 us, enable at 0.3 us, code 16, 50 uA) measures the ripple
+peak to peak over a window that runs back from the end of the run until it
+holds 30 fired halves. Beside it, it prints the window's length, its drift
+(mean of the second half less mean of the first; above 1 mV the rail is not
+settled), the longest burst of consecutive fired halves and the fired share.
+The idle bench (7 us, no load, enable at 20 ns) skips its first microsecond,
+which primes the pump's own nodes, and prints the largest pin step per fired
+half over the last three fires and the interval between them; its supply
+current is averaged from the first to the last of those fires.
+
+3 Results
+=========
+
+Every run below is ``signoff sim signoff/bugle_rail.toml BENCH --corner
+CORNER`` on 2026-12-25, schematic, with the pump core whose stage capacitors
+are split into halves. The table below gives the rail bench at code 16 and
+50 uA; CPU is the user time of the whole command.
+
+=================  =========  =========  =========
+Figure             tt         slow_cold  fast_hot
+=================  =========  =========  =========
+Ripple             6.07 mV    4.33 mV    7.82 mV
+Window             2.39 us    1.73 us    2.89 us
+Drift              -0.25 mV   -0.63 mV   0.24 mV
+Longest burst      1          1          1
+Fired share        0.252      0.349      0.208
+Output             2.4024 V   2.4009 V   2.4021 V
+Settling to 2%     2.12 us    2.48 us    1.69 us
+Efficiency         49.6%      51.2%      43.7%
+sg13_hv pair       2.61 V     2.28 V     2.74 V
+Well forward bias  -0.42 V    -0.31 V    -0.49 V
+CPU                984 s      1143 s     1009 s
+=================  =========  =========  =========
+
+The ripple limit of 10 mV holds at every corner with one fire per decision;
+the 5 mV stretch holds at slow_cold only. At fast_hot the pump fires every
+fifth half, alternating between branches, and each packet still lifts vpump
+by about 55 mV (39 mV at tt, 29 mV at slow_cold), so the stretch needs a
+smaller packet at high supply.
+
+The table below gives the output at the ends of the supply range at tt (rail
+bench, ``--at vdd=1.14`` and ``--at vdd=1.32``).
+
+========  ========  =======  =====  ======
+Supply    Output    Ripple   Burst  CPU
+========  ========  =======  =====  ======
+1.14 V    2.4014 V  3.60 mV  1      1077 s
+1.20 V    2.4024 V  6.07 mV  1      984 s
+1.32 V    PENDING
+========  ========  =======  =====  ======
+
+The idle bench at tt gave the figures in the table below (828 s of CPU).
+
+======================  ========
+Figure                  tt
+======================  ========
+Pin step per fire       14.4 mV
+Fire interval           1.56 us
+Quiescent current       20.4 uA
+Output between fires    2.4055 V
+======================  ========
+
+Each fire at no load is a single half, which lifts vpump by about 47 mV and
+the pin by 14 mV, the packet shared over the filter's 240 pF. The no-load
+ripple is set by the packet alone.
+
+4 Attempts
+==========
+
+The list below gives the designs that did not meet the ripple limit, each
+with its worst figure.
+
+- First cut, divider compensated from vrail alone, bursts of two to three
+  fires: 15.8 mV at fast_hot over the last 3 us of the 6.3 us rail bench,
+  with vrail creeping 1 mV/us at tt.
+- First cut, 12 us rail bench over its last 4 us: 16.0 mV at fast_hot,
+  13.8 mV at tt.
+- Four pump-core variants under the first loop, at fast_hot: 8.6 to 17.3 mV,
+  recorded in the ripple failure note.
