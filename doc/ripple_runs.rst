@@ -65,8 +65,11 @@ Supply    Output    Ripple   Burst  CPU
 ========  ========  =======  =====  ======
 1.14 V    2.4014 V  3.60 mV  1      1077 s
 1.20 V    2.4024 V  6.07 mV  1      984 s
-1.32 V    PENDING
+1.32 V    2.4044 V  7.35 mV  1      917 s
 ========  ========  =======  =====  ======
+
+The output moves 3.0 mV from 1.14 to 1.32 V, against the 8 mV budgeted for
+the loop's shift of the mean over supply.
 
 The idle bench at tt gave the figures in the table below (828 s of CPU).
 

@@ -30,3 +30,14 @@ frequency as vfb. The rail at tt then regulated at 2.394 V (run to 5.3 us,
 before the stall described in the isolation-well note). The comparator's own
 bench keeps both inputs at 100 ohm, so the rail bench is the run that covers
 this case.
+
+4 Revision with the smaller vfb capacitance
+===========================================
+
+The divider now holds vfb on about 0.75 pF behind the tap select's 20 to
+50 kOhm, so the reference input is balanced to match: 20 kOhm of rppd from
+vref to the input gate, which keeps the reference's source from restoring the
+gate before the latch decides, and 0.76 pF of MIM on the gate. The rail
+bench (``signoff sim signoff/bugle_rail.toml rail --corner CORNER``,
+schematic, 2026-12-25) regulated at 2.4024 V at tt, 2.4009 V at slow_cold and
+2.4021 V at fast_hot against the divider's 2.4001, 2.4002 and 2.3999 V.
