@@ -1,6 +1,6 @@
-=============================
+==============================
 bugle-rail design review table
-=============================
+==============================
 
 1 Findings
 ==========
@@ -322,3 +322,52 @@ and 16 to 22 kOhm at fast_hot, the same as the transmission gates whose NMOS
 is already off there, opening only below about 0.6 V during the ramp when
 vfb follows its capacitors, nor in the lead's shift of the mean over supply,
 5 mV from 1.14 to 1.32 V in the model against the 8 mV budgeted.
+
+4 Results of the covering runs for CR1 to CR6
+=============================================
+
+The lead of CR1, the arm compensation of CR5 and the PMOS-only tap select were
+built; the blanked half of CR2 was not. The table below gives the figure of
+each covering run of section 3 that exists so far. The rail, startup and
+divider figures come from ``signoff sim signoff/bugle_rail.toml BENCH
+--corner CORNER`` on 2026-12-25 (schematic, pump core with its stage
+capacitors split into halves; rail 6.3 us, window of its last 30 fired
+halves); the code 31 run is the slow_cold rail deck that ``signoff sim``
+wrote, with the code's sources set to 31 and run by ngspice alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Item
+     - Run
+     - Result
+   * - CR1
+     - rail and startup at each corner; rail at tt, 1.14 and 1.32 V
+     - one fire per decision at every corner (burst 1); ripple 6.07, 4.33
+       and 7.82 mV, window drift -0.25, -0.63 and 0.24 mV, output 2.4024,
+       2.4009 and 2.4021 V (tt, slow_cold, fast_hot); output 2.4014 V at
+       1.14 V and 2.4044 V at 1.32 V; startup settled in 1.86, 2.28 and
+       1.37 us with burst 1 at each corner
+   * - CR2
+     - rail settling at slow_cold
+     - not built; 2.48 us with both branches
+   * - CR3
+     - rail at fast_hot
+     - 7.82 mV with burst 1, vpump step per fire about 55 mV; the 5 mV
+       stretch is unmet at tt and fast_hot
+   * - CR4
+     - divider AC run, vrail and vpump together, lead alone
+     - ratio at code 16 within 3.1% of DC up to 100 MHz at every corner;
+       lead alone 0.031 to 0.041 at 1 MHz and 0.108 to 0.119 at 10 MHz
+   * - CR5
+     - divider code step 16 to 24
+     - time constant 0.155, 0.159 and 0.125 us; 0.02 to 0.10 mV left
+       1.5 us after the step; the trim bench was not run
+   * - CR6
+     - divider AC run at codes 0 and 31; rail at code 31, slow_cold
+     - AC ratio down to 0.925 of DC at code 0 and up to 1.090 at code 31,
+       with the step's 0.13 to 0.16 us; rail at code 31, slow_cold: output
+       2.5614 V against the divider's 2.5613 V, 8.6 mV of overshoot at
+       3.47 us, settled in 2.92 us, ripple 2.56 mV and drift 0.35 mV over
+       its last 30 fired halves

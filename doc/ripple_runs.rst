@@ -71,6 +71,27 @@ Supply    Output    Ripple   Burst  CPU
 The output moves 3.0 mV from 1.14 to 1.32 V, against the 8 mV budgeted for
 the loop's shift of the mean over supply.
 
+The table below gives the startup bench (supply ramp of 1 us with enable
+high, 5 us), whose ripple is taken over its last 1 us.
+
+=================  =========  =========  =========
+Figure             tt         slow_cold  fast_hot
+=================  =========  =========  =========
+Settling to 2%     1.86 us    2.28 us    1.37 us
+Output             2.4026 V   2.4007 V   2.4021 V
+Ripple, last 1 us  5.67 mV    4.36 mV    7.00 mV
+Longest burst      1          1          1
+sg13_hv pair       2.40 V     2.27 V     2.74 V
+Well forward bias  0.10 V     0.11 V     0.09 V
+CPU                731 s      764 s      698 s
+=================  =========  =========  =========
+
+One rail run at code 31 at slow_cold, the slow_cold rail deck that ``signoff
+sim`` wrote with the code's sources set to 31 and run by ngspice alone
+(1072 s of CPU), regulated at 2.5614 V against the divider's 2.5613 V,
+overshot by 8.6 mV at 3.47 us, settled in 2.92 us, and gave 2.56 mV of
+ripple with a drift of 0.35 mV and burst 1 over its last 30 fired halves.
+
 The idle bench at tt gave the figures in the table below (828 s of CPU).
 
 ======================  ========
