@@ -92,19 +92,20 @@ sim`` wrote with the code's sources set to 31 and run by ngspice alone
 overshot by 8.6 mV at 3.47 us, settled in 2.92 us, and gave 2.56 mV of
 ripple with a drift of 0.35 mV and burst 1 over its last 30 fired halves.
 
-The idle bench at tt gave the figures in the table below (828 s of CPU).
+The idle bench gave the figures in the table below at tt (828 s of CPU) and
+at fast_hot (746 s); the quiescent row holds at tt alone.
 
-======================  ========
-Figure                  tt
-======================  ========
-Pin step per fire       14.4 mV
-Fire interval           1.56 us
-Quiescent current       20.4 uA
-Output between fires    2.4055 V
-======================  ========
+======================  ========  ========
+Figure                  tt        fast_hot
+======================  ========  ========
+Pin step per fire       14.4 mV   20.0 mV
+Fire interval           1.56 us   1.70 us
+Quiescent current       20.4 uA   24.4 uA
+Output between fires    2.4055 V  2.4068 V
+======================  ========  ========
 
-Each fire at no load is a single half, which lifts vpump by about 47 mV and
-the pin by 14 mV, the packet shared over the filter's 240 pF. The no-load
+Each fire at no load is a single half, which at tt lifts vpump by about 47 mV
+and the pin by 14 mV, the packet shared over the filter's 240 pF. The no-load
 ripple is set by the packet alone.
 
 4 Attempts
@@ -119,4 +120,14 @@ with its worst figure.
 - First cut, 12 us rail bench over its last 4 us: 16.0 mV at fast_hot,
   13.8 mV at tt.
 - Four pump-core variants under the first loop, at fast_hot: 8.6 to 17.3 mV,
-  recorded in the ripple failure note.
+  recorded in the note "Ripple at the pin above 10 mV".
+
+Two filters were tried at fast_hot for the 5 mV stretch, each in a copy of
+the fast_hot rail deck that ``signoff sim`` wrote, with only the filter
+changed, run by ngspice alone and measured by the bench's own script.
+Neither is adopted.
+
+- Series arm 3 kOhm in place of 1.5 kOhm: 9.45 mV, burst 1, settling
+  2.23 us (881 s of CPU). The slower filter lets the loop wander more.
+- Output capacitor 240 pF in place of 160 pF: 5.83 mV, burst 1, settling
+  2.23 us (859 s of CPU), at the cost of ten more 8 pF MIM units.
