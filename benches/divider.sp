@@ -62,7 +62,7 @@ echo "span_mv = $&span"
 
 * ---------------------------------------------------------------- AC ratio
 * vrail and vpump move together, as the loop sees them below the filter's
-* pole; the lead path alone is driven from vpump with vrail held. Points 0,
+* pole; the pump lead alone is driven from vpump with vrail held. Points 0,
 * 60 and 80 of the sweep are 1 kHz, 1 MHz and 10 MHz.
 set ac_codes = ( 0 16 31 )
 foreach code $ac_codes

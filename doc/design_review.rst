@@ -326,7 +326,7 @@ vfb follows its capacitors, nor in the lead's shift of the mean over supply,
 4 Results of the covering runs for CR1 to CR6
 =============================================
 
-The lead of CR1, the arm compensation of CR5 and the PMOS-only tap select were
+The pump lead of CR1, the arm compensation of CR5 and the PMOS-only tap select were
 built; the blanked half of CR2 was not. The table below gives the figure of
 each covering run of section 3 that exists so far. The rail, startup and
 divider figures come from ``signoff sim signoff/bugle_rail.toml BENCH

@@ -27,7 +27,7 @@ Port     Direction  Function
 =======  =========  =============================================
 vdd      supply     Code inverters and tap-select wells
 vss      supply     Ground
-vpump    input      Pump output before the filter, for the lead
+vpump    input      Pump output before the filter, for the pump lead
 vrail    input      Rail, divided to vfb
 trim4-0  input      Code, 16 nominal; 0 takes the highest tap
 vfb      output     Divided rail into the comparator
@@ -41,7 +41,7 @@ and loads vfb with 40 fF for the comparator's input pair. It finds the
 setpoint 0.8 V x 2.4 V / v(vfb) at ten codes from operating points. It sweeps
 the AC ratio v(vfb) from 1 kHz to 100 MHz at codes 0, 16 and 31 with vrail
 and vpump driven together, as the loop sees them below the filter's pole,
-and the lead path alone from vpump with vrail held. A transient with vrail
+and the pump lead alone from vpump with vrail held. A transient with vrail
 held then steps trim3 up at 0.5 us from codes 0, 16 and 23, and prints the
 time constant of vfb's relaxation to the new tap (the time constant with
 which the loop's rail follows a code step) and, for 16 to 24, the rail's
