@@ -326,14 +326,14 @@ vfb follows its capacitors, nor in the lead's shift of the mean over supply,
 4 Results of the covering runs for CR1 to CR6
 =============================================
 
-The pump lead of CR1, the arm compensation of CR5 and the PMOS-only tap select were
-built; the blanked half of CR2 was not. The table below gives the figure of
-each covering run of section 3 that exists so far. The rail, startup and
-divider figures come from ``signoff sim signoff/bugle_rail.toml BENCH
---corner CORNER`` on 2026-12-25 (schematic, pump core with its stage
-capacitors split into halves; rail 6.3 us, window of its last 30 fired
-halves); the code 31 run is the slow_cold rail deck that ``signoff sim``
-wrote, with the code's sources set to 31 and run by ngspice alone.
+The pump lead of CR1, the arm compensation of CR5 and the PMOS-only tap select
+were built; the blanked half of CR2 was not. The table below gives the figure
+of each covering run of section 3 that exists so far. The rail, startup and
+divider figures come from ``signoff sim signoff/bugle_rail.toml BENCH --corner
+CORNER`` on 2026-12-25 (schematic, pump core with its stage capacitors split
+into halves; rail 6.3 us, window of its last 30 fired halves); the code 31 run
+is the slow_cold rail deck that ``signoff sim`` wrote, with the code's sources
+set to 31 and run by ngspice alone.
 
 .. list-table::
    :header-rows: 1
