@@ -20,7 +20,7 @@ SOURCES := benches/rail.sp spice/clk_driver.spice spice/pump_core.spice \
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: sim trim test probes signoff layout lvs picture model datasheet clean
+.PHONY: sim trim test probes signoff layout lvs picture model datasheet clean crossings
 
 # ---------------------------------------------------------------- simulation
 sim:
@@ -56,6 +56,24 @@ lvs:
 # Regenerate doc/pump_core_layout.png after a change of the layout.
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=$(OUT)/layout/pump_core.gds -rd png=doc/pump_core_layout.png
+
+# ---------------------------------------------------------------- crossings
+# Each block's shortest bench at the corner crossings and at the sign-off
+# corners, outside CI: one run folder each, two runs at once.
+CROSSINGS         := benches/crossings.toml
+CROSSING_BENCHES  := comparator_tb pump pump_core_device_tb divider filter clk_driver_short_tb
+CROSSING_CORNERS  := tt slow_cold fast_hot ss_cold_low ff_hot_low ff_passives_wcs ss_passives_bcs
+CROSSING_RUNS     := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),crossing/$(b)/$(c)))
+
+crossings:
+	$(MAKE) -j2 -k -Otarget --no-print-directory $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): crossing/%:
+	/usr/bin/time -f "$*: %U s of CPU" \
+	    signoff sim $(CROSSINGS) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+	    --out $(OUT)/crossings/$(subst /,_,$*)
+
+.PHONY: $(CROSSING_RUNS)
 
 # ---------------------------------------------------------------- not built yet
 model datasheet:
