@@ -312,6 +312,11 @@ copy of the ff_hot_low run folder (plain ngspice, 2026-12-25, 42 s of CPU),
 gave 2.582 V and a reverse share of 0.049, so xmf2 is needed there, and the
 mechanism of the loss is not settled.
 
+The drawn core's extracted netlist, run once at that crossing (``signoff sim
+signoff/pump_core.toml pump --corner fast_hot --at vdd=1.14``, 2026-12-25,
+48 s of CPU), gave 2.837 V, 0.087 V above the row, against 2.890 V at
+slow_cold in the pump core's last sign-off run.
+
 The rppd corner does not reach the pump core, so ss_passives_bcs repeats
 slow_cold to the last digit, and ff_passives_wcs differs from fast_hot by the
 MIM corner alone.
@@ -704,7 +709,8 @@ corners.
      - Status
    * - Pump core
      - Least headroom at ff and 1.14 V, 2.853 V at 85 C against 2.917 V at
-       slow_cold, 0.103 V above the 2.75 V of pump_headroom.
+       slow_cold, 0.103 V above the 2.75 V of pump_headroom; 2.837 V on the
+       extracted netlist.
      - met; no sign-off corner holds it
    * - Clock driver
      - Clock edge to phase edge 4.76 ns at ss_hot_low against the 5 ns
@@ -731,8 +737,8 @@ corners.
 
 - No whole-rail bench was run at a crossing. The only such run is the
   README's rail run at ff, 1.32 V and -40 C.
-- Every run is on the schematic. The pump core's extracted netlist was not
-  run at the crossings.
+- Every run is on the schematic, except one run of the pump core's
+  extracted netlist at ff_hot_low (section 3).
 - No mismatch sample was run.
 - The clock driver's rework and the later changes to the comparator and the
   divider are not covered.
