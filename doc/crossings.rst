@@ -48,7 +48,7 @@ and the configuration is not part of CI.
 
 ``benches/blocks/comparator_tb.sp`` drives the StrongARM through 100 ohm with
 10, 1 and 0.2 mV about 0.8 V and once at zero input, on a clock with 0.1 ns
-edges. The table below gives its figures (75 to 85 s of CPU a run).
+edges. The table below gives its figures (74 to 86 s of CPU a run).
 
 .. list-table::
    :header-rows: 1
