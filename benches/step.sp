@@ -1,0 +1,65 @@
+bugle_rail whole circuit: photocurrent steps from a regulated start
+* ============================================================================
+* step.sp -- photocurrent steps 50 to 5 to 50 uA at the pin
+* ============================================================================
+
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
+.include spice/bugle_rail.spice
+
+* ---------------------------------------------------------------- supply and inputs
+vsupply  supply    0         {vdd}
+rsupply  supply    vdd       1
+vclock   clock_in  0         pulse(0 {vdd} 10n 1n 1n 19n 40n)
+rclock   clock_in  clk       100
+venable  enable_in 0         {vdd}
+renable  enable_in en        100
+vref     ref_in    0         {vref}
+rref     ref_in    vref      100
+
+* ---------------------------------------------------------------- trim code 16
+vtrim4   trim4_in  0         {vdd}
+vtrim3   trim3_in  0         0
+vtrim2   trim2_in  0         0
+vtrim1   trim1_in  0         0
+vtrim0   trim0_in  0         0
+rtrim4   trim4_in  trim4     100
+rtrim3   trim3_in  trim3     100
+rtrim2   trim2_in  trim2     100
+rtrim1   trim1_in  trim1     100
+rtrim0   trim0_in  trim0     100
+
+* ---------------------------------------------------------------- device under test
+xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_rail
+
+* ---------------------------------------------------------------- start near regulation
+* Start the isolation wells at vpump too: left to the operating point they
+* float low and every p-well junction forward-biases.
+.ic v(vrail)=2.40 v(vpump)=2.48 v(xdut.xpump.vwell)=2.48 v(xdut.xpump.vhigh)=2.48
+
+* ---------------------------------------------------------------- photodiode load
+* light sets the photocurrent in uA: 50, down to 5 at 1.6 us, back at 1.9 us.
+* The first 1.2 us settle the pump's own nodes from their operating point;
+* at slow_cold 0.8 us left the rail 1.5 mV short.
+vlight   light     0         pwl(0 50 1.6u 50 1.601u 5 1.9u 5 1.901u 50)
+cload    vrail     0         0.5p
+vload    vrail     load      0
+bload    load      0         i = 1u*v(light)*min(1, max(v(load), 0)/0.3)
+
+* ---------------------------------------------------------------- analysis
+.tran 50p 2.6u 0 250p
+.save v(vrail) v(vpump) v(light)
+
+.control
+run
+meas tran vout_v     avg v(vrail) from=1.2u to=1.6u
+meas tran light_max  max v(vrail) from=1.6u to=1.9u
+meas tran dark_min   min v(vrail) from=1.9u to=2.6u
+meas tran vend       avg v(vrail) from=2.2u to=2.6u
+let rise_mv     = 1e3*(light_max - vout_v)
+let dip_mv      = 1e3*(vout_v - dark_min)
+let recovery_mv = 1e3*(vend - vout_v)
+echo "rise_mv = $&rise_mv"
+echo "dip_mv = $&dip_mv"
+echo "recovery_mv = $&recovery_mv"
+.endc
+.end
