@@ -14,8 +14,9 @@ corner_ff := fast_hot
 corner    = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 mismatch  = $(if $(filter 1,$(MC)),--samples $(SAMPLES),--samples 0)
 
-SOURCES := benches/rail.sp spice/clk_driver.spice spice/pump_core.spice \
-           spice/comparator.spice spice/divider.spice spice/filter.spice
+SOURCES := benches/rail.sp spice/clk_driver.spice spice/phase_driver.spice \
+           spice/pump_core.spice spice/comparator.spice spice/divider.spice \
+           spice/filter.spice
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH

@@ -44,6 +44,7 @@ cload    vrail     0         0.5p
 .control
 set filetype = binary
 run
+rusage time accept rejected
 write idle.raw
 .endc
 .end

@@ -34,10 +34,12 @@ def report(name, value, note=""):
 
 
 # ---------------------------------------------------------------- stress
-def stress_figures(waves, devices):
+def stress_figures(waves, devices, wells=True):
     for kind in ("hv", "lv"):
         worst = stress.terminal_stress(devices, waves, kind)
         report(f"vmax_{kind}_v", worst.value, worst.describe())
+    if not wells:
+        return
     well = stress.well_forward_bias(devices, waves)
     report("well_forward_v", well.value, well.describe())
 
@@ -74,11 +76,15 @@ def power_figures(waves, begin, stop):
 
 
 def main(arguments):
-    if len(arguments) != 3 or arguments[1] not in ("rail", "startup", "idle"):
-        raise ValueError("usage: rail_post.py rail|startup|idle START_SECONDS")
+    if len(arguments) != 3 or arguments[1] not in ("rail", "startup", "idle", "clk_driver_tb"):
+        raise ValueError("usage: rail_post.py rail|startup|idle|clk_driver_tb START_SECONDS")
     bench = arguments[1]
     start = float(arguments[2])
     waves, devices = load(bench)
+    # The clock driver's block bench has no rail and no isolation wells.
+    if bench == "clk_driver_tb":
+        stress_figures(waves, devices, wells=False)
+        return
     stress_figures(waves, devices)
     begin, stop = regulation_figures(waves, start, bench)
     power_figures(waves, begin, stop)

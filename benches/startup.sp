@@ -48,6 +48,7 @@ bload    load      0         i = 50u*min(1, max(v(load), 0)/0.3)
 .control
 set filetype = binary
 run
+rusage time accept rejected
 write startup.raw
 .endc
 .end

@@ -1,193 +1,143 @@
 * ============================================================================
-* clk_driver.spice -- gated non-overlapping phase drivers for the pump
+* clk_driver.spice -- gated non-overlapping phase logic for the pump
 * ============================================================================
 *
-* clk_n/clk_buf   buffered clock
-* late/late_n     clock delayed 3 ns: gating latches close on its edges
-* fire/fire_n     late plus two gates: transfer window of branch A / B
-* cmp_clk         XOR of clk_buf and a 3.5 ns copy: pulse after each edge
-* en_hold         en with a 60 ns delayed fall: clears both latches
+* Every device runs from vlogic, an RC-filtered supply below vdd, so that a
+* node kicked past its rail stays inside the 1.32 V device limit. The input,
+* pre-driver, bottom-plate and phase sense stages, which see vdd, the pins'
+* full swing or the pump's kicks, are sg13_hv devices in phase_driver.
 *
-* Branch A latch is open while late is low, branch B while late is high.
-* Each phase pair is an SR-style break-before-make loop: a phase's second
-* edge waits for the sensed 50% point of the other phase of its branch.
+* Branch A's window is clk_buf and late high, branch B's clk_n and late_n
+* high, each gated by pump_req and en. The comparator decides once per clock
+* edge, before late follows that edge, and pump_req holds until the next
+* edge ends the window, so no latch is needed.
 
-.subckt clk_driver vdd vss clk en pump_req a1 a2 b1 b2 cmp_clk
+.subckt clk_driver vdd vss clk_n en_n pump_req a1_low a2_low b1_low b2_low
++ a1_drive a2_drive b1_drive b2_drive cmp_clk vlogic
 
-* ---------------------------------------------------------------- clock buffer
-xm1   clk_n    clk      vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm2   clk_n    clk      vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm3   clk_buf  clk_n    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm4   clk_buf  clk_n    vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+* ---------------------------------------------------------------- local supply
+* The bleeder holds vlogic 33 mV below vdd before the clock runs; the logic's
+* own current adds 20 to 60 mV over corners and load.
+xr_logic  vdd      vlogic   vss     rppd     w=1u   l=10u  b=0      $ 2.6 kOhm
+xr_bleed  vlogic   vss      vss     rppd     w=0.5u l=192u b=0     $ 100 kOhm, 12 uA
+xc_logic  vlogic   vss      cap_cmim w=60u l=60u                   $ 5.6 pF
 
-* ---------------------------------------------------------------- delay line
-xm5   delay1   clk_buf  vss    vss  sg13_lv_nmos w=0.15u l=1.4u    $ long L: delay tracks the comparator
-xm6   delay1   clk_buf  vdd    vdd  sg13_lv_pmos w=0.4u  l=1.4u
-xm7   delay2   delay1   vss    vss  sg13_lv_nmos w=0.15u l=1.4u
-xm8   delay2   delay1   vdd    vdd  sg13_lv_pmos w=0.4u  l=1.4u
-xm9   delay3   delay2   vss    vss  sg13_lv_nmos w=0.15u l=1.4u
-xm10  delay3   delay2   vdd    vdd  sg13_lv_pmos w=0.4u  l=1.4u
-xm11  late     delay3   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm12  late     delay3   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm13  late_n   late     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm14  late_n   late     vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm15  fire     late_n   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm16  fire     late_n   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm17  fire_n   fire     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm18  fire_n   fire     vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+* ---------------------------------------------------------------- clock and enable
+* clk_n and en_n come from phase_driver's sg13_hv input stages on vlogic.
+xm1   en       en_n     vss      vss     sg13_lv_nmos w=0.3u  l=0.13u
+xm2   en       en_n     vlogic   vlogic  sg13_lv_pmos w=0.6u  l=0.13u
+xm3   clk_buf  clk_n    vss      vss     sg13_lv_nmos w=0.6u  l=0.13u
+xm4   clk_buf  clk_n    vlogic   vlogic  sg13_lv_pmos w=1.2u  l=0.13u
 
-* ---------------------------------------------------------------- edge detector
-xm19  pulse_late   fire_n      vss  vss  sg13_lv_nmos w=0.15u l=0.8u   $ sets the 3.5 ns pulse width
-xm20  pulse_late   fire_n      vdd  vdd  sg13_lv_pmos w=0.4u  l=0.8u
-xm21  pulse_late_n pulse_late  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm22  pulse_late_n pulse_late  vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u
-* XNOR: low while clk_buf and pulse_late differ
-xm23  pulse_n  clk_buf      xnor_n1  vss  sg13_lv_nmos w=0.6u  l=0.13u
-xm24  xnor_n1  pulse_late_n vss      vss  sg13_lv_nmos w=0.6u  l=0.13u
-xm25  pulse_n  clk_n        xnor_n2  vss  sg13_lv_nmos w=0.6u  l=0.13u
-xm26  xnor_n2  pulse_late   vss      vss  sg13_lv_nmos w=0.6u  l=0.13u
-xm27  pulse_n  clk_buf      xnor_p1  vdd  sg13_lv_pmos w=1.2u  l=0.13u
-xm28  xnor_p1  pulse_late   vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
-xm29  pulse_n  clk_n        xnor_p2  vdd  sg13_lv_pmos w=1.2u  l=0.13u
-xm30  xnor_p2  pulse_late_n vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
-xm31  cmp_clk  pulse_n      vss      vss  sg13_lv_nmos w=0.6u  l=0.13u  $ 30 fF comparator clock
-xm32  cmp_clk  pulse_n      vdd      vdd  sg13_lv_pmos w=1.2u  l=0.13u
+* ---------------------------------------------------------------- delay to late
+* Weak inverter into a MIM: the delay node is large, so no edge kicks it.
+xm5   delay    clk_buf  vss      vss     sg13_lv_nmos w=0.15u l=0.25u
+xm6   delay    clk_buf  vlogic   vlogic  sg13_lv_pmos w=0.45u l=0.25u
+xc_delay delay vss      cap_cmim w=7u l=7u                         $ 2 ns at tt, 74 fF
+xm7   late     delay    vss      vss     sg13_lv_nmos w=0.3u  l=0.13u
+xm8   late     delay    vlogic   vlogic  sg13_lv_pmos w=0.6u  l=0.13u
+xm9   late_n   late     vss      vss     sg13_lv_nmos w=0.6u  l=0.13u
+xm10  late_n   late     vlogic   vlogic  sg13_lv_pmos w=1.2u  l=0.13u
 
-* ---------------------------------------------------------------- enable hold
-xm33  en_n     en       vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm34  en_n     en       vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm35  en_hold  en_n     vss      vss  sg13_lv_nmos w=0.15u l=8u     $ slow fall: current half completes
-xm36  en_hold  en_n     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm37  vss      en_hold  vss      vss  sg13_lv_nmos w=2u    l=2u     $ hold capacitor
-xm38  hold_n   en_hold  vss      vss  sg13_lv_nmos w=0.15u l=1u     $ long L: slow input, low crowbar
-xm39  hold_n   en_hold  vdd      vdd  sg13_lv_pmos w=0.3u  l=1u
-xm40  en_late  hold_n   vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm41  en_late  hold_n   vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+* ---------------------------------------------------------------- comparator clock
+* High while clk_buf and late differ: a pulse after each clock edge.
+xm11  pulse_n  clk_buf  xnor_n1  vss     sg13_lv_nmos w=0.6u  l=0.13u
+xm12  xnor_n1  late_n   vss      vss     sg13_lv_nmos w=0.6u  l=0.13u
+xm13  pulse_n  clk_n    xnor_n2  vss     sg13_lv_nmos w=0.6u  l=0.13u
+xm14  xnor_n2  late     vss      vss     sg13_lv_nmos w=0.6u  l=0.13u
+xm15  pulse_n  clk_buf  xnor_p1  vlogic  sg13_lv_pmos w=1.2u  l=0.13u
+xm16  xnor_p1  late     vlogic   vlogic  sg13_lv_pmos w=1.2u  l=0.13u
+xm17  pulse_n  clk_n    xnor_p2  vlogic  sg13_lv_pmos w=1.2u  l=0.13u
+xm18  xnor_p2  late_n   vlogic   vlogic  sg13_lv_pmos w=1.2u  l=0.13u
+xm19  cmp_clk  pulse_n  vss      vss     sg13_lv_nmos w=0.6u  l=0.13u  $ 30 fF comparator clock
+xm20  cmp_clk  pulse_n  vlogic   vlogic  sg13_lv_pmos w=1.2u  l=0.13u
 
-* ---------------------------------------------------------------- request gate
-xm42  request_n  pump_req  request_s  vss  sg13_lv_nmos w=0.6u  l=0.13u
-xm43  request_s  en        vss        vss  sg13_lv_nmos w=0.6u  l=0.13u
-xm44  request_n  pump_req  vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm45  request_n  en        vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
-
-* ---------------------------------------------------------------- latch A, open while late is low
-xm46  a_store    request_n  a_in_p1    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm47  a_in_p1    late       vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm48  a_store    request_n  a_in_n1    vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm49  a_in_n1    late_n     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm50  a_store_n  a_store    a_clear_s  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm51  a_clear_s  en_late    vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm52  a_store_n  a_store    vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-xm53  a_store_n  en_late    vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-xm54  a_store    a_store_n  a_keep_p1  vdd  sg13_lv_pmos w=0.3u  l=0.13u
-xm55  a_keep_p1  late_n     vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-xm56  a_store    a_store_n  a_keep_n1  vss  sg13_lv_nmos w=0.15u l=0.13u
-xm57  a_keep_n1  late       vss        vss  sg13_lv_nmos w=0.15u l=0.13u
-
-* ---------------------------------------------------------------- latch B, open while late is high
-xm58  b_store    request_n  b_in_p1    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm59  b_in_p1    late_n     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm60  b_store    request_n  b_in_n1    vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm61  b_in_n1    late       vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm62  b_store_n  b_store    b_clear_s  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm63  b_clear_s  en_late    vss        vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm64  b_store_n  b_store    vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-xm65  b_store_n  en_late    vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-xm66  b_store    b_store_n  b_keep_p1  vdd  sg13_lv_pmos w=0.3u  l=0.13u
-xm67  b_keep_p1  late       vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u
-xm68  b_store    b_store_n  b_keep_n1  vss  sg13_lv_nmos w=0.15u l=0.13u
-xm69  b_keep_n1  late_n     vss        vss  sg13_lv_nmos w=0.15u l=0.13u
+* ---------------------------------------------------------------- request
+xm21  request_n pump_req request_s vss   sg13_lv_nmos w=0.6u  l=0.13u
+xm22  request_s en       vss      vss    sg13_lv_nmos w=0.6u  l=0.13u
+xm23  request_n pump_req vlogic   vlogic sg13_lv_pmos w=0.6u  l=0.13u
+xm24  request_n en       vlogic   vlogic sg13_lv_pmos w=0.6u  l=0.13u
+xm25  request   request_n vss     vss    sg13_lv_nmos w=0.6u  l=0.13u
+xm26  request   request_n vlogic  vlogic sg13_lv_pmos w=1.2u  l=0.13u
 
 * ---------------------------------------------------------------- branch A window
-xm70  a_go_n   a_store  a_go_s   vss  sg13_lv_nmos w=0.6u  l=0.13u
-xm71  a_go_s   fire     vss      vss  sg13_lv_nmos w=0.6u  l=0.13u
-xm72  a_go_n   a_store  vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm73  a_go_n   fire     vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm74  a_go     a_go_n   vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm75  a_go     a_go_n   vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xm27  a_go_n   request  a_go_s1  vss     sg13_lv_nmos w=0.9u  l=0.13u
+xm28  a_go_s1  clk_buf  a_go_s2  vss     sg13_lv_nmos w=0.9u  l=0.13u
+xm29  a_go_s2  late     vss      vss     sg13_lv_nmos w=0.9u  l=0.13u
+xm30  a_go_n   request  vlogic   vlogic  sg13_lv_pmos w=0.6u  l=0.13u
+xm31  a_go_n   clk_buf  vlogic   vlogic  sg13_lv_pmos w=0.6u  l=0.13u
+xm32  a_go_n   late     vlogic   vlogic  sg13_lv_pmos w=0.6u  l=0.13u
+xm33  a_go     a_go_n   vss      vss     sg13_lv_nmos w=0.6u  l=0.13u
+xm34  a_go     a_go_n   vlogic   vlogic  sg13_lv_pmos w=1.2u  l=0.13u
 
 * ---------------------------------------------------------------- branch B window
-xm76  b_go_n   b_store  b_go_s   vss  sg13_lv_nmos w=0.6u  l=0.13u
-xm77  b_go_s   fire_n   vss      vss  sg13_lv_nmos w=0.6u  l=0.13u
-xm78  b_go_n   b_store  vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm79  b_go_n   fire_n   vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm80  b_go     b_go_n   vss      vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm81  b_go     b_go_n   vdd      vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xm35  b_go_n   request  b_go_s1  vss     sg13_lv_nmos w=0.9u  l=0.13u
+xm36  b_go_s1  clk_n    b_go_s2  vss     sg13_lv_nmos w=0.9u  l=0.13u
+xm37  b_go_s2  late_n   vss      vss     sg13_lv_nmos w=0.9u  l=0.13u
+xm38  b_go_n   request  vlogic   vlogic  sg13_lv_pmos w=0.6u  l=0.13u
+xm39  b_go_n   clk_n    vlogic   vlogic  sg13_lv_pmos w=0.6u  l=0.13u
+xm40  b_go_n   late_n   vlogic   vlogic  sg13_lv_pmos w=0.6u  l=0.13u
+xm41  b_go     b_go_n   vss      vss     sg13_lv_nmos w=0.6u  l=0.13u
+xm42  b_go     b_go_n   vlogic   vlogic  sg13_lv_pmos w=1.2u  l=0.13u
 
-* ---------------------------------------------------------------- branch A phase gates
-xm82  a1_gate      a_go_n       a1_gate_s    vss  sg13_lv_nmos w=1u    l=0.13u
-xm83  a1_gate_s    a2_low       vss          vss  sg13_lv_nmos w=1u    l=0.13u
-xm84  a1_gate      a_go_n       vdd          vdd  sg13_lv_pmos w=1u    l=0.13u
-xm85  a1_gate      a2_low       vdd          vdd  sg13_lv_pmos w=1u    l=0.13u
-xm86  a2_gate      a_go         a2_gate_s    vss  sg13_lv_nmos w=1u    l=0.13u
-xm87  a2_gate_s    a1_low       vss          vss  sg13_lv_nmos w=1u    l=0.13u
-xm88  a2_gate      a_go         vdd          vdd  sg13_lv_pmos w=1u    l=0.13u
-xm89  a2_gate      a1_low       vdd          vdd  sg13_lv_pmos w=1u    l=0.13u
+* ---------------------------------------------------------------- phase gates
+* x1 = go_n and x2 sensed low; x2 = go and x1 sensed low: break before make.
+* Each inverter after them drives 380 fF of sg13_hv pre-driver gate.
+xm43  a1_gate  a_go_n   a1_stack vss    sg13_lv_nmos w=2u    l=0.13u
+xm44  a1_stack a2_low  vss      vss     sg13_lv_nmos w=2u    l=0.13u
+xm45  a1_gate  a_go_n   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
+xm46  a1_gate  a2_low   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
+xm47  a1_drive a1_gate  vss      vss     sg13_lv_nmos w=4u    l=0.13u ng=2
+xm48  a1_drive a1_gate  vlogic   vlogic  sg13_lv_pmos w=8u    l=0.13u ng=4
 
-* ---------------------------------------------------------------- a1 driver and sense
-xm90  a1_pre1      a1_gate      vss          vss  sg13_lv_nmos w=1.5u  l=0.13u
-xm91  a1_pre1      a1_gate      vdd          vdd  sg13_lv_pmos w=4u    l=0.13u
-xm92  a1_pre2      a1_pre1      vss          vss  sg13_lv_nmos w=6u    l=0.13u ng=3
-xm93  a1_pre2      a1_pre1      vdd          vdd  sg13_lv_pmos w=15u   l=0.13u ng=3
-xm94  a1           a1_pre2      vss          vss  sg13_lv_nmos w=28u   l=0.13u ng=7     $ 60 ohm, 1 ns edges into 7.6 pF
-xm95  a1           a1_pre2      vdd          vdd  sg13_lv_pmos w=70u   l=0.13u ng=14
-xm96  a1_sense1    a1           vss          vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm97  a1_sense1    a1           vdd          vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm98  a1_sense2    a1_sense1    vss          vss  sg13_lv_nmos w=0.15u l=1u             $ sets the non-overlap
-xm99  a1_sense2    a1_sense1    vdd          vdd  sg13_lv_pmos w=0.4u  l=1u
-xm100 a1_low       a1_sense2    vss          vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm101 a1_low       a1_sense2    vdd          vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xm49  a2_gate  a_go     a2_stack vss    sg13_lv_nmos w=2u    l=0.13u
+xm50  a2_stack a1_low  vss      vss     sg13_lv_nmos w=2u    l=0.13u
+xm51  a2_gate  a_go     vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
+xm52  a2_gate  a1_low   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
+xm53  a2_drive a2_gate  vss      vss     sg13_lv_nmos w=4u    l=0.13u ng=2
+xm54  a2_drive a2_gate  vlogic   vlogic  sg13_lv_pmos w=8u    l=0.13u ng=4
 
-* ---------------------------------------------------------------- a2 driver and sense
-xm102 a2_pre1      a2_gate      vss          vss  sg13_lv_nmos w=1.5u  l=0.13u
-xm103 a2_pre1      a2_gate      vdd          vdd  sg13_lv_pmos w=4u    l=0.13u
-xm104 a2_pre2      a2_pre1      vss          vss  sg13_lv_nmos w=6u    l=0.13u ng=3
-xm105 a2_pre2      a2_pre1      vdd          vdd  sg13_lv_pmos w=15u   l=0.13u ng=3
-xm106 a2           a2_pre2      vss          vss  sg13_lv_nmos w=28u   l=0.13u ng=7     $ 60 ohm, 1 ns edges into 7.6 pF
-xm107 a2           a2_pre2      vdd          vdd  sg13_lv_pmos w=70u   l=0.13u ng=14
-xm108 a2_sense1    a2           vss          vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm109 a2_sense1    a2           vdd          vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm110 a2_sense2    a2_sense1    vss          vss  sg13_lv_nmos w=0.15u l=1u             $ sets the non-overlap
-xm111 a2_sense2    a2_sense1    vdd          vdd  sg13_lv_pmos w=0.4u  l=1u
-xm112 a2_low       a2_sense2    vss          vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm113 a2_low       a2_sense2    vdd          vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xm55  b1_gate  b_go_n   b1_stack vss    sg13_lv_nmos w=2u    l=0.13u
+xm56  b1_stack b2_low  vss      vss     sg13_lv_nmos w=2u    l=0.13u
+xm57  b1_gate  b_go_n   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
+xm58  b1_gate  b2_low   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
+xm59  b1_drive b1_gate  vss      vss     sg13_lv_nmos w=4u    l=0.13u ng=2
+xm60  b1_drive b1_gate  vlogic   vlogic  sg13_lv_pmos w=8u    l=0.13u ng=4
 
-* ---------------------------------------------------------------- branch B phase gates
-xm114 b1_gate      b_go_n       b1_gate_s    vss  sg13_lv_nmos w=1u    l=0.13u
-xm115 b1_gate_s    b2_low       vss          vss  sg13_lv_nmos w=1u    l=0.13u
-xm116 b1_gate      b_go_n       vdd          vdd  sg13_lv_pmos w=1u    l=0.13u
-xm117 b1_gate      b2_low       vdd          vdd  sg13_lv_pmos w=1u    l=0.13u
-xm118 b2_gate      b_go         b2_gate_s    vss  sg13_lv_nmos w=1u    l=0.13u
-xm119 b2_gate_s    b1_low       vss          vss  sg13_lv_nmos w=1u    l=0.13u
-xm120 b2_gate      b_go         vdd          vdd  sg13_lv_pmos w=1u    l=0.13u
-xm121 b2_gate      b1_low       vdd          vdd  sg13_lv_pmos w=1u    l=0.13u
+xm61  b2_gate  b_go     b2_stack vss    sg13_lv_nmos w=2u    l=0.13u
+xm62  b2_stack b1_low  vss      vss     sg13_lv_nmos w=2u    l=0.13u
+xm63  b2_gate  b_go     vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
+xm64  b2_gate  b1_low   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
+xm65  b2_drive b2_gate  vss      vss     sg13_lv_nmos w=4u    l=0.13u ng=2
+xm66  b2_drive b2_gate  vlogic   vlogic  sg13_lv_pmos w=8u    l=0.13u ng=4
 
-* ---------------------------------------------------------------- b1 driver and sense
-xm122 b1_pre1      b1_gate      vss          vss  sg13_lv_nmos w=1.5u  l=0.13u
-xm123 b1_pre1      b1_gate      vdd          vdd  sg13_lv_pmos w=4u    l=0.13u
-xm124 b1_pre2      b1_pre1      vss          vss  sg13_lv_nmos w=6u    l=0.13u ng=3
-xm125 b1_pre2      b1_pre1      vdd          vdd  sg13_lv_pmos w=15u   l=0.13u ng=3
-xm126 b1           b1_pre2      vss          vss  sg13_lv_nmos w=28u   l=0.13u ng=7     $ 60 ohm, 1 ns edges into 7.6 pF
-xm127 b1           b1_pre2      vdd          vdd  sg13_lv_pmos w=70u   l=0.13u ng=14
-xm128 b1_sense1    b1           vss          vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm129 b1_sense1    b1           vdd          vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm130 b1_sense2    b1_sense1    vss          vss  sg13_lv_nmos w=0.15u l=1u             $ sets the non-overlap
-xm131 b1_sense2    b1_sense1    vdd          vdd  sg13_lv_pmos w=0.4u  l=1u
-xm132 b1_low       b1_sense2    vss          vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm133 b1_low       b1_sense2    vdd          vdd  sg13_lv_pmos w=0.6u  l=0.13u
+* ---------------------------------------------------------------- stack nodes
+* Load each node between stacked devices with a small MIM: with junctions
+* alone, a falling gate kicked a released node 0.2 V below ground.
+xc_s1  request_s vss cap_cmim w=4u l=4u                          $ 25 fF each
+xc_s2  a_go_s1   vss cap_cmim w=4u l=4u
+xc_s3  a_go_s2   vss cap_cmim w=4u l=4u
+xc_s4  b_go_s1   vss cap_cmim w=4u l=4u
+xc_s5  b_go_s2   vss cap_cmim w=4u l=4u
+xc_s6  a1_stack vss cap_cmim w=4u l=4u
+xc_s7  a2_stack vss cap_cmim w=4u l=4u
+xc_s8  b1_stack vss cap_cmim w=4u l=4u
+xc_s9  b2_stack vss cap_cmim w=4u l=4u
+xc_s10 xnor_n1   vss cap_cmim w=4u l=4u
+xc_s11 xnor_n2   vss cap_cmim w=4u l=4u
+xc_s12 xnor_p1   vss cap_cmim w=4u l=4u
+xc_s13 xnor_p2   vss cap_cmim w=4u l=4u
 
-* ---------------------------------------------------------------- b2 driver and sense
-xm134 b2_pre1      b2_gate      vss          vss  sg13_lv_nmos w=1.5u  l=0.13u
-xm135 b2_pre1      b2_gate      vdd          vdd  sg13_lv_pmos w=4u    l=0.13u
-xm136 b2_pre2      b2_pre1      vss          vss  sg13_lv_nmos w=6u    l=0.13u ng=3
-xm137 b2_pre2      b2_pre1      vdd          vdd  sg13_lv_pmos w=15u   l=0.13u ng=3
-xm138 b2           b2_pre2      vss          vss  sg13_lv_nmos w=28u   l=0.13u ng=7     $ 60 ohm, 1 ns edges into 7.6 pF
-xm139 b2           b2_pre2      vdd          vdd  sg13_lv_pmos w=70u   l=0.13u ng=14
-xm140 b2_sense1    b2           vss          vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm141 b2_sense1    b2           vdd          vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xm142 b2_sense2    b2_sense1    vss          vss  sg13_lv_nmos w=0.15u l=1u             $ sets the non-overlap
-xm143 b2_sense2    b2_sense1    vdd          vdd  sg13_lv_pmos w=0.4u  l=1u
-xm144 b2_low       b2_sense2    vss          vss  sg13_lv_nmos w=0.3u  l=0.13u
-xm145 b2_low       b2_sense2    vdd          vdd  sg13_lv_pmos w=0.6u  l=0.13u
+* ---------------------------------------------------------------- wiring estimate
+cw_clk     clk_buf   vss  3f
+cw_late    late      vss  3f
+cw_late_n  late_n    vss  3f
+cw_clk_n   clk_n     vss  3f
+cw_request request   vss  2f
+cw_a_go    a_go      vss  2f
+cw_a_go_n  a_go_n    vss  2f
+cw_b_go    b_go      vss  2f
+cw_b_go_n  b_go_n    vss  2f
+cw_cmp     cmp_clk   vss  5f
 
 .ends clk_driver
