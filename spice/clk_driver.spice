@@ -82,34 +82,34 @@ xm42  b_go     b_go_n   vlogic   vlogic  sg13_lv_pmos w=1.2u  l=0.13u
 
 * ---------------------------------------------------------------- phase gates
 * x1 = go_n and x2 sensed low; x2 = go and x1 sensed low: break before make.
-* Each inverter after them drives 380 fF of sg13_hv pre-driver gate.
-xm43  a1_gate  a_go_n   a1_stack vss    sg13_lv_nmos w=2u    l=0.13u
-xm44  a1_stack a2_low  vss      vss     sg13_lv_nmos w=2u    l=0.13u
+* Each inverter after them drives 190 fF of sg13_hv pre-driver gate.
+xm43  a1_gate  a_go_n   a1_stack vss    sg13_lv_nmos w=3u    l=0.13u ng=2
+xm44  a1_stack a2_low  vss      vss     sg13_lv_nmos w=3u    l=0.13u ng=2
 xm45  a1_gate  a_go_n   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
 xm46  a1_gate  a2_low   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
-xm47  a1_drive a1_gate  vss      vss     sg13_lv_nmos w=4u    l=0.13u ng=2
-xm48  a1_drive a1_gate  vlogic   vlogic  sg13_lv_pmos w=8u    l=0.13u ng=4
+xm47  a1_drive a1_gate  vss      vss     sg13_lv_nmos w=3u    l=0.13u ng=2
+xm48  a1_drive a1_gate  vlogic   vlogic  sg13_lv_pmos w=6u    l=0.13u ng=3
 
-xm49  a2_gate  a_go     a2_stack vss    sg13_lv_nmos w=2u    l=0.13u
-xm50  a2_stack a1_low  vss      vss     sg13_lv_nmos w=2u    l=0.13u
+xm49  a2_gate  a_go     a2_stack vss    sg13_lv_nmos w=3u    l=0.13u ng=2
+xm50  a2_stack a1_low  vss      vss     sg13_lv_nmos w=3u    l=0.13u ng=2
 xm51  a2_gate  a_go     vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
 xm52  a2_gate  a1_low   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
-xm53  a2_drive a2_gate  vss      vss     sg13_lv_nmos w=4u    l=0.13u ng=2
-xm54  a2_drive a2_gate  vlogic   vlogic  sg13_lv_pmos w=8u    l=0.13u ng=4
+xm53  a2_drive a2_gate  vss      vss     sg13_lv_nmos w=3u    l=0.13u ng=2
+xm54  a2_drive a2_gate  vlogic   vlogic  sg13_lv_pmos w=6u    l=0.13u ng=3
 
-xm55  b1_gate  b_go_n   b1_stack vss    sg13_lv_nmos w=2u    l=0.13u
-xm56  b1_stack b2_low  vss      vss     sg13_lv_nmos w=2u    l=0.13u
+xm55  b1_gate  b_go_n   b1_stack vss    sg13_lv_nmos w=3u    l=0.13u ng=2
+xm56  b1_stack b2_low  vss      vss     sg13_lv_nmos w=3u    l=0.13u ng=2
 xm57  b1_gate  b_go_n   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
 xm58  b1_gate  b2_low   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
-xm59  b1_drive b1_gate  vss      vss     sg13_lv_nmos w=4u    l=0.13u ng=2
-xm60  b1_drive b1_gate  vlogic   vlogic  sg13_lv_pmos w=8u    l=0.13u ng=4
+xm59  b1_drive b1_gate  vss      vss     sg13_lv_nmos w=3u    l=0.13u ng=2
+xm60  b1_drive b1_gate  vlogic   vlogic  sg13_lv_pmos w=6u    l=0.13u ng=3
 
-xm61  b2_gate  b_go     b2_stack vss    sg13_lv_nmos w=2u    l=0.13u
-xm62  b2_stack b1_low  vss      vss     sg13_lv_nmos w=2u    l=0.13u
+xm61  b2_gate  b_go     b2_stack vss    sg13_lv_nmos w=3u    l=0.13u ng=2
+xm62  b2_stack b1_low  vss      vss     sg13_lv_nmos w=3u    l=0.13u ng=2
 xm63  b2_gate  b_go     vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
 xm64  b2_gate  b1_low   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u
-xm65  b2_drive b2_gate  vss      vss     sg13_lv_nmos w=4u    l=0.13u ng=2
-xm66  b2_drive b2_gate  vlogic   vlogic  sg13_lv_pmos w=8u    l=0.13u ng=4
+xm65  b2_drive b2_gate  vss      vss     sg13_lv_nmos w=3u    l=0.13u ng=2
+xm66  b2_drive b2_gate  vlogic   vlogic  sg13_lv_pmos w=6u    l=0.13u ng=3
 
 * ---------------------------------------------------------------- stack nodes
 * Load each node between stacked devices with a small MIM: with junctions
