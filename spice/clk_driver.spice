@@ -82,7 +82,7 @@ xm42  b_go     b_go_n   vlogic   vlogic  sg13_lv_pmos w=1.2u  l=0.13u
 
 * ---------------------------------------------------------------- phase gates
 * x1 = go_n and x2 sensed low; x2 = go and x1 sensed low: break before make.
-* Each inverter after them drives 190 fF of sg13_hv pre-driver gate.
+* Each inverter after them drives 290 fF of sg13_hv pre-driver gate.
 xm43  a1_gate  a_go_n   a1_stack vss    sg13_lv_nmos w=3u    l=0.13u ng=2
 xm44  a1_stack a2_low  vss      vss     sg13_lv_nmos w=3u    l=0.13u ng=2
 xm45  a1_gate  a_go_n   vlogic   vlogic  sg13_lv_pmos w=2u    l=0.13u

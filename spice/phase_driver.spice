@@ -10,15 +10,15 @@
 .subckt phase_stage vdd vss vlogic drive phase low
 
 * ---------------------------------------------------------------- pre-driver
-* Taper of about 4 into 0.8 pF of output gate. drive swings to vlogic only,
+* Taper of about 4 into 1.2 pF of output gate. drive swings to vlogic only,
 * which keeps xmp2 off by 0.6 V of threshold.
 xmp1  boost  drive  vss    vss    sg13_hv_nmos w=36u  l=0.45u ng=6
 xmp2  boost  drive  vdd    vdd    sg13_hv_pmos w=90u  l=0.40u ng=18
 
 * ---------------------------------------------------------------- bottom-plate stage
-* About 90 ohm down and 110 ohm up at slow_cold into 9 pF of pump capacitor:
-* 2 ns edges. Twice the width gave 1 ns edges but cost 5 points of efficiency
-* in gate charge.
+* About 60 ohm down and 75 ohm up at slow_cold into 9 pF of pump capacitor.
+* A third more width gave faster edges but cost two points of efficiency at
+* tt in gate charge.
 xmo1  phase  boost  vss    vss    sg13_hv_nmos w=120u l=0.45u ng=24
 xmo2  phase  boost  vdd    vdd    sg13_hv_pmos w=375u l=0.40u ng=75
 

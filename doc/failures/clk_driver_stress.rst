@@ -32,6 +32,20 @@ a MIM capacitor and every gate a pass gate driven from full inverters. It
 reached 1.22 V at tt and 1.34 V at fast_hot on that bench, with the bottom-plate
 drivers' own pairs still at the supply. In the whole rail, its operating point
 did not converge at slow_cold or at fast_hot, with a 1e12 or a 1e10 ohm node
-shunt, so it was not taken in; the committed driver is the first cut. The
-driver's block bench waits for that rework, and the item is in the pending
-list.
+shunt, so it was not taken in.
+
+Attempt 3 is the committed driver. Its logic runs from vlogic (2.6 kOhm of
+rppd from vdd, 5.6 pF of MIM and a 100 kOhm bleeder, which holds vlogic
+33 mV below vdd before the clock runs) and uses static gates only, without
+a latch: the comparator's decision holds from shortly after one clock edge
+to the next, so each branch's window is the clock and its 2 ns delayed copy
+gated by pump_req and en. Every delay is an inverter into a MIM, and every
+node between stacked devices carries a 25 fF MIM, which keeps the released
+nodes from being kicked below ground. The stages that see vdd, a pin or a
+phase are sg13_hv devices in phase_driver: the level shifters of clk and en,
+the pre-drivers, the bottom-plate stages and the phase sense NMOS. The
+driver has 102 PSP devices in place of 145. The whole rail's operating
+point with vdd up did not converge with it either
+(Whole-rail operating point does not solve), so the rail and idle benches ramp their
+supply before enable.
+

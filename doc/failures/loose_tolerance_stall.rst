@@ -1,0 +1,37 @@
+=====================================================
+Loose tolerances stall at the isolation-box diode
+=====================================================
+
+1 Failure
+=========
+
+With reltol 1e-3, vntol 1e-6, abstol 1e-12 and trtol 7 the rail bench with
+the reworked clock driver ran through at tt in 284 s of CPU (41,992 accepted
+and 9,698 rejected time points), but stopped with timestep too small at
+0.47 us at fast_hot (xpump.xa.xi1, dinner) and at 0.90 us at slow_cold
+(xpump.xa.xi1, dinneredge), 0.17 and 0.60 us after enable (``signoff sim
+signoff/bugle_rail.toml rail``, schematic, 2026-12-25). The first cut had
+stopped at the same device, and at node vdd with the isolation boxes left
+out.
+
+2 Cause
+=======
+
+The kit's p-well to deep n-well junction of the isolation box is a diode
+with 500 kOhm (dinner) or 50 kOhm (dinneredge) of series resistance, a
+saturation current near 1e-19 A, a breakdown slope of 0.1 and no junction
+capacitance. Its inner node therefore has no capacitance at all, and its
+voltage is set in each Newton step by a femtoampere current through the
+series resistance. The stop needs trtol 7: with reltol 1e-3 and trtol 1
+(vntol 1e-7, abstol 1e-13) the same bench at fast_hot ran through. The
+driver's share of the cause was cut in the rework: the bottom-plate edges
+are slower (sg13_hv stages of about 60 ohm at slow_cold), vdd has 16 pF of
+MIM inside phase_driver, and the logic runs from an RC-filtered supply, but
+with trtol 7 the bench still stops. The diode sits inside the drawn pump
+core, so no cure in the circuit was found within the clock driver.
+
+3 Fix
+=====
+
+None in the circuit. The rail bench keeps trtol 1 and takes reltol 1e-3
+where that was shown to run through (section 3 of the bench cost record).
