@@ -24,19 +24,108 @@ with ``rusage time accept rejected`` after the transient. CPU is the user
 time of the run. The machine carried other simulations at the same time, so
 wall time is not given. The table below gives each run.
 
-RESULTS_TABLE
+==================  =========  ===========  ==========  ==========  ==========  ======================
+Bench, corner       Circuit    Tolerances   CPU         Accepted    Rejected    Run folder
+==================  =========  ===========  ==========  ==========  ==========  ======================
+rail, tt            first cut  reltol 1e-4  1279 s      138,157     53,581      before_rail_tt
+rail, fast_hot      first cut  reltol 1e-4  1191 s      132,044     49,745      before_rail_fast_hot
+rail, tt            rework     reltol 1e-3  530 s       75,928      27,910      new7_rail_tt
+rail, slow_cold     rework     reltol 1e-3  632 s       79,874      30,683      new7_rail_slow_cold
+rail, fast_hot      rework     reltol 1e-3  535 s *     71,729      25,191      optC
+rail, tt            rework     reltol 1e-4  RAILTT_CPU  RAILTT_ACC  RAILTT_REJ  new8_rail_tt_committed
+rail, fast_hot      rework     reltol 1e-4  974 s       139,832     53,985      new6_rail_fast_hot
+startup, tt         rework     reltol 1e-4  STTT_CPU    STTT_ACC    STTT_REJ    new8_startup_tt
+startup, slow_cold  rework     reltol 1e-4  893 s       125,643     49,917      new5_startup_slow_cold
+startup, fast_hot   rework     reltol 1e-4  737 s       105,755     40,030      new5_startup_fast_hot
+idle, tt            rework     reltol 1e-4  IDLE_CPU    IDLE_ACC    IDLE_REJ    new9_idle_tt
+==================  =========  ===========  ==========  ==========  ==========  ======================
+
+The circuit "first cut" is the rail before the clock driver rework, with
+its supply at vdd from the start, and "rework" the present one. Every run
+uses gear, vntol 1e-7, abstol 1e-13 and trtol 1 with the reltol given. Run
+folders are under build/ of the working tree and are not kept. The run marked * is plain ngspice on the deck that signoff wrote for
+new4_rail_fast_hot, with the rail bench's options, and gives ngspice's own
+analysis time. The first cut's startup and idle benches were not rerun:
+their wall times in the sign-off runs of the same day were 13.7 and 13.0
+minutes (startup, tt and fast_hot) and 13.4 minutes (idle, tt). The divider
+and noise benches (operating points, AC and .noise) take 1 to 2 s and were
+not rerun.
+
+The rail bench now takes 8.8 to 10.5 CPU-minutes a corner against 20 to 21
+before, which misses the 6-minute target. Startup keeps the committed
+tolerances and takes 12 to 15 minutes, against a target of 5.
 
 3 Tolerances
 ============
 
-TOLERANCES
+The table below gives the tolerance variants of the rail bench with the
+reworked circuit (runs of 2026-12-25 as above; vntol 1e-6 and abstol 1e-12
+where trtol is 7).
+
+====================  ====================  ===============  ===============
+Tolerances            tt                    slow_cold        fast_hot
+====================  ====================  ===============  ===============
+reltol 1e-3, trtol 7  284 s, 41,992 points  stop at 0.90 us  stop at 0.47 us
+reltol 1e-3, trtol 1  530 s                 632 s            535 s
+reltol 1e-4, trtol 1  RAILTT_CPU            not run          974 s
+====================  ====================  ===============  ===============
+
+Both stops name the isolation box of the first stage (doc/failures, Loose
+tolerances stall at the isolation-box diode). The rail bench takes reltol
+1e-3 with trtol 1, which ran through at every corner; startup and idle keep
+the committed tolerances, since reltol 1e-3 was not run on them.
 
 4 Agreement
 ===========
 
-AGREEMENT
+The table below compares the rail bench at reltol 1e-3 with the same
+circuit at the committed tolerances, over the last 3 us (vpump's step is the
+mean rise of vpump over each fired transfer in that window).
+
+===================  =========  =========  ==============  ==============
+Figure               tt, 1e-4   tt, 1e-3   fast_hot, 1e-4  fast_hot, 1e-3
+===================  =========  =========  ==============  ==============
+vout                 RTT_VOUT   2.39831 V  2.39977 V       2.40028 V
+fired share          RTT_SHARE  0.260      0.207           0.207
+longest burst        RTT_BURST  3          2               2
+vpump step per fire  RTT_STEP   38.66 mV   54.56 mV        54.26 mV
+efficiency           RTT_EFF    37.14 %    32.74 %         32.83 %
+sg13_lv pair         RTT_LV     1.2003 V   1.3202 V        1.3202 V
+sg13_hv pair         RTT_HV     2.3759 V   2.4179 V        2.4183 V
+ripple               RTT_RIP    17.98 mV   16.13 mV        16.04 mV
+===================  =========  =========  ==============  ==============
+
+At fast_hot every figure agrees within the bounds set for the change: vout
+within 0.51 mV, the same share and burst, the step within 0.6 %, efficiency
+within 0.1 point and stress within 0.5 mV.
 
 5 Device stress
 ===============
 
-STRESS
+The table below gives the worst sg13_lv terminal pair of the whole rail and
+of the clock driver alone (clk_driver and phase_driver) with the reworked
+circuit, from the runs of section 2; ff_m40 is the rail bench at fast_hot
+with the temperature at -40 C (``--at temp=-40``, folder new7_rail_ff_m40),
+run once outside CI.
+
+==================  ==================  =================================  ======================
+Bench, corner       Worst sg13_lv pair  Device, pair, nets                 Clock driver's worst
+==================  ==================  =================================  ======================
+rail, tt            1.2003 V            xdiv.xi4p d-s (s4b, vdd)           1.163 V, xclk.xm21 g-b
+rail, slow_cold     1.1548 V            xcmp.xm_set_bn d-s (set_bar, vss)  1.121 V, xclk.xm21 g-b
+rail, fast_hot      1.3202 V            xdiv.xi3n d-s (s3b, vss)           1.278 V, xclk.xm21 g-b
+rail, ff_m40        1.3205 V            xdiv.xi4p d-s (s4b, vdd)                          1.298 V, xclk.xm61 d-s
+startup, tt         STTT_LV             STTT_DEV                           STTT_DRV
+startup, slow_cold  1.1590 V            xcmp.xm_set_bn d-s (set_bar, vss)  1.120 V, xclk.xm21 g-b
+startup, fast_hot   1.3202 V            xdiv.xi3n d-s (s3b, vss)           1.278 V, xclk.xm21 g-b
+==================  ==================  =================================  ======================
+
+The clock driver's worst pair is pump_req, the comparator's output, against
+the bulk of the request gate (xclk.xm21, pump_req to vss). The first cut
+read 1.75, 1.65 and 1.94 V at tt, slow_cold and fast_hot, all in the clock
+driver. At fast_hot the figure is now set by the divider's code inverters,
+which sit across vdd and vss: vdd rises 0.2 mV above its 1.32 V
+source while the sg13_hv bottom-plate stages return charge to it (1.32019 V
+at most in the rail bench at fast_hot, against 1.32001 V with the first
+cut), so the row stays 0.2 mV over its limit. Any sg13_lv device across the
+raw supply meets the limit with no margin at fast_hot.

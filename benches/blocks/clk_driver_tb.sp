@@ -2,8 +2,8 @@ clk_driver block bench: phase timing, non-overlap and stress
 * ============================================================================
 * clk_driver_tb.sp -- clock driver and phase driver into pump capacitors
 * ============================================================================
-* pump_req follows each third clock edge by 1.5 ns, as the comparator's
-* output does, so both branches fire twice in a row and then rest.
+* pump_req toggles 1.5 ns after every third clock edge, as the comparator's
+* output would, so three halves fire and three rest.
 
 * ---------------------------------------------------------------- supply and inputs
 vsupply  supply    0         {vdd}

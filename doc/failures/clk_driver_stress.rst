@@ -49,3 +49,35 @@ point with vdd up did not converge with it either
 (Whole-rail operating point does not solve), so the rail and idle benches ramp their
 supply before enable.
 
+
+The clock driver's block bench (benches/blocks/clk_driver.toml: both cells
+into 9.9 pF per phase, pump_req toggling 1.5 ns after every third clock edge,
+5 ps steps) gave the figures in the table below (``signoff sim
+benches/blocks/clk_driver.toml clk_driver_tb``, 2026-12-25). The gap is the
+shortest time between the 50% points of the two phases of a branch, the start
+the longest time from a clock edge to the first phase's 50% point.
+
+BLOCK_TABLE
+
+In the whole rail the clock driver's worst sg13_lv pair is 1.163 V at tt,
+1.121 V at slow_cold and 1.278 V at fast_hot (pump_req to the bulk of the
+request gate), and the sg13_lv rows are now set by other blocks (see the bench
+cost record, section 5). The rework costs elsewhere. The start is longer than
+the first cut's 3.7 ns at slow_cold on the same load, because the sg13_hv
+stages are slower, and the sg13_hv gates and the bleeder draw 60 to 70 uA more
+from the supply at 50 uA of load. The table below compares the rail bench of
+the first cut with the rework (reltol 1e-4 for the first cut, 1e-3 for the
+rework; same runs as the bench cost record).
+
+==============  =============  ==========  ===================  ================
+Figure          tt, first cut  tt, rework  fast_hot, first cut  fast_hot, rework
+==============  =============  ==========  ===================  ================
+efficiency      48.2 %         37.1 %      43.5 %               32.8 %
+supply current  207.9 uA       269.5 uA    209.4 uA             277.5 uA
+ripple          14.5 mV        18.0 mV     16.1 mV              16.0 mV
+settling        2.12 us        2.19 us     1.69 us              1.72 us
+vout            2.3988 V       2.3983 V    2.3995 V             2.4003 V
+==============  =============  ==========  ===================  ================
+
+At slow_cold the rework reads 38.4 % efficiency, 18.5 mV of ripple and
+2.75 us of settling; the first cut was not rerun there.

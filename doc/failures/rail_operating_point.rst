@@ -50,3 +50,9 @@ enables at 0.3 us as before. Its operating point is then the unpowered
 circuit, which solves at once, and the pump's floating nodes start from a
 state that a powered-up part can have. Settling is still measured from
 enable. The idle bench starts the same way.
+
+The ramp costs margin on the own row well_forward: the first stage's
+p-well stands up to 0.24 V (tt), 0.20 V (slow_cold) and 0.26 V (fast_hot)
+forward of its well at the end of the ramp, against 0.3 V, where the first
+cut's rail bench read -0.42 and -0.49 V at tt and fast_hot. The startup
+bench, whose ramp takes 1 us, reads 0.10 to 0.17 V.
