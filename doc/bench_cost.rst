@@ -32,12 +32,12 @@ rail, fast_hot      first cut  reltol 1e-4  1191 s      132,044     49,745      
 rail, tt            rework     reltol 1e-3  530 s       75,928      27,910      new7_rail_tt
 rail, slow_cold     rework     reltol 1e-3  632 s       79,874      30,683      new7_rail_slow_cold
 rail, fast_hot      rework     reltol 1e-3  535 s *     71,729      25,191      optC
-rail, tt            rework     reltol 1e-4  RAILTT_CPU  RAILTT_ACC  RAILTT_REJ  new8_rail_tt_committed
+rail, tt            rework     reltol 1e-4  1104 s      151,995     58,701      new8_rail_tt_committed
 rail, fast_hot      rework     reltol 1e-4  974 s       139,832     53,985      new6_rail_fast_hot
-startup, tt         rework     reltol 1e-4  STTT_CPU    STTT_ACC    STTT_REJ    new8_startup_tt
+startup, tt         rework     reltol 1e-4  830 s    114,848    43,545    new8_startup_tt
 startup, slow_cold  rework     reltol 1e-4  893 s       125,643     49,917      new5_startup_slow_cold
 startup, fast_hot   rework     reltol 1e-4  737 s       105,755     40,030      new5_startup_fast_hot
-idle, tt            rework     reltol 1e-4  IDLE_CPU    IDLE_ACC    IDLE_REJ    new9_idle_tt
+idle, tt            rework     reltol 1e-4  735 s       107,139     39,764      new9_idle_tt
 ==================  =========  ===========  ==========  ==========  ==========  ======================
 
 The circuit "first cut" is the rail before the clock driver rework, with
@@ -49,11 +49,13 @@ analysis time. The first cut's startup and idle benches were not rerun:
 their wall times in the sign-off runs of the same day were 13.7 and 13.0
 minutes (startup, tt and fast_hot) and 13.4 minutes (idle, tt). The divider
 and noise benches (operating points, AC and .noise) take 1 to 2 s and were
-not rerun.
+not rerun. The idle run read 2.578 V and 42.5 uA, which is not idle
+regulation (failure note Whole-rail operating point does not solve).
 
-The rail bench now takes 8.8 to 10.5 CPU-minutes a corner against 20 to 21
-before, which misses the 6-minute target. Startup keeps the committed
-tolerances and takes 12 to 15 minutes, against a target of 5.
+With the committed tolerances the rail bench now takes 16 to 18 CPU-minutes
+at tt and fast_hot against 20 to 21 before, and startup 12 to 15 minutes. Both miss
+their targets of 6 and 5 minutes. Reltol 1e-3 brings the rail bench to 8.8
+to 10.5 minutes, still above the target, and is not taken (section 3).
 
 3 Tolerances
 ============
@@ -67,13 +69,13 @@ Tolerances            tt                    slow_cold        fast_hot
 ====================  ====================  ===============  ===============
 reltol 1e-3, trtol 7  284 s, 41,992 points  stop at 0.90 us  stop at 0.47 us
 reltol 1e-3, trtol 1  530 s                 632 s            535 s
-reltol 1e-4, trtol 1  RAILTT_CPU            not run          974 s
+reltol 1e-4, trtol 1  1104 s                not run          974 s
 ====================  ====================  ===============  ===============
 
-Both stops name the isolation box of the first stage (doc/failures, Loose
-tolerances stall at the isolation-box diode). The rail bench takes reltol
-1e-3 with trtol 1, which ran through at every corner; startup and idle keep
-the committed tolerances, since reltol 1e-3 was not run on them.
+Both stops name the isolation box of the first stage (failure note Loose
+tolerances stall at the isolation-box diode). Reltol 1e-3 with trtol 1 ran
+through at every corner and halves the cost, but it did not agree with
+reltol 1e-4 at tt (section 4), so every whole-rail bench keeps reltol 1e-4.
 
 4 Agreement
 ===========
@@ -85,19 +87,23 @@ mean rise of vpump over each fired transfer in that window).
 ===================  =========  =========  ==============  ==============
 Figure               tt, 1e-4   tt, 1e-3   fast_hot, 1e-4  fast_hot, 1e-3
 ===================  =========  =========  ==============  ==============
-vout                 RTT_VOUT   2.39831 V  2.39977 V       2.40028 V
-fired share          RTT_SHARE  0.260      0.207           0.207
-longest burst        RTT_BURST  3          2               2
-vpump step per fire  RTT_STEP   38.66 mV   54.56 mV        54.26 mV
-efficiency           RTT_EFF    37.14 %    32.74 %         32.83 %
-sg13_lv pair         RTT_LV     1.2003 V   1.3202 V        1.3202 V
-sg13_hv pair         RTT_HV     2.3759 V   2.4179 V        2.4183 V
-ripple               RTT_RIP    17.98 mV   16.13 mV        16.04 mV
+vout                 2.39856 V  2.39831 V  2.39977 V       2.40028 V
+fired share          0.247      0.260      0.207           0.207
+longest burst        3          3          2               2
+vpump step per fire  38.67 mV   38.66 mV   54.56 mV        54.26 mV
+efficiency           38.71 %    37.14 %    32.74 %         32.83 %
+sg13_lv pair         1.2014 V   1.2003 V   1.3202 V        1.3202 V
+sg13_hv pair         2.3741 V   2.3759 V   2.4179 V        2.4183 V
+ripple               17.49 mV   17.98 mV   16.13 mV        16.04 mV
 ===================  =========  =========  ==============  ==============
 
 At fast_hot every figure agrees within the bounds set for the change: vout
 within 0.51 mV, the same share and burst, the step within 0.6 %, efficiency
-within 0.1 point and stress within 0.5 mV.
+within 0.1 point and stress within 0.5 mV. At tt vout (0.25 mV), burst, the
+step (0.03 %) and stress (1.8 mV) agree, but the looser run fired 39 halves
+of 150 in place of 37, and its efficiency reads 1.57 points lower, outside
+the one point allowed. The loop's firing pattern moves with small numerical
+differences, so the tt pair does not show agreement.
 
 5 Device stress
 ===============
@@ -114,8 +120,8 @@ Bench, corner       Worst sg13_lv pair  Device, pair, nets                 Clock
 rail, tt            1.2003 V            xdiv.xi4p d-s (s4b, vdd)           1.163 V, xclk.xm21 g-b
 rail, slow_cold     1.1548 V            xcmp.xm_set_bn d-s (set_bar, vss)  1.121 V, xclk.xm21 g-b
 rail, fast_hot      1.3202 V            xdiv.xi3n d-s (s3b, vss)           1.278 V, xclk.xm21 g-b
-rail, ff_m40        1.3205 V            xdiv.xi4p d-s (s4b, vdd)                          1.298 V, xclk.xm61 d-s
-startup, tt         STTT_LV             STTT_DEV                           STTT_DRV
+rail, ff_m40        1.3205 V            xdiv.xi4p d-s (s4b, vdd)           1.298 V, xclk.xm61 d-s
+startup, tt         1.2018 V            xcmp.xm_set_bn d-s (set_bar, vss)  1.165 V, xclk.xm21 g-b
 startup, slow_cold  1.1590 V            xcmp.xm_set_bn d-s (set_bar, vss)  1.120 V, xclk.xm21 g-b
 startup, fast_hot   1.3202 V            xdiv.xi3n d-s (s3b, vss)           1.278 V, xclk.xm21 g-b
 ==================  ==================  =================================  ======================

@@ -57,11 +57,25 @@ benches/blocks/clk_driver.toml clk_driver_tb``, 2026-12-25). The gap is the
 shortest time between the 50% points of the two phases of a branch, the start
 the longest time from a clock edge to the first phase's 50% point.
 
-BLOCK_TABLE
+=================  =======  ========  ============  ============  =======  ===============
+Corner             Gap      Start     sg13_lv pair  sg13_hv pair  vlogic   Run folder
+=================  =======  ========  ============  ============  =======  ===============
+tt                 2.06 ns  9.06 ns   1.185 V       1.266 V       1.058 V  blk13_tt
+slow_cold          3.44 ns  11.97 ns  1.127 V       1.266 V       1.011 V  blk12_slow_cold
+fast_hot           1.05 ns  6.04 ns   1.306 V       1.377 V       1.170 V  blk12_fast_hot
+ff, 1.32 V, -40 C  1.11 ns  4.67 ns   1.306 V       1.393 V       1.185 V  blk13_ffm40
+=================  =======  ========  ============  ============  =======  ===============
+
+The sg13_lv figure is set by the clock level shifter's pull-up (xphase.xmc5,
+gate to source) at the first clock edge, when vlogic has only the bleeder's
+drop. vlogic is the mean from 60 to 300 ns; its drop of 0.13 to 0.15 V at
+tt and fast_hot comes from the bench's firing rate of one half in two, and
+is smaller in the rail. No branch fired in a half with pump_req low.
 
 In the whole rail the clock driver's worst sg13_lv pair is 1.163 V at tt,
 1.121 V at slow_cold and 1.278 V at fast_hot (pump_req to the bulk of the
-request gate), and the sg13_lv rows are now set by other blocks (see the bench
+request gate), and 1.298 V at ff, 1.32 V and -40 C (a stacked node of the b2
+phase gate), and the sg13_lv rows are now set by other blocks (see the bench
 cost record, section 5). The rework costs elsewhere. The start is longer than
 the first cut's 3.7 ns at slow_cold on the same load, because the sg13_hv
 stages are slower, and the sg13_hv gates and the bleeder draw 60 to 70 uA more

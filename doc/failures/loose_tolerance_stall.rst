@@ -23,7 +23,7 @@ saturation current near 1e-19 A, a breakdown slope of 0.1 and no junction
 capacitance. Its inner node therefore has no capacitance at all, and its
 voltage is set in each Newton step by a femtoampere current through the
 series resistance. The stop needs trtol 7: with reltol 1e-3 and trtol 1
-(vntol 1e-7, abstol 1e-13) the same bench at fast_hot ran through. The
+(vntol 1e-7, abstol 1e-13) the same bench ran through at every corner. The
 driver's share of the cause was cut in the rework: the bottom-plate edges
 are slower (sg13_hv stages of about 60 ohm at slow_cold), vdd has 16 pF of
 MIM inside phase_driver, and the logic runs from an RC-filtered supply, but
@@ -33,5 +33,7 @@ core, so no cure in the circuit was found within the clock driver.
 3 Fix
 =====
 
-None in the circuit. The rail bench keeps trtol 1 and takes reltol 1e-3
-where that was shown to run through (section 3 of the bench cost record).
+None in the circuit. Reltol 1e-3 with trtol 1 ran through at every corner
+in about half the CPU time, but its fired share and efficiency at tt did not
+agree with reltol 1e-4 (bench cost record, sections 3 and 4), so the
+whole-rail benches keep reltol 1e-4 and trtol 1.

@@ -49,7 +49,16 @@ clock and trim inputs following the supply as in the startup bench, and
 enables at 0.3 us as before. Its operating point is then the unpowered
 circuit, which solves at once, and the pump's floating nodes start from a
 state that a powered-up part can have. Settling is still measured from
-enable. The idle bench starts the same way.
+enable.
+
+The idle bench was given the same ramp, with en following the supply and
+its filter started at 2.40 V. It ran, but read 2.578 V and 42.5 uA at tt
+(``signoff sim signoff/bugle_rail.toml idle --corner tt``, 2026-12-25,
+against 40 uA): the pump fires while the rail already stands at its set
+point, the rail overshoots, and the window sees its slow decay, not idle
+regulation. The vlogic bleeder adds 12 uA to the quiescent current as well.
+This is open: the idle bench needs a start that regulates before its
+window.
 
 The ramp costs margin on the own row well_forward: the first stage's
 p-well stands up to 0.24 V (tt), 0.20 V (slow_cold) and 0.26 V (fast_hot)
