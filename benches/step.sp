@@ -3,21 +3,24 @@ bugle_rail whole circuit: photocurrent steps from a regulated start
 * step.sp -- photocurrent steps 50 to 5 to 50 uA at the pin
 * ============================================================================
 
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-3 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
 .include spice/bugle_rail.spice
 
 * ---------------------------------------------------------------- supply and inputs
-vsupply  supply    0         {vdd}
+* The supply ramps up in 0.1 us, so that the operating point is the
+* unpowered circuit; en, the clock and the code follow it.
+vsupply  supply    0         pwl(0 0 0.1u {vdd})
 rsupply  supply    vdd       1
-vclock   clock_in  0         pulse(0 {vdd} 10n 1n 1n 19n 40n)
+vshape   shape     0         pulse(0 1 10n 1n 1n 19n 40n)
+bclock   clock_in  0         v = v(supply)*v(shape)
 rclock   clock_in  clk       100
-venable  enable_in 0         {vdd}
+benable  enable_in 0         v = v(supply)
 renable  enable_in en        100
 vref     ref_in    0         {vref}
 rref     ref_in    vref      100
 
 * ---------------------------------------------------------------- trim code 16
-vtrim4   trim4_in  0         {vdd}
+btrim4   trim4_in  0         v = v(supply)
 vtrim3   trim3_in  0         0
 vtrim2   trim2_in  0         0
 vtrim1   trim1_in  0         0
