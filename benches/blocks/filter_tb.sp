@@ -2,10 +2,11 @@ bugle_rail filter drop, pole and capacitances
 * ============================================================================
 * filter_tb.sp -- pi filter drop, pole and capacitances
 * ============================================================================
-* The first copy carries the rail's load (50 uA, 0.5 pF, divider at code 16)
-* and gives the drop and the transfer from vpump to vrail. The other two
-* copies take each capacitance from the node's impedance at 100 MHz, where
-* the 1.5 kOhm arm is a hundred times the capacitor's reactance.
+* The first copy carries the rail's load (50 uA, 0.5 pF, divider at code 16
+* with its pump lead on vpump) and gives the drop and the transfer from vpump
+* to vrail. The other two copies take each capacitance from the node's
+* impedance at 100 MHz, where the 1.5 kOhm arm is a hundred times the
+* capacitor's reactance.
 
 * ---------------------------------------------------------------- supply
 vsupply  vdd       0         {vdd}
@@ -18,7 +19,7 @@ vtrim3   trim3     0         0
 vtrim2   trim2     0         0
 vtrim1   trim1     0         0
 vtrim0   trim0     0         0
-xdiv     vdd       0         vrail     trim4 trim3 trim2 trim1 trim0 vfb divider
+xdiv     vdd       0         vpump     vrail     trim4 trim3 trim2 trim1 trim0 vfb divider
 cinput   vfb       0         10f                                 $ comparator input pair, estimated
 cload    vrail     0         0.5p
 iload    vrail     0         50u
