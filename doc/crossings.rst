@@ -36,19 +36,34 @@ channels and the pump core's switches are slowest, and ff_cold_high the fast
 process when cold, where edges are fastest.
 
 Every figure below comes from ``signoff sim benches/crossings.toml BENCH
---corner CORNER``, run on 2026-12-25 on the schematic, with the blocks as
-they stood at commit 6ca5a06. Later changes to the comparator and the
-divider are not covered, and the clock driver is the first cut (section 6).
-A row named in a table is an own row of ``benches/crossings.toml``, which
-signoff sim judges at each run. No limit of the specification was changed,
-and the configuration is not part of CI.
+--corner CORNER``, run on 2026-12-25 on the schematic. The pump core's
+figures (section 3) are from the blocks as they stood at commit 6ca5a06; the
+pump core and its bench have not changed since. The comparator, divider,
+filter and clock driver figures are from the circuit of commit dc946de, with
+the reworked clock driver and its phase_driver cell, the divider with its
+pump lead and per-arm compensation, and the comparator with its reference
+input balanced by 20 kOhm and 0.76 pF; ``make crossings
+CROSSING_BENCHES="..." OUT=...`` ran them into ``build/r2/crossings`` and
+``build/r3/crossings``. A row named in a table is an own row of
+``benches/crossings.toml``, which signoff sim judges at each run. No limit of
+the specification was changed, and the configuration is not part of CI.
 
 2 Comparator
 ============
 
 ``benches/blocks/comparator_tb.sp`` drives the StrongARM through 100 ohm with
 10, 1 and 0.2 mV about 0.8 V and once at zero input, on a clock with 0.1 ns
-edges. The table below gives its figures (74 to 86 s of CPU a run).
+edges. It steps the reference input, which now sits behind 20 kOhm and
+0.76 pF, so the input no longer alternates at the pair
+(``doc/failures/comparator_bench_reference_input.rst``). On the balanced
+comparator it gave no decision time at any of the nine corners ("the measure
+td found nothing"), and the rows comparator_stress and comparator_decision
+were not measured (76 to 83 s of CPU a run). A bench that holds the
+reference and steps the feedback input is not yet part of the project, so
+the balanced comparator is not covered here.
+
+The table below is kept from the comparator before its reference input was
+balanced (commit 6ca5a06, 74 to 86 s of CPU a run).
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +169,7 @@ edges. The table below gives its figures (74 to 86 s of CPU a run).
      - 52.7 mV
      - 35.5 mV
 
-The comparator works at every crossing. Its slowest decision, 1.84 ns at
+Before the balance the comparator worked at every crossing. Its slowest decision, 1.84 ns at
 0.2 mV, is at slow_cold, and its widest terminal pair, 1.291 V, is at
 ff_cold_high, 29 mV inside the limit. At the cold slow corners the released
 nodes move 81 to 83 mV above the local supply, against 30 mV when hot. At
@@ -321,12 +336,20 @@ The rppd corner does not reach the pump core, so ss_passives_bcs repeats
 slow_cold to the last digit, and ff_passives_wcs differs from fast_hot by the
 MIM corner alone.
 
+The case at ff and 1.14 V is now the own row pump_headroom_low_supply of the
+pump core's sign-off configuration. The pump bench drives the core from
+phase sources, so it does not see the reworked clock driver, and the
+headroom was not rechecked behind the new driver's phases.
+
 4 Divider
 =========
 
 ``benches/divider.sp`` finds the setpoint 0.8 V x 2.4 V / v(vfb) from
-operating points at seven codes and sweeps the AC ratio at code 16. The
-table below gives its figures (about 1.3 s of CPU a run).
+operating points at ten codes, sweeps the AC ratio at codes 0, 16 and 31 with
+vrail and vpump driven together and the pump lead alone from vpump, and steps
+trim3 up from codes 0, 16 and 23 with vrail held. Lowest and highest are the
+extremes of the AC ratio over 1 kHz to 100 MHz, relative to 1 kHz. The table
+below gives its figures (9 to 12 s of CPU a run).
 
 .. list-table::
    :header-rows: 1
@@ -356,11 +379,11 @@ table below gives its figures (about 1.3 s of CPU a run).
      - 2.4002 V
      - 2.3999 V
      - 2.3996 V
-     - 2.4000 V
+     - 2.3999 V
      - 2.4009 V
      - 2.3990 V
      - 2.4007 V
-     - 2.3991 V
+     - 2.3990 V
    * - Setpoint, code 31
      - 2.5616 V
      - 2.5613 V
@@ -372,91 +395,170 @@ table below gives its figures (about 1.3 s of CPU a run).
      - 2.5595 V
      - 2.5642 V
    * - Step, code 15 to 16 (row: 8 to 12 mV)
-     - 10.06 mV
+     - 10.05 mV
      - 10.02 mV
      - 10.11 mV
-     - 10.12 mV
-     - 10.11 mV
+     - 10.13 mV
+     - 10.10 mV
      - 9.91 mV
      - 10.26 mV
      - 9.89 mV
      - 10.26 mV
    * - Step, code 16 to 17 (row: 8 to 12 mV)
-     - 10.13 mV
+     - 10.14 mV
      - 10.11 mV
-     - 10.17 mV
-     - 10.22 mV
+     - 10.16 mV
+     - 10.21 mV
      - 10.17 mV
      - 9.96 mV
      - 10.34 mV
-     - 9.97 mV
-     - 10.34 mV
+     - 9.96 mV
+     - 10.35 mV
    * - Span, code 0 to 31 (row: 300 mV)
      - 312.8 mV
      - 312.0 mV
      - 314.1 mV
      - 315.3 mV
      - 314.1 mV
-     - 307.8 mV
+     - 307.7 mV
      - 319.3 mV
      - 307.7 mV
      - 319.3 mV
-   * - Ratio at 1 kHz
-     - 0.33329
+   * - Ratio, code 16, 1 kHz
      - 0.33330
-     - 0.33317
+     - 0.33330
+     - 0.33318
      - 0.33338
-     - 0.33317
-     - 0.33298
+     - 0.33319
+     - 0.33300
      - 0.33347
      - 0.33316
-     - 0.33341
-   * - Ratio at 1 MHz
-     - 0.33470
-     - 0.33291
-     - 0.33185
-     - 0.33527
-     - 0.33204
-     - 0.33568
      - 0.33342
-     - 0.33257
-     - 0.33220
-   * - Ratio at 10 MHz
-     - 0.33786
-     - 0.33765
-     - 0.33423
-     - 0.33932
-     - 0.33444
-     - 0.33817
-     - 0.33749
-     - 0.33714
-     - 0.33471
-   * - Highest ratio
-     - 0.35157
-     - 0.35164
-     - 0.35014
-     - 0.35205
-     - 0.35022
-     - 0.35119
-     - 0.35165
-     - 0.35152
-     - 0.35045
+   * - Code 16, lowest over the sweep
+     - 0.993
+     - 0.969
+     - 0.971
+     - 0.993
+     - 0.967
+     - 1.000
+     - 0.970
+     - 0.968
+     - 0.970
+   * - Code 16, highest over the sweep
+     - 1.004
+     - 1.000
+     - 1.000
+     - 1.004
+     - 1.000
+     - 1.023
+     - 1.000
+     - 1.000
+     - 1.000
+   * - Code 0, lowest over the sweep
+     - 0.948
+     - 0.925
+     - 0.928
+     - 0.946
+     - 0.925
+     - 0.968
+     - 0.923
+     - 0.925
+     - 0.926
+   * - Code 31, highest over the sweep
+     - 1.090
+     - 1.079
+     - 1.079
+     - 1.090
+     - 1.078
+     - 1.100
+     - 1.080
+     - 1.079
+     - 1.080
+   * - Lead alone, 1 MHz
+     - 0.041
+     - 0.041
+     - 0.031
+     - 0.042
+     - 0.031
+     - 0.049
+     - 0.033
+     - 0.041
+     - 0.030
+   * - Lead alone, 10 MHz
+     - 0.115
+     - 0.119
+     - 0.108
+     - 0.122
+     - 0.107
+     - 0.114
+     - 0.119
+     - 0.116
+     - 0.109
+   * - Step time constant, 0 to 8
+     - 0.156 us
+     - 0.157 us
+     - 0.127 us
+     - 0.160 us
+     - 0.126 us
+     - 0.184 us
+     - 0.133 us
+     - 0.159 us
+     - 0.125 us
+   * - Step time constant, 16 to 24
+     - 0.155 us
+     - 0.159 us
+     - 0.125 us
+     - 0.163 us
+     - 0.124 us
+     - 0.181 us
+     - 0.135 us
+     - 0.159 us
+     - 0.124 us
+   * - Step time constant, 23 to 31
+     - 0.155 us
+     - 0.162 us
+     - 0.124 us
+     - 0.166 us
+     - 0.123 us
+     - 0.180 us
+     - 0.139 us
+     - 0.160 us
+     - 0.124 us
+   * - Residual 1.5 us after 16 to 24
+     - 0.09 mV
+     - 0.10 mV
+     - 0.02 mV
+     - 0.10 mV
+     - 0.02 mV
+     - 0.22 mV
+     - 0.03 mV
+     - 0.11 mV
+     - 0.02 mV
 
 Every own row of the divider holds at every crossing. The passives move the
-setpoint at code 16 by -1.0 mV (ss_passives_bcs) to +0.9 mV
-(ff_passives_wcs) and the span from 307.7 to 319.3 mV, so the span keeps at
-least 7.7 mV above its 300 mV row.
+setpoint at code 16 from 2.3990 V (ss_passives_bcs) to 2.4009 V
+(ff_passives_wcs), and the span keeps at least 7.7 mV above its 300 mV row
+(ss_hot_low and ff_passives_wcs). The compensation follows the passives'
+corners but does not hold them apart: with both rppd and MIM at wcs the
+ratio at code 16 rises 2.3 % above its DC value, against at most 0.4 %
+elsewhere, the code step's time constant grows to 0.18 us, against 0.12 to
+0.17 us, and the residual 1.5 us after a step from 16 to 24 to 0.22 mV,
+against at most 0.11 mV. That stays inside the 0.3 us that finding CR5 of
+the design review asks for. At code 31 the highest ratio is 1.078 to 1.100,
+and at code 0 the lowest 0.923 to 0.968, the extremes again at
+ff_passives_wcs and ss_passives_bcs.
 
 5 Filter
 ========
 
 No bench of the filter alone existed, so ``benches/blocks/filter_tb.sp`` was
 written for this check. It drives vpump from a source at 2.49 V, loads vrail
-with 50 uA, 0.5 pF and the divider at code 16, and gives the drop from an
-operating point and the transfer from vpump to vrail from an AC sweep. Two
-more copies of the filter give the reservoir and output capacitance from
-each node's impedance at 100 MHz. The table below gives its figures (about
-1.2 s of CPU a run).
+with 50 uA, 0.5 pF and the divider at code 16 with its pump lead on vpump,
+and gives the drop from an operating point and the transfer from vpump to
+vrail from an AC sweep. Two more copies of the filter give the reservoir and
+output capacitance from each node's impedance at 100 MHz. The table below
+gives its figures with the divider of commit dc946de (about 1 s of CPU a
+run).
 
 .. list-table::
    :header-rows: 1
@@ -522,54 +624,61 @@ each node's impedance at 100 MHz. The table below gives its figures (about
      - 145.1 pF
      - 145.1 pF
    * - Pole, vpump to vrail
-     - 0.661 MHz
-     - 0.674 MHz
-     - 0.805 MHz
-     - 0.666 MHz
-     - 0.805 MHz
-     - 0.543 MHz
-     - 0.819 MHz
-     - 0.662 MHz
-     - 0.819 MHz
+     - 0.660 MHz
+     - 0.673 MHz
+     - 0.803 MHz
+     - 0.665 MHz
+     - 0.803 MHz
+     - 0.542 MHz
+     - 0.818 MHz
+     - 0.660 MHz
+     - 0.818 MHz
    * - Gain at 6.25 MHz
-     - -19.6 dB
-     - -19.4 dB
-     - -17.9 dB
-     - -19.5 dB
-     - -17.9 dB
-     - -21.3 dB
-     - -17.7 dB
-     - -19.6 dB
-     - -17.7 dB
+     - -19.3 dB
+     - -19.1 dB
+     - -17.6 dB
+     - -19.2 dB
+     - -17.6 dB
+     - -20.9 dB
+     - -17.4 dB
+     - -19.2 dB
+     - -17.4 dB
    * - Gain at 50 MHz
-     - -37.6 dB
-     - -37.4 dB
-     - -35.9 dB
-     - -37.5 dB
-     - -35.9 dB
-     - -39.3 dB
-     - -35.7 dB
-     - -37.6 dB
-     - -35.7 dB
+     - -37.2 dB
+     - -37.1 dB
+     - -35.5 dB
+     - -37.2 dB
+     - -35.5 dB
+     - -38.9 dB
+     - -35.4 dB
+     - -37.2 dB
+     - -35.4 dB
 
 The filter follows its corners as expected. The drop spans 70.6 to 86.3 mV
 and the pole 0.54 to 0.82 MHz. With both passives at bcs the filter is
-weakest, with up to 1.9 dB less attenuation at 50 MHz than at tt, and fast_hot already
-holds that case together with the largest pump packets.
+weakest, with up to 1.9 dB less attenuation at 50 MHz than at tt, and
+fast_hot already holds that case together with the largest pump packets.
+Against the divider of commit 6ca5a06, the pump lead moves the pole by at
+most 2 kHz and takes 0.3 to 0.4 dB from the attenuation at 6.25 and 50 MHz;
+the drop is unchanged.
 
 6 Clock driver
 ==============
 
-``benches/blocks/clk_driver_short_tb.sp`` was written for this check,
-because the clock driver had no block bench. It drives the committed first
-cut with a 25 MHz clock through 100 ohm with 1 ns edges, and with a request
-that rises 1.5 ns after a clock edge, as the comparator's decision does, for
-three halves of every six. Each phase drives 9.9 pF of MIM to ground, the
-bottom plates that it carries in the pump core, and cmp_clk drives 30 fF.
-Figures come from the halves that start from 90 to 470 ns, with time steps
-of 5 ps. ``benches/blocks/stress_post.py`` takes the widest sg13_lv terminal
-pair after 90 ns from the run's waveforms and names the device. The table
-below gives the figures (125 to 144 s of CPU a run).
+The reworked clock driver, clk_driver with its sg13_hv cell phase_driver,
+runs on its own block bench ``benches/blocks/clk_driver_tb.sp``, which
+replaces the short bench written for the first cut. It drives the clock
+through 100 ohm with 1 ns edges, and every 120 ns pump_req rises 1.66 ns
+after a rising clock edge and stays high for three halves. Each phase drives 9.9 pF to ground, and
+the run takes 300 ns in 5 ps steps. The bench gives the clock edge to the
+first phase edge and the local supply; ``benches/blocks/clk_driver_post.py``
+judges each half that starts from 45 to 260 ns from the waveforms: a phase that moves
+more than a tenth of the supply in a half where its branch rests, or a half
+that the request fires and that does not move both phases, counts against
+the row clock_gating. It takes the least and greatest gap between the 50%
+points of the two phases of each fired half, and the widest sg13_lv and
+sg13_hv terminal pairs of the whole run. The table below gives the figures
+(51 to 66 s of CPU a run).
 
 .. list-table::
    :header-rows: 1
@@ -584,116 +693,129 @@ below gives the figures (125 to 144 s of CPU a run).
      - ss_passives_bcs
      - ss_hot_low
      - ff_cold_high
-   * - Halves against the request (row: 0)
+   * - Halves against the request or skipped (row: 0)
      - 0
      - 0
      - 0
      - 0
+     - 2
      - 0
      - 0
+     - 2
      - 0
-     - 0
-     - 0
-   * - Fired halves of 20
-     - 9
-     - 9
-     - 9
-     - 9
-     - 9
-     - 9
-     - 9
-     - 9
-     - 9
+   * - Deepest stray move of a phase
+     - 0.00 V
+     - 0.00 V
+     - 0.00 V
+     - 0.00 V
+     - 0.89 V
+     - 0.00 V
+     - 0.00 V
+     - 1.13 V
+     - 0.00 V
+   * - Fired halves of 11
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
    * - Clock edge to first phase edge (row: 5 ns)
-     - 3.51 ns
-     - 3.89 ns
-     - 3.05 ns
-     - 3.95 ns
-     - 3.62 ns
-     - 3.13 ns
-     - 3.89 ns
-     - 4.76 ns
-     - 2.37 ns
+     - 9.06 ns
+     - 11.97 ns
+     - 6.04 ns
+     - 12.61 ns
+     - 8.51 ns
+     - 6.66 ns
+     - 12.02 ns
+     - 14.69 ns
+     - 4.67 ns
    * - Least non-overlap (row: 1 ns)
-     - 1.14 ns
-     - 1.46 ns
-     - 0.80 ns
-     - 1.54 ns
-     - 0.98 ns
-     - 0.87 ns
-     - 1.46 ns
-     - 1.57 ns
-     - 0.70 ns
+     - 2.06 ns
+     - 3.44 ns
+     - 1.04 ns
+     - 3.51 ns
+     - 1.43 ns
+     - 1.22 ns
+     - 3.29 ns
+     - 3.23 ns
+     - 1.11 ns
    * - Greatest non-overlap (row: 3 ns)
-     - 1.16 ns
-     - 1.48 ns
-     - 0.81 ns
-     - 1.57 ns
-     - 1.00 ns
-     - 0.89 ns
-     - 1.48 ns
-     - 1.58 ns
-     - 0.72 ns
-   * - Comparator clock pulse, least
-     - 2.71 ns
-     - 2.81 ns
-     - 2.54 ns
-     - 2.81 ns
-     - 2.95 ns
-     - 2.54 ns
-     - 2.81 ns
-     - 3.77 ns
-     - 1.83 ns
-   * - Comparator clock pulse, greatest
-     - 2.81 ns
-     - 2.95 ns
-     - 2.63 ns
-     - 2.95 ns
-     - 3.07 ns
-     - 2.63 ns
-     - 2.95 ns
-     - 3.89 ns
-     - 1.92 ns
+     - 2.64 ns
+     - 4.80 ns
+     - 1.44 ns
+     - 4.63 ns
+     - 2.15 ns
+     - 1.60 ns
+     - 4.37 ns
+     - 4.09 ns
+     - 1.50 ns
+   * - Local supply vlogic
+     - 1.057 V
+     - 1.010 V
+     - 1.170 V
+     - 1.014 V
+     - 0.999 V
+     - 1.135 V
+     - 1.024 V
+     - 0.982 V
+     - 1.185 V
    * - Supply current
-     - 586 uA
-     - 503 uA
-     - 586 uA
-     - 556 uA
-     - 506 uA
-     - 710 uA
-     - 503 uA
-     - 503 uA
-     - 585 uA
+     - 727 uA
+     - 676 uA
+     - 811 uA
+     - 679 uA
+     - 810 uA
+     - 818 uA
+     - 680 uA
+     - 856 uA
+     - 803 uA
    * - sg13_lv pair (row: 1.32 V)
-     - 1.585 V
-     - 1.503 V
-     - 1.754 V
-     - 1.503 V
-     - 1.516 V
-     - 1.754 V
-     - 1.503 V
-     - 1.507 V
-     - 1.741 V
+     - 1.185 V
+     - 1.127 V
+     - 1.306 V
+     - 1.125 V
+     - 1.128 V
+     - 1.303 V
+     - 1.127 V
+     - 1.127 V
+     - 1.306 V
+   * - sg13_hv pair (row: 3.3 V)
+     - 1.266 V
+     - 1.266 V
+     - 1.377 V
+     - 1.266 V
+     - 1.197 V
+     - 1.375 V
+     - 1.266 V
+     - 1.224 V
+     - 1.393 V
 
-The gating works at every corner: nine of twenty halves fire, each as the
-request asks. Two rows are missed, and a third is met only narrowly.
+The driver meets its stress rows at every corner, and its least gap is now
+at least 1.04 ns (fast_hot), so the first cut's stress failure and its gaps
+under 1 ns at the fast corners are cleared on this bench. Three rows are
+missed (``doc/failures/clk_driver_crossings.rst``).
 
-- The terminal pair reaches 1.50 to 1.75 V at every corner, set each time by
-  xm5, the first long-channel inverter of the delay line (drain to source).
-  That is the failure already listed for the whole rail
-  (``doc/failures/clk_driver_stress.rst``), seen here on the block alone.
-- The non-overlap falls below 1 ns at fast_hot (0.80 ns), ff_passives_wcs
-  (0.87 ns), ff_hot_low (0.98 ns) and ff_cold_high (0.70 ns). The sense path
-  of minimum inverters and one 1 um inverter is too short at the fast
-  process, as finding CR8 of the design review states.
-- The clock edge reaches the first phase edge in 4.76 ns at ss_hot_low,
-  against 3.89 ns at slow_cold, so the slow corner of this driver is hot,
-  not cold. That meets the 5 ns budget with 0.24 ns to spare, and no
-  sign-off corner holds it.
+- The clock edge reaches the first phase edge in 4.67 ns at ff_cold_high,
+  the only corner inside the 5 ns budget, and in up to 14.69 ns at
+  ss_hot_low, which is again the slowest corner, against 11.97 ns at
+  slow_cold.
+- The gaps exceed 3 ns at the four ss corners: least 3.23 to 3.51 ns,
+  greatest 4.09 to 4.80 ns.
+- At ff_hot_low and ss_hot_low branch b moves in both a halves in which
+  pump_req rises after the clock edge. At ss_hot_low b1 falls to 8 mV and b2
+  rises to 0.74 V, close to a whole stray fire; at ff_hot_low b1 falls to
+  0.25 V and b2 rises to 0.24 V. clk_n, from phase_driver's sg13_hv input
+  stage, falls 2.9 and 4.7 ns after the edge there, so branch b's window is
+  still open when the request arrives. No sign-off corner shows it.
 
-``doc/failures/clk_driver_crossings.rst`` records these. The rework of the
-driver in findings CR7 and CR8 of the design review addresses the first two.
-
+The first cut (commit 6ca5a06, short bench, 125 to 144 s of CPU a run) met
+its edge delay at every corner (2.37 to 4.76 ns), but missed its stress row
+everywhere (1.50 to 1.75 V) and its least gap at the four ff corners (0.70
+to 0.98 ns).
 
 7 Findings
 ==========
@@ -710,26 +832,34 @@ corners.
    * - Pump core
      - Least headroom at ff and 1.14 V, 2.853 V at 85 C against 2.917 V at
        slow_cold, 0.103 V above the 2.75 V of pump_headroom; 2.837 V on the
-       extracted netlist.
-     - met; no sign-off corner holds it
+       extracted netlist. Not rechecked behind the reworked driver.
+     - met; own row pump_headroom_low_supply of the pump core
    * - Clock driver
-     - Clock edge to phase edge 4.76 ns at ss_hot_low against the 5 ns
-       budget.
-     - met; no sign-off corner holds it
+     - Stray fire of branch b at ff_hot_low and ss_hot_low when pump_req
+       rises after the clock edge, down to 8 mV on b1 and up to 0.74 V on
+       b2.
+     - missed; no sign-off corner holds it
    * - Clock driver
-     - Non-overlap below 1 ns at fast_hot, ff_passives_wcs, ff_hot_low and
-       ff_cold_high.
-     - missed, first-cut driver
+     - Clock edge to first phase edge 6.04 to 14.69 ns at every corner but
+       ff_cold_high (4.67 ns), against 5 ns; worst at ss_hot_low.
+     - missed, reworked driver
    * - Clock driver
-     - sg13_lv terminal pair 1.50 to 1.75 V at every corner.
-     - missed, first-cut driver, already pending for the whole rail
+     - Non-overlap 3.23 to 4.80 ns at the four ss corners, against 3 ns.
+     - missed, reworked driver
+   * - Clock driver
+     - Least non-overlap 1.04 ns at fast_hot; sg13_lv pair at most 1.306 V.
+     - met, reworked driver
    * - Comparator
-     - Widest terminal pair 1.291 V at ff_cold_high, and nodes up to 83 mV
-       above the local supply at the cold slow corners.
+     - Balanced comparator not judged: its bench gave no decision time at
+       any corner.
+     - not measured; bench to be mended
+   * - Divider
+     - Rows met at every crossing; with rppd and MIM at wcs the code step's
+       time constant is 0.18 us and the ratio at code 16 peaks 2.3 % high.
      - met
-   * - Divider, filter
-     - Setpoint within 1 mV of tt and span at least 307.7 mV across the
-       passives' corners.
+   * - Filter
+     - Drop 70.6 to 86.3 mV and pole 0.54 to 0.82 MHz; up to 1.9 dB less
+       attenuation at 50 MHz with both passives at bcs than at tt.
      - met
 
 8 Not run
@@ -740,5 +870,9 @@ corners.
 - Every run is on the schematic, except one run of the pump core's
   extracted netlist at ff_hot_low (section 3).
 - No mismatch sample was run.
-- The clock driver's rework and the later changes to the comparator and the
-  divider are not covered.
+- The balanced comparator was run only on the bench that steps its
+  reference input, which gives no decision time (section 2).
+- The pump core was not run behind the reworked clock driver at a crossing.
+- The clock driver bench raises pump_req only after rising clock edges and
+  judges 300 ns; the case of a request that rises after a falling edge was
+  not run.
