@@ -1,14 +1,17 @@
 * ============================================================================
 * comparator_tb.sp -- decision time, hold, current and stress
 * ============================================================================
-* Inputs are driven through 100 ohm so that the overdrive is exact: the input
-* alternates +over and -over about 0.8 V and every decision toggles pump_req.
-* One run each for 10, 1 and 0.2 mV, and one at zero input for the hold.
+* The reference input holds 0.8 V through 100 ohm, as in the rail. The
+* feedback input alternates +over and -over about 0.8 V, so every decision
+* toggles pump_req, through the divider's source impedance.
+* One run at zero input for the hold and the balance point, then one each
+* for 10, 1 and 0.2 mV about that balance point.
 * Figures come from 100 to 300 ns, once the local supply has settled.
 * The clock swings to the clock driver's local supply with 0.1 ns edges, as
 * its output stage gives into 30 fF at the fast corner.
 
 .param over  = 10m
+.param center = 0
 .param swing = {vdd - 0.08}
 
 * ---------------------------------------------------------------- supply and clock
@@ -19,11 +22,20 @@ vclock   clock_src 0         pulse(0 {swing} 4n 0.1n 0.1n 3n 20n)
 rclock   clock_src clk       100
 
 * ---------------------------------------------------------------- inputs
-vref     ref_src   0         pulse({0.8+over} {0.8-over} 13n 1n 1n 19n 40n)
+vref     ref_src   0         0.8
 rref     ref_src   inp       100
-vfb      fb_src    0         0.8
-rfb      fb_src    inn       100
-xcfb     inn       vss       cap_cmim w=45u l=45u                $ matches the balance capacitor on inp
+
+* ---------------------------------------------------------------- feedback input as the divider drives it
+* The tap select's 30 kOhm from the tap and about 0.76 pF on vfb, a third of it
+* from the rail. The rail moves three times the tap, so the step reaches the
+* gate at once and the overdrive is exact at each decision, as with the
+* compensated divider; the kick sees the divider's own impedance.
+vtap     tap_src   0         pulse({0.8+center-over} {0.8+center+over} 13n 1n 1n 19n 40n)
+rtap     tap_src   inn       30k
+vrail    rail_src  0         pulse({2.4+3*(center-over)} {2.4+3*(center+over)} 13n 1n 1n 19n 40n)
+xcrail   rail_src  inn       cap_cmim w=13u l=13u                $ vrail to vfb
+xcfb1    inn       vss       cap_cmim w=13u l=13u                $ vfb to vss, twice the rail's
+xcfb2    inn       vss       cap_cmim w=13u l=13u
 
 * ---------------------------------------------------------------- device under test
 xdut     vddi      vss       clk       inp       inn       req       comparator
@@ -44,7 +56,7 @@ xml2p    load2     req       logic     logic     sg13_lv_pmos w=4u l=0.13u
 .tran 5p 310n 0 5p
 
 .control
-save vddi vss clk inp inn req i(vsupply) xdut.vdd_local xdut.clock_bar xdut.evaluate
+save vddi vss clk inp inn req i(vsupply) xdut.vdd_local xdut.clock_bar xdut.evaluate xdut.ref_gate
 + xdut.tail xdut.drain_p xdut.drain_n xdut.latch_p xdut.latch_n xdut.set xdut.clear
 + xdut.set_bar xdut.clear_bar xdut.state xdut.state_bar
 
@@ -67,7 +79,7 @@ set pairs = ( $pairs xm_sb_down vss xdut.state_bar xm_sb_up xdut.clear_bar xdut.
 set pairs = ( $pairs xm_st_down vss xdut.state xm_st_up xdut.set_bar xdut.state xm_st_up xdut.state xdut.vdd_local xm_sb_keepn xdut.state xdut.state_bar )
 set pairs = ( $pairs xm_out_n req xdut.state_bar xm_out_n vss req xm_out_p req xdut.vdd_local )
 
-compose overs values 10m 1m 0.2m 0
+compose overs values 0 10m 1m 0.2m
 let vmax_all  = 0
 let over_all  = -1
 let under_all = -1
@@ -83,38 +95,9 @@ while run < 4
   meas tran local_mean avg v(xdut.vdd_local) from=100n to=300n
   let half = 0.5*local_mean
 
-  * ------------------------------------------------------------ decision time, k = 5 to 14
-  if run < 3
-    let worst = 0
-    let k = 5
-    while k < 15
-      let tstart = 20e-9*k + 2e-9
-      meas tran td trig v(clk) val=$&clock_half td=$&tstart rise=1 targ v(req) val=$&half td=$&tstart cross=1
-      if td > worst
-        let worst = td
-      end
-      let k = k + 1
-    end
-    let worst_ns = worst*1e9
-  end
-  if run = 0
-    echo "tdec_10mv_ns = $&worst_ns"
-  end
-  if run = 1
-    echo "tdec_1mv_ns = $&worst_ns"
-    meas tran iavg avg i(vsupply) from=100n to=300n
-    let iavg_ua = -iavg*1e6
-    let local_v = local_mean
-    echo "iavg_ua = $&iavg_ua"
-    echo "vdd_local_v = $&local_v"
-  end
-  if run = 2
-    echo "tdec_0p2mv_ns = $&worst_ns"
-  end
-
   * ------------------------------------------------------------ hold at zero input
   * distance of pump_req from mid-rail after each pulse and before the next
-  if run = 3
+  if run = 0
     let hold = 1
     let k = 5
     while k < 15
@@ -134,6 +117,54 @@ while run < 4
     end
     let hold_share = hold/half
     echo "hold_share = $&hold_share"
+  end
+
+  * ------------------------------------------------------------ balance point
+  * The feedback gate recovers from each kick more slowly than the reference
+  * gate behind its 20 kOhm, so it sits apart just before each decision. Step
+  * the feedback input about that balance point, so the overdrive is exact.
+  if run = 0
+    let apart = 0
+    let k = 5
+    while k < 15
+      let tsample = 20e-9*k + 3.9e-9
+      meas tran gate_ref find v(xdut.ref_gate) at=$&tsample
+      meas tran gate_fb find v(inn) at=$&tsample
+      let apart = apart + (gate_ref - gate_fb)/10
+      let k = k + 1
+    end
+    let balance_mv = apart*1e3
+    echo "balance_mv = $&balance_mv"
+    alterparam center = $&apart
+  end
+
+  * ------------------------------------------------------------ decision time, k = 5 to 14
+  if run > 0
+    let worst = 0
+    let k = 5
+    while k < 15
+      let tstart = 20e-9*k + 2e-9
+      meas tran td trig v(clk) val=$&clock_half td=$&tstart rise=1 targ v(req) val=$&half td=$&tstart cross=1
+      if td > worst
+        let worst = td
+      end
+      let k = k + 1
+    end
+    let worst_ns = worst*1e9
+  end
+  if run = 1
+    echo "tdec_10mv_ns = $&worst_ns"
+  end
+  if run = 2
+    echo "tdec_1mv_ns = $&worst_ns"
+    meas tran iavg avg i(vsupply) from=100n to=300n
+    let iavg_ua = -iavg*1e6
+    let local_v = local_mean
+    echo "iavg_ua = $&iavg_ua"
+    echo "vdd_local_v = $&local_v"
+  end
+  if run = 3
+    echo "tdec_0p2mv_ns = $&worst_ns"
   end
 
   * ------------------------------------------------------------ stress
