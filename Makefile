@@ -27,7 +27,7 @@ sim:
 	signoff sim $(CONFIG) rail --corner $(corner) $(mismatch) --out $(OUT)/sim_$(CORNER)
 
 trim:
-	signoff sim benches/trim.toml trim --corner tt $(mismatch) --out $(OUT)/trim
+	signoff sim $(CONFIG) trim --corner tt $(mismatch) --out $(OUT)/trim
 
 # ---------------------------------------------------------------- checks
 test:

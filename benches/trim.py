@@ -25,13 +25,19 @@ HIGH_SUPPLY  = 1.32
 EXTREMES     = (("m40", -40), ("85", 85))
 
 # ---------------------------------------------------------------- timing
+# The window holds 20 halves, whole fire patterns at one fire every 4 or 5
+# halves. A step down falls at the load's rate, about 10 mV in 50 ns, so a
+# step lasts STEP plus SLEW for each code of the change; the divider then
+# settles with its 0.13 to 0.16 us time constant before the window opens.
+PERIOD       = 40e-9
 ENABLE       = 10e-9      # the operating point holds the pump at rest
-SETTLED      = 1.5e-6     # end of the first settling interval
-STEP         = 1.5e-6     # one search step, from the code change
-WINDOW       = 0.6e-6     # mean over the last part of each interval
+SETTLED      = 1.1e-6     # end of the first settling interval
+STEP         = 0.6e-6     # search step, from the code change, before SLEW
+SLEW         = 50e-9      # added per code of the change
+WINDOW       = 10 * PERIOD
+DRIFT_SHIFT  = 0.1e-6     # drift: last window against the one this much earlier
 RAMP         = 0.1e-6     # supply step of the crossing runs
 MAX_STEP     = 100e-12
-PERIOD       = 40e-9
 CLOCK_DELAY  = 10e-9
 EDGE         = 1e-9
 SAVED        = "v(vrail) v(supply)"
@@ -58,6 +64,19 @@ def cpu_seconds():
 
 
 # ---------------------------------------------------------------- environment
+def header_options(path):
+    """The header's .option line; the decks carry none of their own."""
+    try:
+        with open(path) as stream:
+            lines = [line.strip() for line in stream]
+    except OSError as problem:
+        raise BenchError(f"cannot read the header {path}: {problem}") from None
+    options = [line for line in lines if line.lower().startswith(".option")]
+    if not options:
+        raise BenchError(f"the header {path} sets no .option, and the trim decks set none")
+    return options[0]
+
+
 def environment():
     names = ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "TEMP", "SEED")
     found = {name: os.environ.get(f"SIGNOFF_{name}") for name in names}
@@ -127,6 +146,16 @@ def crossing_deck(env, name, temperature, code, initial):
     return write_deck(env["DIR"], name, fields), stop
 
 
+def step_length(old, new):
+    """Length of a search step from code old to code new."""
+    return STEP + abs(new - old) * SLEW
+
+
+def search_length():
+    """Settling plus the four search steps, which change the code by 8, 4, 2 and 1."""
+    return SETTLED + 4 * STEP + 15 * SLEW
+
+
 # ---------------------------------------------------------------- simulation
 class Rail:
     """One whole-rail circuit in a libngspice session, advanced in steps."""
@@ -180,8 +209,8 @@ class Rail:
                                  stop, WINDOW)
 
     def drift_mv(self, stop):
-        """Change of the mean from the window before to the last; a check of settling."""
-        return 1e3 * (self.mean(stop) - self.mean(stop - WINDOW))
+        """Change of the mean over the last DRIFT_SHIFT; a check of settling."""
+        return 1e3 * (self.mean(stop) - self.mean(stop - DRIFT_SHIFT))
 
     def set_code(self, old, new):
         """Move each changed trim source to its new level in 1 ns from now."""
@@ -201,24 +230,27 @@ class Rail:
 def run_search(session, env):
     """Settle at code 16, then search; returns the untrimmed mean, the code and the steps."""
     # each step runs to the first time point past its end, so the run needs slack
-    stop = SETTLED + 4 * STEP + 0.1e-6
+    stop = search_length() + 0.1e-6
     rail = Rail(session, search_deck(env, 16, stop))
     state = {"code": 16, "mean": None}
     start = cpu_seconds()
     rail.advance(SETTLED)
     state["mean"] = rail.mean(rail.now)
+    state["cpu"] = cpu_seconds()
     log(f"search: code 16 settled at {rail.now * 1e6:.3f} us, mean {state['mean']:.5f} V, "
-        f"drift {rail.drift_mv(rail.now):+.2f} mV, {cpu_seconds() - start:.0f} s")
+        f"drift {rail.drift_mv(rail.now):+.2f} mV, {state['cpu'] - start:.0f} s of CPU")
 
     def measure(code):
         # the first trial is code 16, already settled: its mean is the one just taken
         if code != state["code"]:
             rail.set_code(state["code"], code)
+            length = step_length(state["code"], code)
             state["code"] = code
-            rail.advance(rail.now + STEP)
+            rail.advance(rail.now + length)
             state["mean"] = rail.mean(rail.now)
+            used, state["cpu"] = cpu_seconds() - state["cpu"], cpu_seconds()
             log(f"search: code {code:2d} to {rail.now * 1e6:.3f} us, mean {state['mean']:.5f} V, "
-                f"drift {rail.drift_mv(rail.now):+.2f} mV, {cpu_seconds() - start:.0f} s")
+                f"drift {rail.drift_mv(rail.now):+.2f} mV, {used:.0f} s of CPU")
         return state["mean"]
 
     code, steps = trim.search(measure)
@@ -233,12 +265,13 @@ def run_crossing(session, env, name, temperature, code, initial):
     start = cpu_seconds()
     rail.advance(SETTLED)
     low, low_drift = rail.mean(SETTLED), rail.drift_mv(SETTLED)
+    low_cpu = cpu_seconds() - start
     rail.finish(stop)
     high, high_drift = rail.mean(stop), rail.drift_mv(stop)
     rail.close()
     log(f"crossing {name}: {temperature} C, mean {low:.5f} V at {LOW_SUPPLY} V "
-        f"(drift {low_drift:+.2f} mV), {high:.5f} V at {HIGH_SUPPLY} V "
-        f"(drift {high_drift:+.2f} mV), {cpu_seconds() - start:.0f} s")
+        f"(drift {low_drift:+.2f} mV, {low_cpu:.0f} s of CPU), {high:.5f} V at {HIGH_SUPPLY} V "
+        f"(drift {high_drift:+.2f} mV, {cpu_seconds() - start - low_cpu:.0f} s of CPU)")
     return {f"1v14_{name}": low, f"1v32_{name}": high}
 
 
@@ -247,6 +280,7 @@ def main():
     env = environment()
     log(f"trim: corner {env['CORNER']} ({env['VDD']} V, {env['TEMP']} C), "
         f"sample {env['SEED'] or 'none'}; search at {TRIM_SUPPLY} V and {TRIM_TEMP} C")
+    log(f"trim: header {header_options(env['HEADER'])}")
     start = cpu_seconds()
     session = open_session(env["DIR"])
     try:

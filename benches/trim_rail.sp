@@ -3,11 +3,11 @@ trim rail: whole circuit for the trim search and the crossing runs
 * trim_rail.sp -- whole rail at a set trim code, for benches/trim.py
 * ============================================================================
 * benches/trim.py fills in the dollar fields (Python string.Template).
+* The header carries the simulator options of signoff/bugle_rail.toml.
 
 .include "${header}"
 .include "${netlist}"
 .include "${root}/spice/bugle_rail.spice"
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
 .temp ${temperature}
 
 * ---------------------------------------------------------------- start near the set point

@@ -162,14 +162,68 @@ def test_search_deck_sets_code_16(bench, tmp_path):
     assert "vsupply     supply    0          dc 1.2" in deck
 
 
-def test_crossing_deck_steps_supply_and_levels(bench, tmp_path):
+def test_crossing_deck_steps_supply_and_levels(bench, tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "SETTLED", 0.8e-6)
+    monkeypatch.setattr(bench, "STEP", 0.6e-6)
     path, stop = bench.crossing_deck(bench_environment(tmp_path), "crossing_m40", -40, 19, 2.35)
     with open(path) as stream:
         deck = stream.read()
-    assert stop == pytest.approx(3.1e-6)
+    assert stop == pytest.approx(1.5e-6)
     assert "$" not in deck
     assert ".temp -40" in deck
-    assert "pwl(0.000000e+00 1.14 1.500000e-06 1.14 1.600000e-06 1.32)" in deck
+    assert "pwl(0.000000e+00 1.14 8.000000e-07 1.14 9.000000e-07 1.32)" in deck
     assert "vtrim3      trim3_in  0          pwl(0.000000e+00 0 " in deck
     assert "vtrim0      trim0_in  0          pwl(0.000000e+00 1.14 " in deck
-    assert "pulse(0 0.18 1.610000e-06 1n 1n 19n 40n)" in deck
+    assert "pulse(0 0.18 9.300000e-07 1n 1n 19n 40n)" in deck
+
+
+def test_decks_leave_the_options_to_the_header(bench, tmp_path):
+    with open(bench.search_deck(bench_environment(tmp_path), 16, 4e-6)) as stream:
+        deck = stream.read().lower()
+    assert ".option" not in deck
+    assert '.include "header.spice"' in deck
+
+
+# ---------------------------------------------------------------- header
+def test_header_options_found(bench, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib models.lib mos_tt\n.option seed=1 method=gear reltol=1e-4\n"
+                      ".temp 27\n")
+    assert bench.header_options(str(header)) == ".option seed=1 method=gear reltol=1e-4"
+
+
+def test_header_without_options_fails(bench, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib models.lib mos_tt\n* .option reltol=1e-4\n.temp 27\n")
+    with pytest.raises(bench.BenchError):
+        bench.header_options(str(header))
+
+
+def test_missing_header_fails(bench, tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.header_options(str(tmp_path / "absent.spice"))
+
+
+# ---------------------------------------------------------------- step timing
+def test_step_grows_with_the_code_change(bench, monkeypatch):
+    monkeypatch.setattr(bench, "STEP", 0.5e-6)
+    monkeypatch.setattr(bench, "SLEW", 50e-9)
+    assert bench.step_length(16, 24) == pytest.approx(0.9e-6)
+    assert bench.step_length(24, 16) == pytest.approx(0.9e-6)
+    assert bench.step_length(20, 18) == pytest.approx(0.6e-6)
+    assert bench.step_length(18, 17) == pytest.approx(0.55e-6)
+
+
+@pytest.mark.parametrize("offset", [-0.018, 0.0, 0.031])
+def test_search_fits_its_run(bench, offset):
+    _, steps = search(rail(offset))
+    codes = [code for code, _ in steps]
+    used = bench.SETTLED + sum(bench.step_length(old, new) for old, new in zip(codes, codes[1:]))
+    assert used == pytest.approx(bench.search_length())
+
+
+def test_window_spans_whole_fire_patterns(bench):
+    halves = bench.WINDOW / (bench.PERIOD / 2)
+    assert halves == pytest.approx(round(halves))
+    assert round(halves) % 4 == 0 and round(halves) % 5 == 0
+    assert bench.STEP > bench.WINDOW and bench.SETTLED > bench.WINDOW + bench.DRIFT_SHIFT
