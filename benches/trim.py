@@ -29,6 +29,8 @@ EXTREMES     = (("m40", -40), ("85", 85))
 # halves. A step down falls at the load's rate, about 10 mV in 50 ns, so a
 # step lasts STEP plus SLEW for each code of the change; the divider then
 # settles with its 0.13 to 0.16 us time constant before the window opens.
+# The supply step dips the rail by about 20 mV for 0.4 us, so the window at
+# the high supply opens 0.6 us after it.
 PERIOD       = 40e-9
 ENABLE       = 10e-9      # the operating point holds the pump at rest
 SETTLED      = 1.1e-6     # end of the first settling interval
@@ -37,6 +39,7 @@ SLEW         = 50e-9      # added per code of the change
 WINDOW       = 10 * PERIOD
 DRIFT_SHIFT  = 0.1e-6     # drift: last window against the one this much earlier
 RAMP         = 0.1e-6     # supply step of the crossing runs
+HOLD         = 1.0e-6     # high supply, from the end of the step
 MAX_STEP     = 100e-12
 CLOCK_DELAY  = 10e-9
 EDGE         = 1e-9
@@ -132,7 +135,7 @@ def search_deck(env, code, stop):
 
 def crossing_deck(env, name, temperature, code, initial):
     """Whole rail at the code, supply stepped from low to high after settling."""
-    stop = SETTLED + RAMP + STEP
+    stop = SETTLED + RAMP + HOLD
     supply = [(0, LOW_SUPPLY), (SETTLED, LOW_SUPPLY), (SETTLED + RAMP, HIGH_SUPPLY)]
     # the clock's high level steps at the first clock period past the supply ramp
     periods = int((SETTLED + RAMP - CLOCK_DELAY) / PERIOD) + 1

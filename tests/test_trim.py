@@ -164,11 +164,11 @@ def test_search_deck_sets_code_16(bench, tmp_path):
 
 def test_crossing_deck_steps_supply_and_levels(bench, tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "SETTLED", 0.8e-6)
-    monkeypatch.setattr(bench, "STEP", 0.6e-6)
+    monkeypatch.setattr(bench, "HOLD", 1.0e-6)
     path, stop = bench.crossing_deck(bench_environment(tmp_path), "crossing_m40", -40, 19, 2.35)
     with open(path) as stream:
         deck = stream.read()
-    assert stop == pytest.approx(1.5e-6)
+    assert stop == pytest.approx(1.9e-6)
     assert "$" not in deck
     assert ".temp -40" in deck
     assert "pwl(0.000000e+00 1.14 8.000000e-07 1.14 9.000000e-07 1.32)" in deck
@@ -227,3 +227,4 @@ def test_window_spans_whole_fire_patterns(bench):
     assert halves == pytest.approx(round(halves))
     assert round(halves) % 4 == 0 and round(halves) % 5 == 0
     assert bench.STEP > bench.WINDOW and bench.SETTLED > bench.WINDOW + bench.DRIFT_SHIFT
+    assert bench.HOLD > bench.WINDOW + bench.DRIFT_SHIFT

@@ -80,5 +80,7 @@ point, it read 58.3 uA (CI run of 2026-12-25, tt) in place of 17.7 uA,
 because a burst of nine fires from 3.45 to 3.61 us, which primes the pump's
 own nodes from their DC levels when the rail first falls to the set point,
 fell inside its window. It now starts at 2.40 V, so that burst comes first,
-and runs 6 us. The trim bench stays outside CI, where eight cases would add
-several hours of CPU.
+and runs 6 us. The trim bench stayed outside CI while one case took 43
+minutes of CPU; with the divider's faster code steps its steps were cut to
+what the loop needs, and it is now part of the sign-off configuration
+(doc/trim.rst).
