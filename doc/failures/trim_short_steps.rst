@@ -32,3 +32,13 @@ for each code of the change (1.0 us for the first step of eight codes,
 fall and the divider's settling. The drift that the bench logs for each step
 compares the window with the one 0.1 us earlier; at a fixed code the loop's
 slow wander alone moves that figure by up to about 2 mV.
+
+4 Supply step
+=============
+
+The same run with the crossings held 0.6 us at 1.32 V (tt, -40 C) read
+2.3993 V there with a drift of +4.98 mV. Its waveform shows why: the supply
+step at 1.1 us dips the rail to 2.379 V at 1.3 us, and the rail is back at
+2.40 V only by 1.5 us, so the window took in the recovery. The last 0.3 us
+of that run averaged 2.4024 V. The crossing runs now hold the high supply
+1.0 us after the step, so that window opens 0.6 us after it.
