@@ -1,0 +1,129 @@
+=========================
+Trim bench: run record
+=========================
+
+1 Design
+========
+
+The trim bench (``benches/trim.py`` with the deck ``benches/trim_rail.sp``)
+runs the production trim on the whole rail, with the pump core's extracted
+netlist and the other blocks as schematics, at one process corner or
+mismatch sample. It is the command bench trim of
+``signoff/bugle_rail.toml`` and gives the figures of the rows trim_accuracy,
+trim_accuracy_mismatch and untrimmed_spread. ``make trim`` runs it at tt.
+
+One case is three transients. The search runs at 27 C and 1.2 V from charged
+filter capacitors in one ngspice session, which pauses at the end of each
+step, changes the code and resumes. It measures code 16 and then sets each
+bit from the top, keeping a bit while the step's mean stays at or below
+2.405 V, so five measurements give the code. Then one run at -40 C and one
+at 85 C hold that code with the supply at 1.14 V and step it to 1.32 V inside
+the run. The simulator options come from the configuration's header, and the
+decks carry none of their own.
+
+The table below gives the bench's timing. Each mean is taken over a window of
+20 half periods, which holds whole fire patterns at one fire every 4 or 5
+halves.
+
+========================================  ==========================
+Interval                                  Length
+========================================  ==========================
+First settling, each run                  1.1 us
+Search step of n codes                    0.6 us + n x 50 ns
+Supply step, crossing runs                0.1 us
+High supply, from the end of the step     1.0 us
+Window of each mean                       0.4 us (20 halves)
+Drift: window against one 0.1 us earlier  logged for every mean
+========================================  ==========================
+
+The bench prints the code found, untrimmed_mv (the signed error of code 16
+from 2.400 V at 27 C and 1.2 V), the error at each of the four crossings (the
+magnitude of the mean's difference from 2.400 V), and error_mv, the worst of
+the four.
+
+2 Results
+=========
+
+The table below gives the cases run on 2026-12-25 with ``signoff sim
+signoff/bugle_rail.toml trim --corner CORNER --samples 0``, each a complete
+case on the committed bench. CPU is the user time of the whole command.
+
+==============================  =========  =========
+Figure                          tt         fast_hot
+==============================  =========  =========
+Code found                      16         16
+Untrimmed, code 16              -0.51 mV   +0.61 mV
+Error at 1.14 V, -40 C          1.81 mV    1.82 mV
+Error at 1.32 V, -40 C          2.77 mV    3.01 mV
+Error at 1.14 V, 85 C           2.08 mV    1.24 mV
+Error at 1.32 V, 85 C           2.46 mV    1.67 mV
+error_mv                        2.77 mV    3.01 mV
+CPU                             1402 s     1375 s
+==============================  =========  =========
+
+Both cases meet the 25 mV limit of trim_accuracy with the worst error at
+1.32 V and -40 C. At 1.14 V the mean sits 1.2 to 2.1 mV below 2.400 V and at
+1.32 V 1.7 to 3.0 mV above it, at both temperatures.
+
+The slow_cold case on this bench had not finished when this record was
+written. An earlier slow_cold run, with the high supply held 0.6 us and
+stopped by hand in its 85 C run, found code 16 with -1.72 mV untrimmed and
+read 1.21 mV at 1.14 V and -40 C. The five mismatch samples of
+trim_accuracy_mismatch and untrimmed_spread were not run.
+
+3 Settling
+==========
+
+Every mean is logged with its drift, the change from the window 0.1 us
+earlier. A mean is taken as settled when its drift is within 2.5 mV. A
+transient of the search deck at code 16, run to 1.47 us by ngspice alone,
+showed the loop's slow wander at a fixed code moving successive 0.4 us
+windows by up to 2.3 mV once the start was over, so a tighter bound would
+reject a settled rail. The table below gives the logged drifts of the two
+cases.
+
+=================================  =========  =========
+Mean                               tt         fast_hot
+=================================  =========  =========
+Code 16, end of first settling     -0.30 mV   +1.73 mV
+Code 24 (eight codes up)           +2.34 mV   +1.34 mV
+Code 20 (four codes down)          +0.52 mV   +0.02 mV
+Code 18 (two codes down)           -0.09 mV   +0.72 mV
+Code 17 (one code down)            -0.27 mV   -0.25 mV
+1.14 V, -40 C                      -3.54 mV   +0.64 mV
+1.32 V, -40 C                      +0.82 mV   +0.77 mV
+1.14 V, 85 C                       -1.11 mV   +1.40 mV
+1.32 V, 85 C                       +0.92 mV   +1.19 mV
+=================================  =========  =========
+
+Every search step is settled by that measure. The low-supply mean at -40 C
+at tt is not: with -3.54 mV of drift it still carries the tail of the start
+from charged capacitors, whose overshoot ends about 0.6 us after the start,
+so that error may read 1 to 2 mV off. Every search decision lay at least
+4.4 mV from the 2.405 V threshold (code 16 at 2.4006 V at fast_hot), beyond
+the drift of the step that made it.
+
+4 CPU time
+==========
+
+One case takes 23 minutes of CPU against the 12 minutes that a trim case
+may cost, so the bench misses its budget by a factor of two. The table below
+gives where the time of the tt case goes, from its log.
+
+=========================================  =============  ======
+Interval                                   Simulated      CPU
+=========================================  =============  ======
+Search, first settling at code 16          1.1 us         163 s
+Search, steps of 8, 4, 2 and 1 codes       3.15 us        519 s
+Crossing -40 C, settling at 1.14 V         1.1 us         193 s
+Crossing -40 C, step and 1.32 V            1.1 us         156 s
+Crossing 85 C, settling at 1.14 V          1.1 us         192 s
+Crossing 85 C, step and 1.32 V             1.1 us         174 s
+=========================================  =============  ======
+
+The whole rail costs 140 to 175 s of CPU per simulated microsecond, so
+12 minutes buys about 4.5 us, against 8.65 us simulated now. The three
+starts from charged capacitors take 39% of the case. A start that does not
+overshoot (the pump's own nodes primed, the rail started at its set point
+less a few millivolts) and a shorter hold at 1.32 V once the supply step's
+dip is understood are the largest savings left; neither has been tried.
