@@ -24,5 +24,7 @@ perfectly balanced state. On silicon noise settles the decision.
 
 Every trim transient starts 50 mV below the expected set point (2.35 V for the
 search, the searched mean at the code found for the crossing runs), so the
-comparator sees a clear difference and the pump starts at once. The rail then
-settles from below within the first 1.5 us.
+comparator sees a clear difference and the pump starts at once. With the
+divider's per-arm compensation the rail then overshoots by about 27 mV at
+0.4 us and holds its set point from about 0.6 us (see the note on the trim
+steps).
