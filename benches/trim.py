@@ -251,7 +251,8 @@ def run_search(session, env):
             state["code"] = code
             rail.advance(rail.now + length)
             state["mean"] = rail.mean(rail.now)
-            used, state["cpu"] = cpu_seconds() - state["cpu"], cpu_seconds()
+            now = cpu_seconds()
+            used, state["cpu"] = now - state["cpu"], now
             log(f"search: code {code:2d} to {rail.now * 1e6:.3f} us, mean {state['mean']:.5f} V, "
                 f"drift {rail.drift_mv(rail.now):+.2f} mV, {used:.0f} s of CPU")
         return state["mean"]
