@@ -65,11 +65,12 @@ Both cases meet the 25 mV limit of trim_accuracy with the worst error at
 1.32 V and -40 C. At 1.14 V the mean sits 1.2 to 2.1 mV below 2.400 V and at
 1.32 V 1.7 to 3.0 mV above it, at both temperatures.
 
-The slow_cold case on this bench had not finished when this record was
-written. An earlier slow_cold run, with the high supply held 0.6 us and
-stopped by hand in its 85 C run, found code 16 with -1.72 mV untrimmed and
-read 1.21 mV at 1.14 V and -40 C. The five mismatch samples of
-trim_accuracy_mismatch and untrimmed_spread were not run.
+The slow_cold case on this bench (same command, started last) had not
+finished when this record was written. Its search found code 16 with
+-1.72 mV untrimmed (drift -4.62 mV), and its -40 C run read 1.21 mV at
+1.14 V (drift -4.72 mV) and 3.32 mV at 1.32 V (drift +0.72 mV). The five
+mismatch samples of trim_accuracy_mismatch and untrimmed_spread were not
+run.
 
 3 Settling
 ==========
