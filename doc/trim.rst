@@ -48,29 +48,25 @@ The table below gives the cases run on 2026-12-25 with ``signoff sim
 signoff/bugle_rail.toml trim --corner CORNER --samples 0``, each a complete
 case on the committed bench. CPU is the user time of the whole command.
 
-==============================  =========  =========
-Figure                          tt         fast_hot
-==============================  =========  =========
-Code found                      16         16
-Untrimmed, code 16              -0.51 mV   +0.61 mV
-Error at 1.14 V, -40 C          1.81 mV    1.82 mV
-Error at 1.32 V, -40 C          2.77 mV    3.01 mV
-Error at 1.14 V, 85 C           2.08 mV    1.24 mV
-Error at 1.32 V, 85 C           2.46 mV    1.67 mV
-error_mv                        2.77 mV    3.01 mV
-CPU                             1402 s     1375 s
-==============================  =========  =========
+==============================  =========  =========  =========
+Figure                          tt         slow_cold  fast_hot
+==============================  =========  =========  =========
+Code found                      16         16         16
+Untrimmed, code 16              -0.51 mV   -1.72 mV   +0.61 mV
+Error at 1.14 V, -40 C          1.81 mV    1.21 mV    1.82 mV
+Error at 1.32 V, -40 C          2.77 mV    3.32 mV    3.01 mV
+Error at 1.14 V, 85 C           2.08 mV    2.53 mV    1.24 mV
+Error at 1.32 V, 85 C           2.46 mV    1.58 mV    1.67 mV
+error_mv                        2.77 mV    3.32 mV    3.01 mV
+CPU                             1402 s     1322 s     1375 s
+==============================  =========  =========  =========
 
-Both cases meet the 25 mV limit of trim_accuracy with the worst error at
-1.32 V and -40 C. At 1.14 V the mean sits 1.2 to 2.1 mV below 2.400 V and at
-1.32 V 1.7 to 3.0 mV above it, at both temperatures.
+All three cases meet the 25 mV limit of trim_accuracy, each with its worst
+error at 1.32 V and -40 C, where the mean sits 2.8 to 3.3 mV above
+2.400 V. No crossing error exceeds 3.4 mV.
 
-The slow_cold case on this bench (same command, started last) had not
-finished when this record was written. Its search found code 16 with
--1.72 mV untrimmed (drift -4.62 mV), and its -40 C run read 1.21 mV at
-1.14 V (drift -4.72 mV) and 3.32 mV at 1.32 V (drift +0.72 mV). The five
-mismatch samples of trim_accuracy_mismatch and untrimmed_spread were not
-run.
+The five mismatch samples of trim_accuracy_mismatch and untrimmed_spread
+were not run.
 
 3 Settling
 ==========
@@ -80,27 +76,28 @@ earlier. A mean is taken as settled when its drift is within 2.5 mV. A
 transient of the search deck at code 16, run to 1.47 us by ngspice alone,
 showed the loop's slow wander at a fixed code moving successive 0.4 us
 windows by up to 2.3 mV once the start was over, so a tighter bound would
-reject a settled rail. The table below gives the logged drifts of the two
-cases.
+reject a settled rail. The table below gives the logged drifts of the
+three cases.
 
-=================================  =========  =========
-Mean                               tt         fast_hot
-=================================  =========  =========
-Code 16, end of first settling     -0.30 mV   +1.73 mV
-Code 24 (eight codes up)           +2.34 mV   +1.34 mV
-Code 20 (four codes down)          +0.52 mV   +0.02 mV
-Code 18 (two codes down)           -0.09 mV   +0.72 mV
-Code 17 (one code down)            -0.27 mV   -0.25 mV
-1.14 V, -40 C                      -3.54 mV   +0.64 mV
-1.32 V, -40 C                      +0.82 mV   +0.77 mV
-1.14 V, 85 C                       -1.11 mV   +1.40 mV
-1.32 V, 85 C                       +0.92 mV   +1.19 mV
-=================================  =========  =========
+=================================  =========  =========  =========
+Mean                               tt         slow_cold  fast_hot
+=================================  =========  =========  =========
+Code 16, end of first settling     -0.30 mV   -4.62 mV   +1.73 mV
+Code 24 (eight codes up)           +2.34 mV   +2.46 mV   +1.34 mV
+Code 20 (four codes down)          +0.52 mV   -0.23 mV   +0.02 mV
+Code 18 (two codes down)           -0.09 mV   +0.10 mV   +0.72 mV
+Code 17 (one code down)            -0.27 mV   -0.28 mV   -0.25 mV
+1.14 V, -40 C                      -3.54 mV   -4.72 mV   +0.64 mV
+1.32 V, -40 C                      +0.82 mV   +0.72 mV   +0.77 mV
+1.14 V, 85 C                       -1.11 mV   -4.67 mV   +1.40 mV
+1.32 V, 85 C                       +0.92 mV   +0.88 mV   +1.19 mV
+=================================  =========  =========  =========
 
-Every search step is settled by that measure. The low-supply mean at -40 C
-at tt is not: with -3.54 mV of drift it still carries the tail of the start
-from charged capacitors, whose overshoot ends about 0.6 us after the start,
-so that error may read 1 to 2 mV off. Every search decision lay at least
+Every search step after the first is settled by that measure. Code 16 at
+slow_cold (-4.62 mV) and three low-supply means (-40 C at tt and
+slow_cold, 85 C at slow_cold: -3.54, -4.72 and -4.67 mV) are not: they still carry the tail of the start from
+charged capacitors, whose overshoot ends about 0.6 us after the start,
+so those figures may read 1 to 2 mV off. Every search decision lay at least
 4.4 mV from the 2.405 V threshold (code 16 at 2.4006 V at fast_hot), beyond
 the drift of the step that made it.
 
