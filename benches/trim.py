@@ -32,8 +32,9 @@ EXTREMES     = (("m40", -40), ("85", 85))
 # The supply step dips the rail by about 20 mV for 0.4 us, so the window at
 # the high supply opens 0.6 us after it.
 PERIOD       = 40e-9
-ENABLE       = 10e-9      # the operating point holds the pump at rest
-SETTLED      = 1.1e-6     # end of the first settling interval
+POWER_UP     = 0.1e-6     # supply ramp from 0, so the operating point is unpowered
+ENABLE       = POWER_UP + 10e-9
+SETTLED      = 1.2e-6     # end of the first settling interval
 STEP         = 0.6e-6     # search step, from the code change, before SLEW
 SLEW         = 50e-9      # added per code of the change
 WINDOW       = 10 * PERIOD
@@ -126,7 +127,8 @@ def common_fields(env, temperature, stop, initial):
 def search_deck(env, code, stop):
     """Whole rail at 1.2 V and 27 C, trim sources at the code."""
     fields = common_fields(env, TRIM_TEMP, stop, trim.TARGET - BELOW)
-    fields |= {"supply": f"dc {TRIM_SUPPLY}", "clock_high": TRIM_SUPPLY, "clock_step": "dc 0",
+    fields |= {"supply": level_pwl([(0, 0), (POWER_UP, TRIM_SUPPLY)]),
+               "clock_high": TRIM_SUPPLY, "clock_step": "dc 0",
                "enable": level_pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, TRIM_SUPPLY)])}
     for bit, level in zip(range(4, -1, -1), trim.code_bits(code)):
         fields[f"trim{bit}"] = level_pwl([(0, level * TRIM_SUPPLY), (1, level * TRIM_SUPPLY)])
@@ -136,14 +138,15 @@ def search_deck(env, code, stop):
 def crossing_deck(env, name, temperature, code, initial):
     """Whole rail at the code, supply stepped from low to high after settling."""
     stop = SETTLED + RAMP + HOLD
-    supply = [(0, LOW_SUPPLY), (SETTLED, LOW_SUPPLY), (SETTLED + RAMP, HIGH_SUPPLY)]
+    supply = [(0, 0), (POWER_UP, LOW_SUPPLY), (SETTLED, LOW_SUPPLY),
+              (SETTLED + RAMP, HIGH_SUPPLY)]
     # the clock's high level steps at the first clock period past the supply ramp
     periods = int((SETTLED + RAMP - CLOCK_DELAY) / PERIOD) + 1
     fields = common_fields(env, temperature, stop, initial)
     fields |= {"supply": level_pwl(supply), "clock_high": LOW_SUPPLY,
                "clock_step": (f"pulse(0 {HIGH_SUPPLY - LOW_SUPPLY:.6g} "
                               f"{CLOCK_DELAY + periods * PERIOD:.6e} 1n 1n 19n 40n)"),
-               "enable": level_pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, LOW_SUPPLY)] + supply[1:])}
+               "enable": level_pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, LOW_SUPPLY)] + supply[2:])}
     for bit, level in zip(range(4, -1, -1), trim.code_bits(code)):
         fields[f"trim{bit}"] = level_pwl([(when, level * volts) for when, volts in supply])
     return write_deck(env["DIR"], name, fields), stop

@@ -159,7 +159,7 @@ def test_search_deck_sets_code_16(bench, tmp_path):
     for bit in range(4):
         assert f"vtrim{bit}      trim{bit}_in  0          pwl(0.000000e+00 0 " in deck
     assert ".temp 27" in deck
-    assert "vsupply     supply    0          dc 1.2" in deck
+    assert "vsupply     supply    0          pwl(0.000000e+00 0 1.000000e-07 1.2)" in deck
 
 
 def test_crossing_deck_steps_supply_and_levels(bench, tmp_path, monkeypatch):
@@ -171,17 +171,18 @@ def test_crossing_deck_steps_supply_and_levels(bench, tmp_path, monkeypatch):
     assert stop == pytest.approx(1.9e-6)
     assert "$" not in deck
     assert ".temp -40" in deck
-    assert "pwl(0.000000e+00 1.14 8.000000e-07 1.14 9.000000e-07 1.32)" in deck
-    assert "vtrim3      trim3_in  0          pwl(0.000000e+00 0 " in deck
-    assert "vtrim0      trim0_in  0          pwl(0.000000e+00 1.14 " in deck
+    assert "pwl(0.000000e+00 0 1.000000e-07 1.14 8.000000e-07 1.14 9.000000e-07 1.32)" in deck
+    assert "vtrim3      trim3_in  0          pwl(0.000000e+00 0 1.000000e-07 0 " in deck
+    assert "vtrim0      trim0_in  0          pwl(0.000000e+00 0 1.000000e-07 1.14 " in deck
     assert "pulse(0 0.18 9.300000e-07 1n 1n 19n 40n)" in deck
 
 
-def test_decks_leave_the_options_to_the_header(bench, tmp_path):
+def test_decks_loosen_only_reltol_after_the_header(bench, tmp_path):
     with open(bench.search_deck(bench_environment(tmp_path), 16, 4e-6)) as stream:
         deck = stream.read().lower()
-    assert ".option" not in deck
-    assert '.include "header.spice"' in deck
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    assert options == [".option reltol=1e-3"]
+    assert deck.index('.include "header.spice"') < deck.index(".option reltol=1e-3")
 
 
 # ---------------------------------------------------------------- header
