@@ -14,11 +14,10 @@ trim rail: whole circuit for the trim search and the crossing runs
 .option reltol=1e-3
 
 * ---------------------------------------------------------------- start near the set point
-* The filter's capacitors start charged, so the rail settles in about a microsecond.
-* Start the isolation wells at vpump too: left to the operating point they float
-* low, every p-well junction forward-biases and the transient crawls.
+* The filter's capacitors start charged, so the rail settles in about a microsecond
+* after the supply's ramp. Leave the well supply to the ramp: held at vpump with the
+* supply at 0, one mismatch sample stopped at its first time step.
 .ic v(vrail)=${vrail_start} v(vpump)=${vpump_start}
-+   v(xdut.xpump.vwell)=${vpump_start} v(xdut.xpump.vhigh)=${vpump_start}
 
 * ---------------------------------------------------------------- supply
 vsupply     supply    0          ${supply}
