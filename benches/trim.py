@@ -273,8 +273,9 @@ def run_crossing(session, env, name, temperature, code, initial):
     rail.advance(SETTLED)
     low, low_drift = rail.mean(SETTLED), rail.drift_mv(SETTLED)
     low_cpu = cpu_seconds() - start
-    rail.finish(stop)
-    high, high_drift = rail.mean(stop), rail.drift_mv(stop)
+    # the last time point can fall a rounding short of stop
+    end = rail.finish(stop)
+    high, high_drift = rail.mean(end), rail.drift_mv(end)
     rail.close()
     log(f"crossing {name}: {temperature} C, mean {low:.5f} V at {LOW_SUPPLY} V "
         f"(drift {low_drift:+.2f} mV, {low_cpu:.0f} s of CPU), {high:.5f} V at {HIGH_SUPPLY} V "

@@ -51,16 +51,32 @@ the specification was changed, and the configuration is not part of CI.
 2 Comparator
 ============
 
-``benches/blocks/comparator_tb.sp`` drives the StrongARM through 100 ohm with
-10, 1 and 0.2 mV about 0.8 V and once at zero input, on a clock with 0.1 ns
-edges. It steps the reference input, which now sits behind 20 kOhm and
-0.76 pF, so the input no longer alternates at the pair
-(``doc/failures/comparator_bench_reference_input.rst``). On the balanced
-comparator it gave no decision time at any of the nine corners ("the measure
-td found nothing"), and the rows comparator_stress and comparator_decision
-were not measured (76 to 83 s of CPU a run). A bench that holds the
-reference and steps the feedback input is not yet part of the project, so
-the balanced comparator is not covered here.
+``benches/blocks/comparator_tb.sp`` holds the reference at 0.8 V through
+100 ohm and steps the feedback input through the divider's impedance about
+the balance point that a zero-input run finds first, by 10, 1 and 0.2 mV,
+on a clock with 0.1 ns edges. The table below gives the comparator with its
+reference input balanced by 20 kOhm and 0.76 pF (``make crossings
+CROSSING_BENCHES=comparator_tb``, 2026-12-25, 70 to 78 s of CPU a run). The
+own rows comparator_stress (1.32 V) and comparator_decision (5 ns at
+0.2 mV) are met at every corner.
+
+=================  ==========  ==========  ==========  ==========  =========
+Corner             Balance     10 mV       0.2 mV      sg13_lv     Current
+=================  ==========  ==========  ==========  ==========  =========
+tt                 -0.76 mV    0.86 ns     1.00 ns     1.185 V     8.7 uA
+slow_cold          -0.58 mV    1.26 ns     1.87 ns     1.166 V     7.7 uA
+fast_hot           -1.37 mV    0.58 ns     0.66 ns     1.285 V     10.3 uA
+ss_cold_low        -0.64 mV    1.25 ns     1.79 ns     1.170 V     7.7 uA
+ff_hot_low         -1.31 mV    0.77 ns     0.89 ns     1.114 V     9.2 uA
+ff_passives_wcs    -0.54 mV    0.60 ns     0.68 ns     1.268 V     10.1 uA
+ss_passives_bcs    -1.00 mV    1.22 ns     1.74 ns     1.175 V     7.8 uA
+ss_hot_low         -0.59 mV    1.31 ns     1.57 ns     1.140 V     8.1 uA
+ff_cold_high       -1.33 mV    0.55 ns     0.63 ns     1.293 V     9.6 uA
+=================  ==========  ==========  ==========  ==========  =========
+
+The balance point moves by 0.8 mV over the crossings: the feedback input
+sits behind about 30 kOhm of tap select, the reference behind 20 kOhm, and
+the two recover from the latch's kick at different rates.
 
 The table below is kept from the comparator before its reference input was
 balanced (commit 6ca5a06, 74 to 86 s of CPU a run).
@@ -850,9 +866,9 @@ corners.
      - Least non-overlap 1.04 ns at fast_hot; sg13_lv pair at most 1.306 V.
      - met, reworked driver
    * - Comparator
-     - Balanced comparator not judged: its bench gave no decision time at
-       any corner.
-     - not measured; bench to be mended
+     - Balanced comparator: decision at 0.2 mV within 1.87 ns, sg13_lv
+       pair at most 1.293 V; balance point -0.54 to -1.37 mV.
+     - met
    * - Divider
      - Rows met at every crossing; with rppd and MIM at wcs the code step's
        time constant is 0.18 us and the ratio at code 16 peaks 2.3 % high.
