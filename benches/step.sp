@@ -40,24 +40,24 @@ xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_
 .ic v(vrail)=2.40 v(vpump)=2.48 v(xdut.xpump.vwell)=2.48 v(xdut.xpump.vhigh)=2.48
 
 * ---------------------------------------------------------------- photodiode load
-* light sets the photocurrent in uA: 50, down to 5 at 1.6 us, back at 1.9 us.
-* The first 1.2 us settle the pump's own nodes from their operating point;
-* at slow_cold 0.8 us left the rail 1.5 mV short.
-vlight   light     0         pwl(0 50 1.6u 50 1.601u 5 1.9u 5 1.901u 50)
+* light sets the photocurrent in uA: 50, down to 5 at 2.2 us, back at 2.5 us.
+* The first 1.8 us ramp the supply and settle the pump's own nodes; at
+* slow_cold 1.2 us left the rail 4 mV short.
+vlight   light     0         pwl(0 50 2.2u 50 2.201u 5 2.5u 5 2.501u 50)
 cload    vrail     0         0.5p
 vload    vrail     load      0
 bload    load      0         i = 1u*v(light)*min(1, max(v(load), 0)/0.3)
 
 * ---------------------------------------------------------------- analysis
-.tran 50p 2.6u 0 250p
+.tran 50p 3.2u 0 250p
 .save v(vrail) v(vpump) v(light)
 
 .control
 run
-meas tran vout_v     avg v(vrail) from=1.2u to=1.6u
-meas tran light_max  max v(vrail) from=1.6u to=1.9u
-meas tran dark_min   min v(vrail) from=1.9u to=2.6u
-meas tran vend       avg v(vrail) from=2.2u to=2.6u
+meas tran vout_v     avg v(vrail) from=1.8u to=2.2u
+meas tran light_max  max v(vrail) from=2.2u to=2.5u
+meas tran dark_min   min v(vrail) from=2.5u to=3.2u
+meas tran vend       avg v(vrail) from=2.8u to=3.2u
 let rise_mv     = 1e3*(light_max - vout_v)
 let dip_mv      = 1e3*(vout_v - dark_min)
 let recovery_mv = 1e3*(vend - vout_v)
