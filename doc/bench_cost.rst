@@ -173,6 +173,9 @@ The rail bench keeps reltol 1e-4: its ripple at fast_hot moved by 2.6 mV at
 1e-3, and ripple is the figure it exists for. The startup and idle benches
 take reltol 1e-3, where every figure that they are judged by agrees within
 the bounds set for the change (means within 0.5 mV, stress within 2 mV,
-settling within 0.01 us, current within 0.3 uA). The step and trim benches,
-which are judged by means alone, take it on the rail bench's agreement of
-vout within 0.1 mV; neither was run at both tolerances.
+settling within 0.01 us, current within 0.3 uA). The trim bench, which is
+judged by means alone, takes it on the rail bench's agreement of vout within
+0.1 mV; it was not run at both tolerances. The step bench ran at reltol
+1e-3 at tt, slow_cold and fast_hot by itself, but in the sign-off run of CI
+on commit 4cae1e2 its slow_cold run stopped at 1.84 us with timestep too
+small at the first stage's isolation-box diode, so it keeps reltol 1e-4.

@@ -46,7 +46,9 @@ the four.
 
 The table below gives the cases run on 2026-12-25 with ``signoff sim
 signoff/bugle_rail.toml trim --corner CORNER --samples 0``, each a complete
-case on the committed bench. CPU is the user time of the whole command.
+case, with the first-cut clock driver, 1.1 us of first settling and reltol
+1e-4. Section 5 gives the bench as it stands. CPU is the user time of the
+whole command.
 
 ==============================  =========  =========  =========
 Figure                          tt         slow_cold  fast_hot
