@@ -371,3 +371,102 @@ set to 31 and run by ngspice alone.
        2.5614 V against the divider's 2.5613 V, 8.6 mV of overshoot at
        3.47 us, settled in 2.92 us, ripple 2.56 mV and drift 0.35 mV over
        its last 30 fired halves
+
+5 Findings of the review of the first cut
+=========================================
+
+The first cut of the whole rail was read and rerun at tt and fast_hot, and
+the findings R4 to R11 below came out of its waveforms and netlists. The
+table below gives each finding, what was done and the run that shows it.
+Whole-rail runs are ``signoff sim signoff/bugle_rail.toml BENCH --corner
+CORNER`` on 2026-12-25 unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Item
+     - Finding
+     - Change
+     - Run and result
+   * - R4
+     - The rail bench costs 17 to 21 CPU-minutes a corner (about 370 PSP
+       devices, 24 accepted time points a ns), which keeps trim, mismatch
+       and extracted runs out of CI.
+     - The clock driver went from 145 to 102 PSP devices and the tap select
+       from 124 to 62; the step bench and the trim bench run at reltol
+       1e-3, where the means agree with reltol 1e-4; the rail bench keeps
+       1e-4, since at tt its fired share and efficiency did not agree.
+     - ``doc/bench_cost.rst``: rail at tt 1279 s before, 1104 s after at
+       reltol 1e-4 and 530 s at 1e-3; the 6-minute target for the rail
+       bench is not met.
+   * - R5
+     - At looser tolerances the time step stalls near enable at the first
+       stage's isolation-box diode, and without it at node vdd.
+     - Cause found: the kit's p-well diode has no capacitance on its inner
+       node, and the stop needs trtol 7; with trtol 1 the benches run
+       through at reltol 1e-3 (``doc/failures/loose_tolerance_stall.rst``).
+       No cure in the circuit: the diode is the kit's model inside the drawn
+       pump core.
+     - Rail at reltol 1e-3 and trtol 1 ran through at every corner; with
+       trtol 7 it stopped at 0.47 us (fast_hot) and 0.90 us (slow_cold).
+   * - R6
+     - Ripple comes from bursts of two fires every 160 to 200 ns, because
+       vrail lags vpump by the filter.
+     - A lead from vpump into vfb (1.95 pF into a node held at vrail by
+       40 kOhm, 0.12 pF from there into vfb), so that the comparator sees
+       each packet as it lands (section 4, CR1).
+     - Rail bench, extracted pump core: longest burst 1 at every corner;
+       ripple 4.28, 3.44 and 7.06 mV (tt, slow_cold, fast_hot) against
+       10 mV; on the schematic 6.07, 4.33 and 7.82 mV
+       (``doc/ripple_runs.rst``). The 5 mV stretch is missed at fast_hot.
+   * - R7
+     - The 3 us ripple window was not settled: vrail crept about 1 mV per us.
+     - Per-arm MIM compensation of the divider (a code step's time constant
+       0.13 to 0.16 us); the rail bench takes its window back from the end
+       until it holds 30 fired halves and prints its drift.
+     - Rail bench, extracted pump core: window 2.37, 1.69 and 2.81 us, drift
+       -0.03, 0.28 and -0.12 mV (tt, slow_cold, fast_hot).
+   * - R8
+     - At light load the ripple is set by the packet alone.
+     - The idle bench prints the pin's step per fire and the fire interval
+       over its last three fires. The packet was not made smaller: it is set
+       by the drawn pump core.
+     - Idle bench, schematic: 14.4 mV per fire every 1.56 us at tt, 20.0 mV
+       every 1.70 us at fast_hot (``doc/ripple_runs.rst``).
+   * - R9
+     - The clock driver's long-channel inverters kick their small output
+       nodes to 1.94 V at fast_hot.
+     - Clock driver reworked: static logic on a local supply below vdd, no
+       long-channel stage, sg13_hv level shifters, pre-drivers,
+       bottom-plate and phase-sense stages in the cell phase_driver; the
+       rail and idle benches ramp their supply, which the new driver's
+       operating point needs (``doc/failures/rail_operating_point.rst``).
+     - Worst sg13_lv pair 1.201, 1.155 and 1.3202 V (tt, slow_cold,
+       fast_hot, rail, schematic, before the pump lead); the driver's own
+       1.165, 1.121 and 1.278 V. At fast_hot vdd itself rises 0.2 mV above
+       its 1.32 V source and the divider's code inverters sit across it:
+       unmet and pending. Efficiency fell about 10 points with the rework
+       (``doc/failures/clk_driver_stress.rst``).
+   * - R10
+     - The trim rows ran outside CI; one case cost 43 CPU-minutes.
+     - The trim bench is the command bench trim of
+       ``signoff/bugle_rail.toml``: search from charged capacitors with
+       the code stepped in one run, then one run per temperature with the
+       supply stepped in it; steps of 0.65 to 1.0 us after the divider's
+       arm compensation, reltol 1e-3 (``doc/trim.rst``).
+     - Sign-off run of CI on commit 52bbfcd: code 16 at each corner, error
+       3.45, 2.85 and 4.06 mV (tt, slow_cold, fast_hot), 3.5 to 9.1 mV over
+       the five mismatch samples (codes 15 to 17), against 25 mV; 840 to
+       870 s of CPU a case, over the 12-minute budget.
+   * - R11
+     - Magic extracts no isolation box, and signoff refuses its netlist for
+       the pump core.
+     - ``make layout`` writes the project's own extracted netlist: Magic's
+       devices and wiring capacitance with each isolation box measured and
+       traced on the GDS (``doc/pump_core_layout.rst``). The whole-rail
+       benches simulate it in place of the pump core's schematic.
+     - ``signoff run signoff/pump_core.toml`` in CI: DRC clean, netgen match,
+       pump_headroom 3.056, 2.890 and 3.283 V extracted against 3.070, 2.917
+       and 3.302 V on the schematic; signoff's own LVS check stays a tool
+       row.

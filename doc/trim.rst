@@ -127,3 +127,30 @@ starts from charged capacitors take 39% of the case. A start that does not
 overshoot (the pump's own nodes primed, the rail started at its set point
 less a few millivolts) and a shorter hold at 1.32 V once the supply step's
 dip is understood are the largest savings left; neither has been tried.
+
+5 The bench as it stands
+========================
+
+With the reworked clock driver the bench ramps the supply from 0 in 0.1 us
+and enables 10 ns later, settles 1.8 us before its first mean, leaves the
+well supply to the ramp and runs at reltol 1e-3
+(``doc/failures/trim_ramped_start.rst``). The table below gives its eight
+cases from the sign-off run of CI on a clean clone of commit 52bbfcd
+(2026-12-25); CPU is the bench's own figure for each case.
+
+==============  =====  =========  =============  =============  ============  ============  ========  ======
+Case            Code   Untrimmed  1.14 V, -40 C  1.32 V, -40 C  1.14 V, 85 C  1.32 V, 85 C  error_mv  CPU
+==============  =====  =========  =============  =============  ============  ============  ========  ======
+tt              16     +2.0 mV    1.0 mV         3.5 mV         1.4 mV        2.8 mV        3.5 mV    ~860 s
+slow_cold       16     +2.6 mV    2.9 mV         2.3 mV         0.3 mV        2.3 mV        2.9 mV    ~860 s
+fast_hot        16     +1.6 mV    0.1 mV         4.1 mV         0.0 mV        3.3 mV        4.1 mV    ~860 s
+tt, sample 1    17     -13.6 mV   4.9 mV         3.2 mV         9.1 mV        0.1 mV        9.1 mV    ~860 s
+tt, sample 2    15     +8.4 mV    3.5 mV         2.8 mV         0.4 mV        0.3 mV        3.5 mV    ~860 s
+tt, sample 3    17     -10.6 mV   0.1 mV         3.0 mV         3.6 mV        0.2 mV        3.6 mV    ~860 s
+tt, sample 4    15     +6.6 mV    7.3 mV         3.0 mV         7.3 mV        2.2 mV        7.3 mV    ~860 s
+tt, sample 5    16     -4.0 mV    5.4 mV         2.6 mV         4.8 mV        3.2 mV        5.4 mV    ~860 s
+==============  =====  =========  =============  =============  ============  ============  ========  ======
+
+Every case meets the 25 mV of trim_accuracy and trim_accuracy_mismatch. A
+case costs 840 to 870 s of CPU in the first sign-off run of that day (commit
+4cae1e2, same bench), over the 12 minutes budgeted.

@@ -16,14 +16,15 @@ subcircuit in `spice/`; `spice/bugle_rail.spice` only connects them.
 ```
                clk 25 MHz
                    |
-          +--------v-------+  a1 a2 b1 b2   +----------------+         +-------------+
-  en ---->|   clk_driver   |--------------->|   pump_core    |--vpump->|   filter    |--vrail--+--> photodiode
-          |   (sg13_lv)    |                | (sg13_hv, MIM) |         | (rppd, MIM) |         |    50 uA, 0.5 pF
-          +---^--------+---+                +----------------+         +-------------+         |
-      pump_req|        |cmp_clk                                                                |
-          +---+--------v---+                +------------------+                               |
-          |   comparator   |<-----vfb-------|     divider      |<------------------------------+
-          |  (StrongARM)   |                | (rppd, MIM comp, |
+          +--------v-------+ +--------------+ a1 a2 b1 b2 +----------------+         +-------------+
+  en ---->|   clk_driver   |-| phase_driver |------------>|   pump_core    |--vpump->|   filter    |--vrail--+--> photodiode
+          | (sg13_lv, on   | |  (sg13_hv)   |             | (sg13_hv, MIM) |    |    | (rppd, MIM) |         |    50 uA, 0.5 pF
+          |  local supply) | +--------------+             +----------------+    |    +-------------+         |
+          +---^--------+---+                                                    | lead                     |
+      pump_req|        |cmp_clk                                                 |                          |
+          +---+--------v---+                +------------------+                |                          |
+          |   comparator   |<-----vfb-------|     divider      |<---------------+--------------------------+
+          |  (StrongARM)   |                | (rppd, MIM arms, |
           +-------^--------+                |  32-tap select)  |<---- trim[4:0]
                   |                         +------------------+
              vref 0.8 V
@@ -33,10 +34,11 @@ The blocks are listed in the table below.
 
 | Block | Devices | Function |
 |---|---|---|
-| clk_driver | sg13_lv | Clock buffer, comparator evaluate pulse after each clock edge, two gated non-overlapping phase pairs, bottom-plate drivers |
-| pump_core | sg13_hv, cap_cmim | Two antiphase branches of NCP2 stages 1 and 2 with the PGI-1 output stage; isolated NMOS with switched p-wells on a selected well supply |
-| comparator | sg13_lv, cap_cmim | StrongARM with buffered set and clear into an output latch, on a local supply below vdd |
-| divider | rppd, cap_cmim, sg13_lv | Ratio 3 at code 16, 32 taps from 2.25 to 2.56 V in 10 mV steps, compensated from vrail |
+| clk_driver | sg13_lv, rppd, cap_cmim | Static gating logic on an RC-filtered local supply below vdd: comparator evaluate pulse after each clock edge, two gated non-overlapping phase pairs |
+| phase_driver | sg13_hv, cap_cmim | Level shifters from the pins, pre-drivers and bottom-plate stages of the four phases, phase sense for the non-overlap, supply decoupling |
+| pump_core | sg13_hv, cap_cmim | Two antiphase branches of NCP2 stages 1 and 2 with the PGI-1 output stage; isolated NMOS with switched p-wells on a selected well supply; drawn and extracted |
+| comparator | sg13_lv, rppd, cap_cmim | StrongARM with buffered set and clear into an output latch, on a local supply below vdd; reference input balanced to the divider's impedance |
+| divider | rppd, cap_cmim, sg13_lv | Ratio 3 at code 16, 32 taps from 2.25 to 2.56 V in 10 mV steps, a MIM across each arm, PMOS tap select, and a lead from vpump so that the comparator sees each packet as it lands |
 | filter | rppd, cap_cmim | 80 pF reservoir, 1.5 kOhm series arm, 160 pF at the pin |
 
 ## 2 Ports
@@ -55,136 +57,131 @@ The top-level subcircuit `bugle_rail` has the ports below.
 
 ## 3 Results
 
-All whole-rail figures below are from the schematic, with the
-kit's models at the three corners of the specification: tt (1.20 V, 27 C),
-slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). The whole-rail
-figures come from `signoff sim signoff/bugle_rail.toml BENCH --corner CORNER`
-runs of the committed benches on 2026-12-25: rail 6.3 us with enable at
-0.3 us, startup 5 us and idle 6 us. The sign-off run of CI on a clean clone
-gave the same figures that day. The table below gives the rail bench's
-figures at code 16 and 50 uA, each measured over its last 3 us.
+Every whole-rail figure below simulates the drawn pump core's extracted
+netlist with the other blocks as schematics, with the kit's models at the
+three corners of the specification: tt (1.20 V, 27 C), slow_cold (ss,
+1.14 V, -40 C, rppd wcs, MIM bcs) and fast_hot (ff, 1.32 V, 85 C, rppd and
+MIM bcs). They come from the sign-off run of CI on a clean clone of commit
+52bbfcd on 2026-12-25 (`signoff run signoff/bugle_rail.toml`), unless a
+table names another run. The rail bench runs 6.3 us with enable at 0.3 us,
+code 16 and 50 uA, and measures over a window that runs back from its end
+until it holds 30 fired halves. The table below gives its figures.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Output, untrimmed (regulate, regulate_typical) | 2.25 to 2.55 V | 2.398 V | 2.397 V | 2.400 V | met |
-| Ripple at the pin, peak to peak | 10 mV (stretch 5 mV) | 8.5 mV | 12.7 mV | 15.8 mV | unmet, pending |
-| Longest burst of fired halves (DR1) | none | 2 | 3 | 2 | printed |
-| Settling to 2% after enable | 6 us | 2.12 us | 2.47 us | 1.69 us | met |
-| sg13_hv terminal pair, enable and steady state | 3.3 V | 2.36 V | 2.22 V | 2.71 V | met |
-| sg13_lv terminal pair, enable and steady state | 1.32 V | 1.75 V | 1.65 V | 1.94 V | unmet, pending |
-| Isolation-well forward bias (own row) | 0.3 V | -0.33 V | -0.20 V | -0.49 V | met |
-| Efficiency at 50 uA | 30% (stretch 50% at tt) | 50.9% | 52.5% | 44.1% | met, stretch met at tt |
-| Supply current at 50 uA | none | 197 uA | 201 uA | 207 uA | printed |
+| Output, untrimmed (regulate, regulate_typical) | 2.25 to 2.55 V | 2.4026 V | 2.3997 V | 2.4039 V | met |
+| Ripple at the pin, peak to peak | 10 mV (stretch 5 mV) | 5.00 mV | 4.48 mV | 6.19 mV | met; stretch missed at fast_hot |
+| Window, its drift | none | 2.27 us, +0.09 mV | 1.57 us, +0.20 mV | 2.83 us, -0.20 mV | printed |
+| Longest burst, fired share | none | 1, 0.265 | 1, 0.385 | 1, 0.213 | printed |
+| Settling to 2% after enable | 6 us | 2.22 us | 2.87 us | 1.72 us | met |
+| sg13_hv terminal pair | 3.3 V | 2.304 V | 2.160 V | 2.360 V | met |
+| sg13_lv terminal pair | 1.32 V | 1.2023 V | 1.1600 V | 1.3210 V | unmet at fast_hot, pending |
+| Isolation-well forward bias (own row) | 0.3 V | 0.241 V | 0.190 V | 0.263 V | met |
+| Efficiency at 50 uA | 30% (stretch 50% at tt) | 36.3% | 36.7% | 32.4% | met, stretch missed |
+| Supply current at 50 uA | none | 276 uA | 287 uA | 281 uA | printed |
 
-The ripple depends on the window. The earlier 12 us bench, measured over its
-last 4 us, gave 13.8 mV at tt, 9.8 mV at slow_cold and 16.0 mV at fast_hot,
-so the 8.5 mV at tt above does not show that tt meets the limit: a 3 us window
-sees too few of the loop's bursts to bound the ripple.
+The rail bench of the same design with every block as a schematic (`signoff
+sim signoff/bugle_rail.toml rail --corner CORNER --schematic`, 2026-12-25)
+is set beside the extracted pump core in the table below.
 
-One further rail run outside CI, at ff, 1.32 V and -40 C (`signoff sim
-signoff/bugle_rail.toml rail --corner fast_hot --at temp=-40`, 7 us bench with
-enable at 0.5 us, 2026-12-25), gave 1.93 V on sg13_lv (xclk.xm130, drain to
-source), 2.54 V on sg13_hv, ripple 17.2 mV and 2.400 V at the output.
+| Figure | tt, schematic | tt, extracted | slow_cold, schematic | slow_cold, extracted | fast_hot, schematic | fast_hot, extracted |
+|---|---|---|---|---|---|---|
+| Output | 2.4031 V | 2.4026 V | 2.4001 V | 2.3997 V | 2.4041 V | 2.4039 V |
+| Ripple | 5.77 mV | 5.00 mV | 3.94 mV | 4.48 mV | 7.66 mV | 6.19 mV |
+| Window drift | -1.13 mV | +0.09 mV | -0.22 mV | +0.20 mV | -0.39 mV | -0.20 mV |
+| Efficiency | 37.8% | 36.3% | 38.2% | 36.7% | 32.6% | 32.4% |
+| Settling | 2.20 us | 2.22 us | 2.77 us | 2.87 us | 1.72 us | 1.72 us |
+| sg13_lv pair | 1.2024 V | 1.2023 V | 1.1599 V | 1.1600 V | 1.3210 V | 1.3210 V |
 
-The device that sets each stress figure is printed with it. The sg13_hv figure
-is set by the well-supply selector (xpump.xmwh, gate to source) at tt and
-slow_cold and by the storage-node diode (xpump.xa.xmdc, drain to source) at
-fast_hot; the sg13_lv figure by the clock driver's long-channel sense-delay
-inverters (xclk.xm130 in the rail bench, 14 ns after enable). A negative well
-figure means that every isolation-well junction stayed reverse biased.
+The schematic run at tt drifted -1.13 mV over its window, just over the
+1 mV that marks a settled window; the others are within it.
 
-The table below gives the other benches from the same runs.
+The table below gives the other benches of the same sign-off run. Startup
+ramps the supply in 1 us with en high; idle runs 7 us at no load from charged
+capacitors and takes its figures over its last three fires; step starts from
+charged capacitors, settles 1.8 us at 50 uA, drops the photocurrent to 5 uA
+for 0.3 us and measures the output 0.3 to 0.7 us after it returns.
 
 | Bench | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| startup (supply ramp 1 us, en high) | settle_power_up | 6 us | 1.85 us | 2.27 us | 1.37 us | met |
-| startup | stress_hv_power_up | 3.3 V | 2.36 V | 2.21 V | 2.71 V | met |
-| startup | stress_lv_power_up | 1.32 V | 1.74 V | 1.65 V | 1.94 V | unmet, pending |
-| startup | well_forward_power_up (own row) | 0.3 V | 0.14 V | 0.17 V | 0.12 V | met |
-| idle (no load, 6 us) | quiescent | 40 uA | 17.9 uA | - | - | met |
-| noise (.noise, estimate) | noise_estimate | none | 5.06 uV | 4.71 uV | 5.81 uV | printed |
-| divider (operating points, AC) | divider_setpoint (own row) | 2.395 to 2.405 V | 2.4001 V | 2.4002 V | 2.3999 V | met |
-| divider | divider_step_down, divider_step_up (own rows) | 8 to 12 mV | 10.06, 10.13 mV | 10.02, 10.11 mV | 10.11, 10.17 mV | met |
+| startup | settle_power_up | 6 us | 2.08 us | 2.79 us | 1.49 us | met |
+| startup | stress_hv_power_up | 3.3 V | 2.309 V | 2.158 V | 2.361 V | met |
+| startup | stress_lv_power_up | 1.32 V | 1.2007 V | 1.1555 V | 1.3210 V | unmet at fast_hot, pending |
+| startup | well_forward_power_up (own row) | 0.3 V | 0.123 V | 0.106 V | 0.158 V | met |
+| idle | quiescent | 40 uA | 54.2 uA | - | - | unmet, pending |
+| idle | pin step per fire, fire interval | none | 13.7 mV, 1.52 us | - | - | printed |
+| step | load_step_recovery (own row) | -5 to 5 mV | +4.01 mV | +2.52 mV | +1.48 mV | met |
+| step | rise at 5 uA, dip on return | none | 25.5, 13.5 mV | 24.3, 16.9 mV | 20.4, 11.9 mV | printed |
+| noise (.noise, estimate) | noise_estimate | none | 5.07 uV | 4.72 uV | 5.82 uV | printed |
+| divider | divider_setpoint (own row) | 2.395 to 2.405 V | 2.4001 V | 2.4002 V | 2.3999 V | met |
+| divider | divider_step_down, divider_step_up (own rows) | 8 to 12 mV | 10.05, 10.14 mV | 10.02, 10.11 mV | 10.11, 10.16 mV | met |
 | divider | divider_span (own row) | 300 mV | 312.8 mV | 312.0 mV | 314.1 mV | met |
 
-The idle bench starts with the rail at 2.40 V. Its first nine fires, from
-0.35 to 0.51 us, prime the pump's own nodes from their DC levels; after them
-the pump fires once every 1.6 to 1.7 us, and the supply current is averaged
-over the last 4 us. The noise and divider figures come from the sign-off run
-of CI on 2026-12-25; neither bench has changed since.
+The trim bench runs the production trim on the whole rail: the search at
+27 C and 1.2 V from charged capacitors with the code stepped inside one run,
+then one run at -40 C and one at 85 C with the supply stepped from 1.14 to
+1.32 V inside each. The table below gives its cases from the same sign-off
+run; error_mv is the worst of the four crossings.
 
-The sign-off run plants one circuit fault in a copy of the project.
-`tests/faults/swapped_divider_halves.patch` swaps the two halves of the
-divider's tap tree, so code 16 takes the top tap; in a `signoff sim` run of
-the divider bench on a patched copy (tt, 2026-12-25) the setpoint fell to
-2.2488 V and the own row divider_setpoint failed. A second fault,
-`tests/faults/swapped_comparator_inputs.patch`, swaps the comparator's inputs
-at the top level. It caught the fault in an earlier CI run of 2026-12-25 (the
-rail stayed at 0.00 V at tt and regulate_typical failed), but it reruns the
-whole rail bench, so it is not in the configuration and stands on the
-pending list.
+| Case | Code | Untrimmed | 1.14 V, -40 C | 1.32 V, -40 C | 1.14 V, 85 C | 1.32 V, 85 C | error_mv (limit 25 mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 16 | +2.0 mV | 1.0 mV | 3.5 mV | 1.4 mV | 2.8 mV | 3.5 mV |
+| slow_cold | 16 | +2.6 mV | 2.9 mV | 2.3 mV | 0.3 mV | 2.3 mV | 2.9 mV |
+| fast_hot | 16 | +1.6 mV | 0.1 mV | 4.1 mV | 0.0 mV | 3.3 mV | 4.1 mV |
+| tt, sample 1 | 17 | -13.6 mV | 4.9 mV | 3.2 mV | 9.1 mV | 0.1 mV | 9.1 mV |
+| tt, sample 2 | 15 | +8.4 mV | 3.5 mV | 2.8 mV | 0.4 mV | 0.3 mV | 3.5 mV |
+| tt, sample 3 | 17 | -10.6 mV | 0.1 mV | 3.0 mV | 3.6 mV | 0.2 mV | 3.6 mV |
+| tt, sample 4 | 15 | +6.6 mV | 7.3 mV | 3.0 mV | 7.3 mV | 2.2 mV | 7.3 mV |
+| tt, sample 5 | 16 | -4.0 mV | 5.4 mV | 2.6 mV | 4.8 mV | 3.2 mV | 5.4 mV |
 
-The noise figure is an estimate from .noise of the divider and filter with the
-pump held at its mean output. It matches kT/C of the 160 pF output capacitor,
-and it leaves out the pump's switched-capacitor noise, which ngspice's
-transient does not produce.
+All eight cases meet trim_accuracy and trim_accuracy_mismatch. The untrimmed
+spread over the five samples, three sigma about their mean, is printed by
+the stretch row untrimmed_spread: 29.8 mV (samples from -13.6 to +8.4 mV).
 
-The trim bench (`make trim`, `benches/trim.py`) runs outside CI, and its rows
-are pending. One case at tt on the committed cells (2026-12-25, 2556 s of CPU)
-found code 16, 0.4 mV below 2.400 V untrimmed, and the errors at the four
-supply and temperature crossings given in the table below. A second run on
-2026-12-25 at tt, slow_cold, fast_hot and mismatch seed 1 was cut off by the
-bench's 90-minute limit (now 240 minutes) in its crossing runs. Its searches
-had found code 16 at each corner (untrimmed -0.4, -0.6 and -1.5 mV) and code
-18 for seed 1 (untrimmed -21.2 mV).
-
-| Crossing | Error |
-|---|---|
-| 1.14 V, -40 C | 0.6 mV |
-| 1.32 V, -40 C | 3.1 mV |
-| 1.14 V, 85 C | 1.0 mV |
-| 1.32 V, 85 C | 3.2 mV |
-
-Each search step lasts 1.5 us, while the rail follows a code change with a
-time constant of about 1.3 us (the tap's resistance into vfb's capacitance),
-so a step's mean reads short of its settled value and the found code can be
-one step off. The search starts from charged filter capacitors. The block
-benches' results are in `doc/pump_core_bench.rst` and `doc/divider_bench.rst`.
-
-The pump core is drawn (`doc/pump_core_layout.rst`) and signed off on its
-own in `signoff/pump_core.toml`, whose row pump_headroom simulates its
-extracted netlist. The whole-rail runs above predate the drawing, which took
-the wiring estimates out of the pump core's schematic, split each stage
-capacitor into two MIMs and gave the isolation boxes their drawn sizes; the
-whole-rail benches have not been rerun on that schematic. The table below
-gives the pump core's figures from `signoff run signoff/pump_core.toml`
-(2026-12-25, 287 s of CPU) and from `signoff sim signoff/pump_core.toml pump
---corner CORNER --schematic` the same day.
+The pump core is signed off on its own in `signoff/pump_core.toml`
+(`doc/pump_core_layout.rst`). The table below gives its figures from
+`signoff run signoff/pump_core.toml` and `signoff sim signoff/pump_core.toml
+pump --corner CORNER --schematic` of 2026-12-25; the row at 1.14 V is from
+`signoff run signoff/pump_core.toml --only spec` the same day.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | pump_headroom, extracted | 2.75 V | 3.056 V | 2.890 V | 3.283 V | met |
 | pump_headroom, schematic | 2.75 V | 3.070 V | 2.917 V | 3.302 V | met |
+| pump_headroom_low_supply at 1.14 V, extracted (own row) | 2.75 V | 2.915 V (least of tt and slow_cold) | | 2.837 V | met |
 | DRC, kit's KLayout decks | 0 | 0 | | | met |
 | LVS, Magic and netgen (own row netgen_match) | match | match | | | met |
 | LVS, signoff's check | match | cannot read an isolbox | | | open, tool row |
-| Wiring capacitance | none | 847.9 fF | | | printed |
-| Area | none | 58,667 um2 | | | printed |
 | LU.b reach (own row) | 20 um | 11.15 um | | | met |
-| Space beside wide Metal1, Metal2 to 5, 10 um lines (own rows) | 0.22, 0.24, 0.6 um | 1.19, 2.80, 2.80 um | | | met |
 
-The table below gives the wall time of each bench in the `signoff sim` runs
-above, seven single-thread simulations at once on 8 cores, each on a core of
-its own, so CPU time is close to these figures.
+Three planted faults run in CI. `tests/faults/swapped_divider_halves.patch`
+swaps the halves of the tap select, so code 16 takes the top tap, and fails
+divider_setpoint; `tests/faults/swapped_comparator_inputs.patch` swaps the
+comparator's inputs at the top level and fails load_step_recovery (in a
+patched copy at tt, `signoff sim`, 2026-12-25, the recovery read -160 mV
+and the output 2.12 V before the step); `tests/faults/shared_gate_track.patch`
+joins the output-switch gates of both branches in the layout and fails the
+netgen match of the pump core.
 
-| Bench | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| rail (6.3 us) | 17.8 min | 19.8 min | 16.8 min |
-| startup (5 us) | 13.7 min | 14.8 min | 13.0 min |
-| idle (6 us, tt only) | 13.4 min | - | - |
-| noise (.noise, CI run) | 1 s | 1 s | 1 s |
-| divider (operating points and AC, CI run) | 2 s | 2 s | 2 s |
-| trim (one case, outside CI) | 43 min | cut off at 90 min | cut off at 90 min |
+The table below gives the CPU time of each bench at one corner, from
+`signoff sim` runs of 2026-12-25 under `/usr/bin/time` (user seconds; the
+trim cases from the bench's own log in CI), and the runs that one CI run
+makes. `doc/bench_cost.rst` gives the accepted time points and the runs
+before the changes.
+
+| Bench | Reltol | CPU a run | Runs in CI | CPU-minutes in CI |
+|---|---|---|---|---|
+| rail (6.3 us) | 1e-4 | 826 to 984 s (was 1191 to 1279 s) | 3 | 45 |
+| startup (5 us) | 1e-3 | 381 s at tt (was 701 s at 1e-4) | 3 | 20 |
+| idle (7 us) | 1e-3 | 399 s (was 713 s at 1e-4) | 1 | 7 |
+| step (3.2 us) | 1e-4 | not run alone; 348 to 468 s for its 2.6 us form | 3, and 3 for its fault | about 54 |
+| trim (one case, about 10.8 us) | 1e-3 | 840 to 870 s | 8 | 115 |
+| divider, noise | 1e-4 | 1 to 11 s | 3 each, and 3 for its fault | 1 |
+| pump (pump core) | 1e-4 | 43 to 51 s | 6 | 5 |
+
+That is about 250 CPU-minutes, above the 200 aimed at: the trim cases and
+the rail bench miss their budgets of 12 and 6 CPU-minutes, and the step
+bench had to return to reltol 1e-4. In the CI run on commit 52bbfcd, on 8 cores, the specification check of `signoff/bugle_rail.toml` took 1721 s of wall time.
 
 ## 4 Use
 
@@ -198,55 +195,58 @@ make test
 `make sim` runs the whole-rail transient at the typical corner; `make sim
 CORNER=ss` and `make sim CORNER=ff` take the slow and fast corners, and `MC=1`
 adds the fixed-seed mismatch samples. `make trim` runs the production trim
-search at 27 C and 1.2 V and the four crossings at the tt corner, from its own
-configuration `benches/trim.toml`; `make trim MC=1` adds the five mismatch
-samples. `make probes` regenerates `benches/probes.inc`, the
-generated list of nets that the stress measurement needs, after a change of
-the circuit's nets. `make layout` draws the pump core and writes its GDS and
-extracted netlist under `build/layout` (`doc/pump_core_layout.rst`), `make
+search at 27 C and 1.2 V and the four supply and temperature crossings at the
+tt corner, as the bench trim of `signoff/bugle_rail.toml`; `make trim MC=1`
+adds the five mismatch samples. `make probes` regenerates
+`benches/probes.inc`, the generated list of nets that the stress measurement
+needs, after a change of the circuit's nets. `make layout` draws the pump
+core and writes its GDS and extracted netlist under `build/layout`
+(`doc/pump_core_layout.rst`), which the whole-rail benches simulate; `make
 lvs` matches that netlist with the schematic in netgen, and `make picture`
-redraws `doc/pump_core_layout.png`. `make model` and `make datasheet` are not
-built yet and say so.
+redraws `doc/pump_core_layout.png`. `make crossings` runs each block's
+shortest bench at the corner crossings of `benches/crossings.toml`, outside
+CI (`doc/crossings.rst`). `make model` and `make datasheet` are not built yet
+and say so.
 
 The project needs `signoff`, the sign-off command installed on this machine,
 ngspice 45 with libngspice, KLayout 0.30 (with its Python module), Magic and
 netgen, all of which come with the machine, and the IHP SG13G2 kit under
-`$PDK_ROOT`.
-`signoff run signoff/bugle_rail.toml` runs every bench at every corner and
-judges each figure against the specification's limits in
-`signoff/bugle_rail.limits.toml`. The last line of its output is the verdict,
-and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item
-is on the pending list `signoff/pending`, which CI prints. `.ci/run` installs
-what it uses, runs `make test`, builds the layout with `make layout` and runs
-`signoff run` on every configuration in `signoff/`.
+`$PDK_ROOT`. `signoff run signoff/bugle_rail.toml` runs every bench at every
+corner and judges each figure against the specification's limits in
+`signoff/bugle_rail.limits.toml`; `signoff run signoff/pump_core.toml` does
+the same for the drawn pump core, with DRC, LVS and extraction. The last
+line of its output is the verdict, and only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every failing item is on the pending list
+`signoff/pending`, which CI prints. `.ci/run` installs what it uses, runs
+`make test`, builds the layout with `make layout` and runs `signoff run` on
+every configuration in `signoff/`.
 
 ## 5 Open items
 
-Every failing item of the specification check is meant to stand on the
-pending list `signoff/pending`, which CI prints, so that the check ends OPEN.
-The unmet rows are the ripple, which the pump's larger packets and the
-filter's lag turn into a limit cycle of bursts
-(`doc/failures/ripple_limit_cycle.rst`), and the sg13_lv stress, which the
-first-cut clock driver's long-channel delays set
-(`doc/failures/clk_driver_stress.rst`). The trim rows wait for the trim bench
-to enter CI. The model, the control logic rail_ctrl (with the reload of the
-trim code from the chip's non-volatile store at every reset), the pump core's
-extracted netlist in the whole-rail benches and the extracted rows there, the
-datasheet, the model and logic faults, a short whole-loop bench for the
-comparator-inputs fault, and the negative companion rail are not built yet. In the sign-off run of CI on a
-clean clone on 2026-12-25 every failing item was on that list, so the run
-ended SIGNOFF OPEN (14 of 25 specification items passed, the planted fault
-was caught). signoff's own LVS check cannot read an isolation box, so its
-item for the pump core stands on the list as a tool fault, with the own
-netgen row in its place. The whole-rail benches take 13 to 20 minutes each, and that
-whole CI run took 20 minutes on 8 cores (`doc/failures/bench_cpu_time.rst`).
+Every failing item of the sign-off stands on the pending list
+`signoff/pending`, which CI prints, so that the check ends OPEN. The unmet
+rows are the sg13_lv stress at fast_hot, where a code inverter of the
+divider across the 1.32 V supply reads 1 mV past it
+(`doc/failures/clk_driver_stress.rst`); the quiescent current, which the
+reworked clock driver raised from about 20 to 54 uA
+(`doc/failures/clk_driver_quiescent.rst`). The clock driver also misses
+its own rows at the crossings outside the sign-off corners
+(`doc/failures/clk_driver_crossings.rst`).
+The model, the control logic rail_ctrl (with the reload of the trim code from
+the chip's non-volatile store at every reset), the datasheet, the model and
+logic faults and the negative companion rail are not built yet. signoff's
+own LVS check cannot read an isolation box, so its item for the pump core
+stands on the list as a tool fault, with the own netgen row in its place.
 
 ## 6 Documents
 
 The design review's findings and their coverage are in
-`doc/design_review.rst`. Each design failure met so far has a short note in
-`doc/failures/`, and the block benches' results are in `doc/`. The pump
-core's floorplan, extraction and layout results are in
-`doc/pump_core_layout.rst`. The design
-follows High Efficiency MOS Charge Pumps Based on Exponential-Gain Structure
-With Pumping Gain Increase Circuits (Section II.A) for the output stage.
+`doc/design_review.rst`, including the review of the first cut (R4 to R11).
+Each design failure met so far has a short note in `doc/failures/`. The
+block benches' results are in `doc/pump_core_bench.rst`,
+`doc/divider_bench.rst` and `doc/crossings.rst`; the ripple runs in
+`doc/ripple_runs.rst`, the trim runs in `doc/trim.rst`, the cost of the
+benches in `doc/bench_cost.rst`, and the pump core's floorplan, extraction
+and layout results in `doc/pump_core_layout.rst`. The design follows High
+Efficiency MOS Charge Pumps Based on Exponential-Gain Structure With Pumping
+Gain Increase Circuits (Section II.A) for the output stage.
