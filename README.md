@@ -179,7 +179,8 @@ before the changes.
 | divider, noise | 1e-4 | 1 to 11 s | 3 each, and 3 for its fault | 1 |
 | pump (pump core) | 1e-4 | 43 to 51 s | 6 | 5 |
 
-That is about 250 CPU-minutes, above the 200 aimed at: the trim cases and
+The whole CI run on a clean clone of commit 52bbfcd took 229 CPU-minutes
+(35 minutes of wall time on 8 cores), above the 200 aimed at: the trim cases and
 the rail bench miss their budgets of 12 and 6 CPU-minutes, and the step
 bench had to return to reltol 1e-4. In the CI run on commit 52bbfcd, on 8 cores, the specification check of `signoff/bugle_rail.toml` took 1721 s of wall time.
 
