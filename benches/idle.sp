@@ -3,7 +3,7 @@ bugle_rail whole circuit: regulation with no load
 * idle.sp -- no load, steady regulation from a transient, 7 us
 * ============================================================================
 
-.option method=gear reltol=1e-3 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
 .include spice/bugle_rail.spice
 
 * ---------------------------------------------------------------- supply and inputs

@@ -9,9 +9,6 @@ trim rail: whole circuit for the trim search and the crossing runs
 .include "${netlist}"
 .include "${root}/spice/bugle_rail.spice"
 .temp ${temperature}
-* The search and crossings judge means alone, which agree within 0.1 mV
-* between reltol 1e-4 and 1e-3; the looser one halves the case's cost.
-.option reltol=1e-3
 
 * ---------------------------------------------------------------- start near the set point
 * The filter's capacitors start charged, so the rail settles in about a microsecond

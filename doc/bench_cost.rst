@@ -179,3 +179,24 @@ judged by means alone, takes it on the rail bench's agreement of vout within
 1e-3 at tt, slow_cold and fast_hot by itself, but in the sign-off run of CI
 on commit 4cae1e2 its slow_cold run stopped at 1.84 us with timestep too
 small at the first stage's isolation-box diode, so it keeps reltol 1e-4.
+
+7 Tolerances after the trim stop
+================================
+
+In the sign-off run of CI on commit 2c6f0af (2026-12-25, on the CI machine)
+the trim case of sample 2 at tt stopped at 2.33 us, inside the search step
+at code 8, at reltol 1e-3. The same case ran through on this machine in the
+CI run of commit 52bbfcd. Run again here with the C library's FMA and AVX2
+paths switched off (``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX512F``,
+2026-12-25), its search means moved by up to 1.5 mV at the same codes and
+it did not stop in its search. The last bits of a machine's arithmetic
+therefore change the path of the transient, and can decide whether the stall
+at the isolation-box diode is met; the CI machine's arithmetic was not
+examined. A bench that stops on one machine and not on another cannot gate
+a landing, so every
+whole-rail bench (rail, startup, idle, step and trim) now runs at reltol
+1e-4, where no stop has been seen on either machine. This costs about 21
+CPU-minutes for startup and idle and about 50 for the eight trim cases in
+each CI run; the whole run rises above the 200 CPU-minutes aimed at, as the
+CPU table of the README gives.
+

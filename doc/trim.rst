@@ -133,8 +133,9 @@ dip is understood are the largest savings left; neither has been tried.
 
 With the reworked clock driver the bench ramps the supply from 0 in 0.1 us
 and enables 10 ns later, settles 1.8 us before its first mean, leaves the
-well supply to the ramp and runs at reltol 1e-3
-(``doc/failures/trim_ramped_start.rst``). The table below gives its eight
+well supply to the ramp (``doc/failures/trim_ramped_start.rst``). It ran at
+reltol 1e-3 until one case stopped in CI, and now runs at the configuration's
+reltol 1e-4 (bench cost record, section 7). The table below gives its eight
 cases from the sign-off run of CI on a clean clone of commit 52bbfcd
 (2026-12-25); CPU is the bench's own figure for each case.
 

@@ -37,3 +37,13 @@ None in the circuit. Reltol 1e-3 with trtol 1 ran through at every corner
 in about half the CPU time, but its fired share and efficiency at tt did not
 agree with reltol 1e-4 (bench cost record, sections 3 and 4), so the
 whole-rail benches keep reltol 1e-4 and trtol 1.
+
+4 Stop in CI
+============
+
+The trim bench ran at reltol 1e-3 and trtol 1, and ran through on this
+machine at every case. In the sign-off run of CI on commit 2c6f0af the case
+of sample 2 at tt stopped at 2.33 us on the CI machine; a change of the
+arithmetic's path alone moves the transient (bench cost record, section 7).
+Every whole-rail bench now runs at reltol 1e-4.
+
