@@ -21,7 +21,7 @@ SOURCES := benches/rail.sp spice/clk_driver.spice spice/phase_driver.spice \
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: sim trim test probes signoff layout lvs picture model datasheet clean crossings
+.PHONY: sim trim test probes signoff layout lvs picture model datasheet supply_sweep clean crossings
 
 # ---------------------------------------------------------------- simulation
 sim:
@@ -77,8 +77,24 @@ $(CROSSING_RUNS): crossing/%:
 
 .PHONY: $(CROSSING_RUNS)
 
+# ---------------------------------------------------------------- datasheet
+# The rail bench at four supplies at tt, outside CI; its figures are committed
+# in doc/records. make datasheet then reads them with the last sign-off run.
+SWEEP_SUPPLIES := 1.14,1.20,1.26,1.32
+RUN_NAME       ?= the sign-off run in $(OUT)/signoff (make signoff)
+SWEEP_RUN      ?= make supply_sweep
+
+supply_sweep:
+	signoff sim $(CONFIG) rail --corner tt --at vdd=$(SWEEP_SUPPLIES) -j 2 --out $(OUT)/supply_sweep
+	@mkdir -p doc/records
+	python3 doc/datasheet.py collect $(OUT)/supply_sweep > doc/records/supply_sweep.csv
+
+datasheet:
+	python3 doc/datasheet.py build --run $(OUT)/signoff/bugle_rail --core-run $(OUT)/signoff/pump_core \
+	    --run-name "$(RUN_NAME)" --sweep-run "$(SWEEP_RUN)"
+
 # ---------------------------------------------------------------- not built yet
-model datasheet:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
