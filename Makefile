@@ -18,10 +18,12 @@ SOURCES := benches/rail.sp spice/clk_driver.spice spice/phase_driver.spice \
            spice/pump_core.spice spice/comparator.spice spice/divider.spice \
            spice/filter.spice
 
+MODEL   ?= model/bugle_rail_model.sv
+
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: sim trim test probes signoff layout lvs picture model datasheet clean crossings
+.PHONY: sim trim test probes signoff layout lvs picture model datasheet clean crossings logic flow
 
 # ---------------------------------------------------------------- simulation
 sim:
@@ -76,6 +78,11 @@ $(CROSSING_RUNS): crossing/%:
 	    --out $(OUT)/crossings/$(subst /,_,$*)
 
 .PHONY: $(CROSSING_RUNS)
+
+# ---------------------------------------------------------------- logic
+# rail_ctrl's bench and reset test in Icarus; MODEL names the model's source.
+logic:
+	python3 logic/run_logic.py --model $(MODEL) --out $(OUT)/logic
 
 # ---------------------------------------------------------------- not built yet
 model datasheet:

@@ -1,0 +1,36 @@
+# ============================================================================
+# logic.py -- figures from the logic bench and flow logs
+# ============================================================================
+
+import re
+
+
+class FigureError(ValueError):
+    pass
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def figure(text, name, kind=float):
+    """The one value printed as 'name = value' in text."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.MULTILINE)
+    found = pattern.findall(text)
+    if not found:
+        raise FigureError(f"no line '{name} = value'")
+    if len(found) > 1:
+        raise FigureError(f"'{name}' printed {len(found)} times")
+    value = found[0]
+    if kind is int and not re.fullmatch(r"[-+]?\d+", value):
+        raise FigureError(f"'{name}' is not an integer: {value!r}")
+    if kind is float and not re.fullmatch(NUMBER, value):
+        raise FigureError(f"'{name}' is not a number: {value!r}")
+    return kind(value)
+
+
+def count(text, name):
+    """A non-negative count printed as 'name = N'."""
+    value = figure(text, name, int)
+    if value < 0:
+        raise FigureError(f"'{name}' is negative: {value}")
+    return value

@@ -1,0 +1,73 @@
+# ============================================================================
+# test_logic.py -- logic figures and the Icarus runner
+# ============================================================================
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from measure.logic import FigureError, count, figure
+
+ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def read(name):
+    with open(os.path.join(CASES, name)) as stream:
+        return stream.read()
+
+
+# ---------------------------------------------------------------- figures
+def test_count_of_known_log():
+    assert count(read("logic_bench.log"), "logic.failures") == 2
+
+
+def test_other_lines_are_no_figure():
+    with pytest.raises(FigureError):
+        count(read("logic_bench.log"), "logic.checks_run")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(FigureError):
+        count(read("logic_garbled.log"), "logic.failures")
+
+
+def test_missing_figure_fails():
+    with pytest.raises(FigureError):
+        count(read("logic_bench.log"), "logic.unknowns")
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(FigureError):
+        count("logic.failures = 0\nlogic.failures = 0\n", "logic.failures")
+
+
+def test_negative_count_fails():
+    with pytest.raises(FigureError):
+        count("logic.failures = -1\n", "logic.failures")
+
+
+def test_signed_real_figure():
+    text = "flow.slack_slow_ns = -0.125\nflow.slack_fast_ns = 3.5e-1\n"
+    assert figure(text, "flow.slack_slow_ns") == -0.125
+    assert figure(text, "flow.slack_fast_ns") == 0.35
+
+
+# ---------------------------------------------------------------- runner
+def runner(model, tmp_path):
+    return subprocess.run([sys.executable, "logic/run_logic.py", "--model", model,
+                           "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_missing_model_fails(tmp_path):
+    result = runner(str(tmp_path / "absent.sv"), tmp_path)
+    assert result.returncode != 0
+    assert "failures" not in result.stdout
+
+
+def test_compile_failure_fails(tmp_path):
+    result = runner(os.path.join(CASES, "broken_model.sv"), tmp_path)
+    assert result.returncode != 0
+    assert "failures" not in result.stdout
