@@ -94,13 +94,14 @@ module rail_ctrl_tb;
 
   // ---------------------------------------------------------------- monitors
   // The pump may run only on the code that the reload or the serial load set.
-  always @(posedge clk) begin
+  always @(posedge pump_en or trim) begin
     #1;
     if (pump_en === 1'b1)
       check(trim === expected, $sformatf("pump runs on code %0d, expected %0d", trim, expected));
-    if (ready === 1'b1)
-      check(pump_en === 1'b1, "ready without pump_en");
   end
+
+  always @(posedge ready)
+    check(pump_en === 1'b1, "ready without pump_en");
 
   always @(posedge clk)
     if (pump_en === 1'b1 && pump_req === 1'b0 && request_low_at < 0)

@@ -15,6 +15,7 @@ from measure.logic import FigureError, count
 DESIGN = "logic/rail_ctrl.sv"
 MODEL  = "model/bugle_rail_model.sv"
 OUT    = "build/logic"
+SHOWN  = 20
 
 BENCHES = (
     ("rail_ctrl_tb",       "logic/rail_ctrl_tb.sv",       "logic.failures", "failures"),
@@ -63,9 +64,11 @@ def main():
         except (BenchError, FigureError, subprocess.TimeoutExpired) as error:
             print(f"logic: {top}: {error}", file=sys.stderr)
             return 1
-        for line in log.splitlines():
-            if line.startswith(("FAIL", "UNKNOWN")):
-                print(line, file=sys.stderr)
+        misses = [line for line in log.splitlines() if line.startswith(("FAIL", "UNKNOWN"))]
+        for line in misses[:SHOWN]:
+            print(line, file=sys.stderr)
+        if len(misses) > SHOWN:
+            print(f"... {len(misses) - SHOWN} more in {options.out}/{top}.log", file=sys.stderr)
 
     for name, value in figures:
         print(f"{name} = {value}")
