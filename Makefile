@@ -84,6 +84,10 @@ $(CROSSING_RUNS): crossing/%:
 logic:
 	python3 logic/run_logic.py --model $(MODEL) --out $(OUT)/logic
 
+# rail_ctrl through the kit's OpenROAD flow; work folder build/flow.
+flow:
+	python3 flow/run_flow.py
+
 # ---------------------------------------------------------------- not built yet
 model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -34,3 +34,16 @@ def count(text, name):
     if value < 0:
         raise FigureError(f"'{name}' is negative: {value}")
     return value
+
+
+def route_violations(text):
+    """Violations left by the detailed router: its last count in the log."""
+    found = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", text)
+    if not found:
+        raise FigureError("no count of routing violations")
+    return int(found[-1])
+
+
+def worst_slack(text):
+    """Worst of setup and hold slack from one corner's timing log, in ns."""
+    return min(figure(text, "corner.setup_ns"), figure(text, "corner.hold_ns"))

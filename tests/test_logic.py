@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from measure.logic import FigureError, count, figure
+from measure.logic import FigureError, count, figure, route_violations, worst_slack
 
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -71,3 +71,31 @@ def test_compile_failure_fails(tmp_path):
     result = runner(os.path.join(CASES, "broken_model.sv"), tmp_path)
     assert result.returncode != 0
     assert "failures" not in result.stdout
+
+
+# ---------------------------------------------------------------- flow logs
+def test_route_violations_takes_last_count():
+    assert route_violations(read("flow_route.log")) == 2
+
+
+def test_route_log_without_count_fails():
+    with pytest.raises(FigureError):
+        route_violations("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_worst_slack_takes_hold_when_lower():
+    assert worst_slack(read("flow_sta.log")) == pytest.approx(-0.0412)
+
+
+def test_worst_slack_takes_setup_when_lower():
+    assert worst_slack("corner.setup_ns = 0.25\ncorner.hold_ns = 0.75\n") == pytest.approx(0.25)
+
+
+def test_worst_slack_without_hold_fails():
+    with pytest.raises(FigureError):
+        worst_slack("corner.setup_ns = 19.3704\n")
+
+
+def test_worst_slack_garbled_fails():
+    with pytest.raises(FigureError):
+        worst_slack("corner.setup_ns = 19.3704\ncorner.hold_ns = INF\n")
