@@ -23,7 +23,7 @@ MODEL   ?= model/bugle_rail_model.sv
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: sim trim test probes signoff layout lvs picture model datasheet clean crossings logic flow
+.PHONY: sim trim test probes signoff layout lvs picture model datasheet clean crossings logic flow cosim
 
 # ---------------------------------------------------------------- simulation
 sim:
@@ -87,6 +87,11 @@ logic:
 # rail_ctrl through the kit's OpenROAD flow; work folder build/flow.
 flow:
 	python3 flow/run_flow.py
+
+# rail_ctrl compiled for ngspice's d_cosim, as benches/rail_ctrl_rail.sp loads it.
+cosim:
+	@mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/rail_ctrl.vvp logic/rail_ctrl.sv
 
 # ---------------------------------------------------------------- not built yet
 model datasheet:

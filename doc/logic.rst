@@ -124,8 +124,9 @@ clusters of eight, the constraints read again once the tree is built, tracks
 on the cells' grid and no decap fill. ``flow/rail_ctrl.sdc`` sets the 40 ns
 clock, 5% early and late derates, 8 ns budgets at the test port and the
 outputs, and a 20 ns bound without hold on the asynchronous inputs. After
-the flow the script counts the router's violations and the antenna
-violations of the final database, and times the routed netlist with its
+the flow the script stops if Yosys's check pass reports a problem or a latch
+cell is in the netlist. It then counts the router's violations and the
+antenna violations of the final database, and times the routed netlist with its
 extracted parasitics in OpenSTA, one corner at a time. The table below gives
 the figures of ``signoff sim signoff/bugle_rail.toml flow`` of 2026-12-25.
 
@@ -143,3 +144,35 @@ CPU time of the whole bench               40 s user        none
 
 The extraction uses the flow's nominal rules at both corners, not the
 maximum and minimum RC of a timing sign-off.
+
+6 Co-simulation with the rail
+=============================
+
+``benches/rail_ctrl_rail.sp`` is the rail bench with rail_ctrl in place of
+the enable and trim sources. ``make cosim`` compiles rail_ctrl with Icarus,
+and ngspice's d_cosim runs it in the transient. clk and pump_req reach the
+logic through ADC bridges at half the supply. pump_en and trim[4:0] leave it
+through DAC bridges with 1 ns edges, scaled to the supply's ramp, and then
+through the bench's 100 ohm. Reset is released at 0.15 us with the store
+holding code 16, and en_in rises at 0.3 us, so pump_en reaches the pins at
+0.413 us. The deck is not part of the sign-off configuration.
+
+The table below sets the run of ``signoff sim`` at tt of 2026-12-25 (through
+a configuration outside the project, with the rail bench's measurements and
+settling counted from 0.41 us) beside the rail bench of the same corner and
+pump core.
+
+=======================  ===================  ================
+Figure                   rail_ctrl_rail, tt   rail, tt
+=======================  ===================  ================
+Output                   2.4026 V             2.4026 V
+Ripple                   5.01 mV              5.00 mV
+Settling to 2%           2.22 us              2.22 us
+Efficiency               36.3%                36.3%
+sg13_lv pair             1.2026 V             1.2023 V
+Accepted, rejected       152,274, 58,179      not recorded
+CPU time                 856 s user           826 to 984 s
+=======================  ===================  ================
+
+The rail regulates at 2.40 V under rail_ctrl. Only this one corner was run.
+

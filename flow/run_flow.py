@@ -10,7 +10,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.logic import FigureError, count, route_violations, worst_slack
+from measure.logic import (FigureError, count, latches, route_violations, synthesis_problems,
+                           worst_slack)
 
 OUT      = os.path.join(ROOT, "build", "flow")
 WORK     = os.path.join(OUT, "work")
@@ -52,6 +53,16 @@ def main():
 
     logs    = os.path.join(WORK, "logs", PLATFORM, "rail_ctrl", "base")
     results = os.path.join(WORK, "results", PLATFORM, "rail_ctrl", "base")
+    reports = os.path.join(WORK, "reports", PLATFORM, "rail_ctrl", "base")
+
+    # ---------------------------------------------------------------- netlist
+    with open(os.path.join(reports, "synth_check.txt")) as stream:
+        problems = synthesis_problems(stream.read())
+    with open(os.path.join(results, "6_final.v")) as stream:
+        latch_count = latches(stream.read())
+    if problems or latch_count:
+        raise FlowError(f"synthesis check found {problems} problems and {latch_count} latches")
+
     with open(os.path.join(logs, "5_2_route.log")) as stream:
         routing = route_violations(stream.read())
 

@@ -47,3 +47,21 @@ def route_violations(text):
 def worst_slack(text):
     """Worst of setup and hold slack from one corner's timing log, in ns."""
     return min(figure(text, "corner.setup_ns"), figure(text, "corner.hold_ns"))
+
+
+LATCH_CELLS = ("sg13g2_dlhq", "sg13g2_dlhr", "sg13g2_dlhrq", "sg13g2_dllr", "sg13g2_dllrq",
+               "sg13g2_sighold", "sg13g2_lgcp", "sg13g2_slgcp")
+
+
+def latches(netlist):
+    """Instances of the library's latch cells in a gate netlist."""
+    pattern = re.compile(r"^\s*(sg13g2_\w+?)_\d+\s+\S+\s*\(", re.MULTILINE)
+    return sum(1 for cell in pattern.findall(netlist) if cell in LATCH_CELLS)
+
+
+def synthesis_problems(text):
+    """Problems that Yosys's check pass reported."""
+    found = re.findall(r"Found and reported (\d+) problems\.", text)
+    if not found:
+        raise FigureError("no result of Yosys's check pass")
+    return int(found[-1])

@@ -8,7 +8,8 @@ import sys
 
 import pytest
 
-from measure.logic import FigureError, count, figure, route_violations, worst_slack
+from measure.logic import (FigureError, count, figure, latches, route_violations,
+                           synthesis_problems, worst_slack)
 
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -99,3 +100,31 @@ def test_worst_slack_without_hold_fails():
 def test_worst_slack_garbled_fails():
     with pytest.raises(FigureError):
         worst_slack("corner.setup_ns = 19.3704\ncorner.hold_ns = INF\n")
+
+
+# ---------------------------------------------------------------- netlist checks
+NETLIST = """module rail_ctrl (clk);
+ sg13g2_dfrbpq_1 \\ready$_DFFE_PN0P_  (.CLK(clk));
+ sg13g2_dlhq_1 held (.GATE(clk));
+ sg13g2_dlygate4sd3_1 hold1 (.A(clk));
+ sg13g2_dllrq_1 \\other  (.GATE_N(clk));
+endmodule
+"""
+
+
+def test_latches_counted_beside_flops_and_delay_cells():
+    assert latches(NETLIST) == 2
+
+
+def test_no_latch_in_flop_netlist():
+    assert latches(NETLIST.replace("sg13g2_dlhq_1", "sg13g2_dfrbpq_1")
+                   .replace("sg13g2_dllrq_1", "sg13g2_buf_1")) == 0
+
+
+def test_synthesis_problems_read():
+    assert synthesis_problems("Checking module rail_ctrl...\nFound and reported 3 problems.\n") == 3
+
+
+def test_synthesis_check_missing_fails():
+    with pytest.raises(FigureError):
+        synthesis_problems("Checking module rail_ctrl...\n")
