@@ -157,10 +157,11 @@ through the bench's 100 ohm. Reset is released at 0.15 us with the store
 holding code 16, and en_in rises at 0.3 us, so pump_en reaches the pins at
 0.413 us. The deck is not part of the sign-off configuration.
 
-The table below sets the run of ``signoff sim`` at tt of 2026-12-25 (through
-a configuration outside the project, with the rail bench's measurements and
-settling counted from 0.41 us) beside the rail bench of the same corner and
-pump core.
+The table below sets the run of ``signoff sim`` at tt of 2026-12-25 beside
+the rail bench at tt in the sign-off run of commit 52bbfcd, both with the
+extracted pump core. The run went through a configuration outside the
+project, with the rail bench's measurements and settling counted from
+0.41 us.
 
 =======================  ===================  ================
 Figure                   rail_ctrl_rail, tt   rail, tt
