@@ -79,10 +79,11 @@ trim_load falls                       trim takes the shifted code on the next ed
 ``logic/rail_ctrl_tb.sv`` runs rail_ctrl around the real-number model
 ``bugle_rail_model`` in Icarus Verilog (``-g2012``) and counts failed checks.
 It resets with an unprogrammed store and checks code 16, enables and waits
-for ready, loads code 21 serially with the pump running, toggles en_in in the
-middle of the run, resets with store codes 21 and 7 with en_in held high, and
-resets once more with an unprogrammed store. A monitor checks the code at
-every start of the pump and at every change of the code while it runs.
+for ready, loads code 22 serially with the pump running, toggles en_in in the
+middle of the run, resets with store codes 22 and 7 with en_in held high, and
+resets once more with an unprogrammed store. It checks the latencies of
+section 3 for pump_en, and a monitor checks the code at every start of the
+pump and at every change of the code while it runs.
 ``logic/rail_ctrl_reset_tb.sv`` asserts reset at power-up, while running, in
 the middle of a serial load and after eight rounds of random inputs (fixed
 seed), with every input unknown while reset is asserted, and counts unknown
@@ -103,7 +104,7 @@ model's settling.
 ======================================  ============  ========  =============================================
 Run                                     failures      unknowns  Source
 ======================================  ============  ========  =============================================
-RTL, stand-in model                     0 (60 checks) 0         ``signoff sim`` of bench logic, 1.0 s of CPU
+RTL, stand-in model                     0 (76 checks) 0         ``signoff sim`` of bench logic, 1.0 s of CPU
 RTL with the planted fault              4             0         ``signoff sim`` of bench logic on a patched copy
 Routed netlist, stand-in model          0             0         Icarus on the flow's ``6_final.v``, no delays
 ======================================  ============  ========  =============================================
@@ -111,7 +112,7 @@ Routed netlist, stand-in model          0             0         Icarus on the fl
 The planted fault ``tests/faults/skip_reload.patch`` leaves out the reload
 from the store, so every reset returns code 16. Its ``[[fault]]`` entry names
 the row logic_bench, which it fails: the reload after the resets with codes
-21 and 7 reads 16, and the pump starts on code 16 twice.
+22 and 7 reads 16, and the pump starts on code 16 twice.
 
 5 Physical design
 =================

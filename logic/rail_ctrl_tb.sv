@@ -8,7 +8,6 @@ module rail_ctrl_tb;
 
   localparam real PERIOD      = 40.0;
   localparam int  WAIT_CYCLES = 1000;
-  localparam int  SYNC_CYCLES = 4;
 
   logic       clk       = 1'b0;
   logic       rst_n;
@@ -118,8 +117,13 @@ module rail_ctrl_tb;
     cycles(3);
     rst_n = 1'b1;
     expected = valid ? code : 5'd16;
-    cycles(SYNC_CYCLES);
+    cycles(4);
     check(trim === expected, $sformatf("reload gives %0d", expected));
+    check(pump_en === 1'b0, "pump_en waits for the reload");
+    if (en_in === 1'b1) begin
+      cycles(1);
+      check(pump_en === 1'b1, "pump_en on the fifth edge after release");
+    end
   endtask
 
   task automatic serial_load(input logic [4:0] code);
@@ -132,7 +136,7 @@ module rail_ctrl_tb;
       check(trim === held, "trim holds while shifting");
     end
     trim_load = 1'b0;
-    trim_data = 1'b0;
+    trim_data = 1'b1;
     expected  = code;
     cycles(2);
     check(trim === code, $sformatf("serial load gives %0d", code));
@@ -140,7 +144,13 @@ module rail_ctrl_tb;
 
   task automatic enable_until_ready(input string when);
     request_low_at = -1;
-    en_in = 1'b1;
+    if (en_in !== 1'b1) begin
+      en_in = 1'b1;
+      cycles(2);
+      check(pump_en === 1'b0, {"pump_en waits for the synchroniser, ", when});
+      cycles(1);
+      check(pump_en === 1'b1, {"pump_en on the third edge, ", when});
+    end
     wait_high("pump_en", {"pump_en rises, ", when});
     wait_high("ready", {"ready rises, ", when});
     check(request_low_at >= 0, {"ready follows a low request, ", when});
@@ -149,7 +159,9 @@ module rail_ctrl_tb;
 
   task automatic switch_off(input string when);
     en_in = 1'b0;
-    cycles(SYNC_CYCLES);
+    cycles(2);
+    check(pump_en === 1'b1, {"pump_en waits for the synchroniser, ", when});
+    cycles(1);
     check(pump_en === 1'b0, {"pump_en falls, ", when});
     check(ready === 1'b0, {"ready falls, ", when});
   endtask
@@ -160,11 +172,11 @@ module rail_ctrl_tb;
     check(pump_en === 1'b0 && ready === 1'b0, "idle after reset");
     enable_until_ready("first start");
 
-    // Serial load at test
-    serial_load(5'd21);
+    // Serial load at test; the data pin idles high outside a load
+    serial_load(5'd22);
     cycles(200);
     check(ready === 1'b1, "ready holds through a serial load");
-    check(near_setpoint(0.02), "rail follows code 21");
+    check(near_setpoint(0.02), "rail follows code 22");
 
     // Enable toggled mid-run
     switch_off("mid-run");
@@ -173,8 +185,8 @@ module rail_ctrl_tb;
     enable_until_ready("after mid-run toggle");
 
     // Reset after trim, enable held high
-    reset_with(5'd21, 1'b1);
-    enable_until_ready("after reset with code 21");
+    reset_with(5'd22, 1'b1);
+    enable_until_ready("after reset with code 22");
 
     // Store code other than 16 and 21
     switch_off("before reset");
