@@ -16,9 +16,8 @@ vref     ref_in    0         {vref}
 rref     ref_in    vref      100
 
 * ---------------------------------------------------------------- control inputs
-* Levels of 0 and 1 V into the bridges. rst_n starts high so that its fall
-* is an edge for the logic: Icarus sets every input to 0 before its
-* processes wait on one.
+* Levels of 0 and 1 V into the bridges. d_cosim starts every input of the
+* logic at 0, so rst_n starts high to give its fall an edge.
 vreset   reset_level  0      pwl(0 1 20n 1 21n 0 0.15u 0 0.151u 1)
 venable  enable_level 0      pwl(0 0 0.3u 0 0.301u 1)
 vzero    zero_level   0      0
