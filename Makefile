@@ -18,10 +18,12 @@ SOURCES := benches/rail.sp spice/clk_driver.spice spice/phase_driver.spice \
            spice/pump_core.spice spice/comparator.spice spice/divider.spice \
            spice/filter.spice
 
+MODEL   ?= model/bugle_rail_model.sv
+
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: sim trim test probes signoff layout lvs picture model datasheet supply_sweep clean crossings
+.PHONY: sim trim test probes signoff layout lvs picture model datasheet supply_sweep clean crossings logic flow cosim
 
 # ---------------------------------------------------------------- simulation
 sim:
@@ -92,6 +94,20 @@ supply_sweep:
 datasheet:
 	python3 doc/datasheet.py build --run $(OUT)/signoff/bugle_rail --core-run $(OUT)/signoff/pump_core \
 	    --run-name "$(RUN_NAME)" --sweep-run "$(SWEEP_RUN)"
+
+# ---------------------------------------------------------------- logic
+# rail_ctrl's bench and reset test in Icarus; MODEL names the model's source.
+logic:
+	python3 logic/run_logic.py --model $(MODEL) --out $(OUT)/logic
+
+# rail_ctrl through the kit's OpenROAD flow; work folder build/flow.
+flow:
+	python3 flow/run_flow.py
+
+# rail_ctrl compiled for ngspice's d_cosim, as benches/rail_ctrl_rail.sp loads it.
+cosim:
+	@mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/rail_ctrl.vvp logic/rail_ctrl.sv
 
 # ---------------------------------------------------------------- not built yet
 model:
