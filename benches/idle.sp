@@ -1,4 +1,4 @@
-bugle_rail whole circuit: regulation with no load
+bugle_rail whole circuit under rail_ctrl: regulation with no load
 * ============================================================================
 * idle.sp -- no load, steady regulation from a transient, 7 us
 * ============================================================================
@@ -14,22 +14,15 @@ rsupply  supply    vdd       1
 vshape   shape     0         pulse(0 1 10n 1n 1n 19n 40n)
 bclock   clock_in  0         v = v(supply)*v(shape)
 rclock   clock_in  clk       100
-benable  enable_in 0         v = v(supply)
-renable  enable_in en        100
 vref     ref_in    0         {vref}
 rref     ref_in    vref      100
 
-* ---------------------------------------------------------------- trim code 16
-btrim4   trim4_in  0         v = v(supply)
-vtrim3   trim3_in  0         0
-vtrim2   trim2_in  0         0
-vtrim1   trim1_in  0         0
-vtrim0   trim0_in  0         0
-rtrim4   trim4_in  trim4     100
-rtrim3   trim3_in  trim3     100
-rtrim2   trim2_in  trim2     100
-rtrim1   trim1_in  trim1     100
-rtrim0   trim0_in  trim0     100
+* ---------------------------------------------------------------- control
+* d_cosim starts every input of the logic at 0, so rst_n starts high to give
+* its fall an edge.
+vreset   reset_level  0      pwl(0 1 20n 1 21n 0 0.1u 0 0.101u 1)
+venable  enable_level 0      1
+.include benches/control.inc
 
 * ---------------------------------------------------------------- device under test
 xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_rail
@@ -42,7 +35,7 @@ cload    vrail     0         0.5p
 * ---------------------------------------------------------------- analysis
 .tran 50p 7u 0 250p
 .include benches/probes.inc
-.save v(vdd) v(clk) v(en) v(vrail) v(vpump) v(pump_req) i(vsupply)
+.save v(vdd) v(clk) v(en) v(trim4) v(trim0) v(vrail) v(vpump) v(pump_req) i(vsupply)
 
 .control
 set filetype = binary

@@ -1,4 +1,4 @@
-bugle_rail whole circuit: power-up with enable high
+bugle_rail whole circuit under rail_ctrl: power-up with enable high
 * ============================================================================
 * startup.sp -- supply ramp 0 to vdd in 1 us, enable high
 * ============================================================================
@@ -13,23 +13,16 @@ rsupply  supply    vdd       1
 vshape   shape     0         pulse(0 1 10n 1n 1n 19n 40n)
 bclock   clock_in  0         v = v(supply)*v(shape)
 rclock   clock_in  clk       100
-* en follows the supply: tied high at the pad
-venable  enable_in 0         pwl(0 0 1u {vdd})
-renable  enable_in en        100
 vref     ref_in    0         {vref}
 rref     ref_in    vref      100
 
-* ---------------------------------------------------------------- trim code 16
-btrim4   trim4_in  0         v = v(supply)
-vtrim3   trim3_in  0         0
-vtrim2   trim2_in  0         0
-vtrim1   trim1_in  0         0
-vtrim0   trim0_in  0         0
-rtrim4   trim4_in  trim4     100
-rtrim3   trim3_in  trim3     100
-rtrim2   trim2_in  trim2     100
-rtrim1   trim1_in  trim1     100
-rtrim0   trim0_in  trim0     100
+* ---------------------------------------------------------------- control
+* en_in is tied high at the pad; the chip's power-on reset holds rst_n low
+* until the supply is up. d_cosim starts every input of the logic at 0, so
+* rst_n starts high to give its fall an edge.
+vreset   reset_level  0      pwl(0 1 20n 1 21n 0 1u 0 1.001u 1)
+venable  enable_level 0      1
+.include benches/control.inc
 
 * ---------------------------------------------------------------- device under test
 xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_rail
@@ -43,7 +36,7 @@ bload    load      0         i = 50u*min(1, max(v(load), 0)/0.3)
 * ---------------------------------------------------------------- analysis
 .tran 50p 5u 0 250p
 .include benches/probes.inc
-.save v(vdd) v(clk) v(en) v(vrail) v(vpump) v(pump_req) i(vsupply) i(vload)
+.save v(vdd) v(clk) v(en) v(trim4) v(trim0) v(vrail) v(vpump) v(pump_req) i(vsupply) i(vload)
 
 .control
 set filetype = binary

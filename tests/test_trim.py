@@ -177,12 +177,12 @@ def test_crossing_deck_steps_supply_and_levels(bench, tmp_path, monkeypatch):
     assert "pulse(0 0.18 9.300000e-07 1n 1n 19n 40n)" in deck
 
 
-def test_decks_loosen_only_reltol_after_the_header(bench, tmp_path):
+def test_decks_take_the_header_options_alone(bench, tmp_path):
     with open(bench.search_deck(bench_environment(tmp_path), 16, 4e-6)) as stream:
         deck = stream.read().lower()
     options = [line for line in deck.splitlines() if line.startswith(".option")]
-    assert options == [".option reltol=1e-3"]
-    assert deck.index('.include "header.spice"') < deck.index(".option reltol=1e-3")
+    assert options == []
+    assert '.include "header.spice"' in deck
 
 
 # ---------------------------------------------------------------- header

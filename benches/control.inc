@@ -1,25 +1,10 @@
-bugle_rail whole circuit under rail_ctrl: reset, reload and enable
 * ============================================================================
-* rail_ctrl_rail.sp -- whole rail driven by rail_ctrl in d_cosim
+* control.inc -- rail_ctrl in d_cosim, with its bridges to the pins
 * ============================================================================
+* The including deck drives reset_level and enable_level (0 and 1 V) and
+* defines supply; the store holds code 16, marked valid.
 
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
-.include spice/bugle_rail.spice
-
-* ---------------------------------------------------------------- supply and clock
-vsupply  supply    0         pwl(0 0 0.1u {vdd})
-rsupply  supply    vdd       1
-vshape   shape     0         pulse(0 1 10n 1n 1n 19n 40n)
-bclock   clock_in  0         v = v(supply)*v(shape)
-rclock   clock_in  clk       100
-vref     ref_in    0         {vref}
-rref     ref_in    vref      100
-
-* ---------------------------------------------------------------- control inputs
-* Levels of 0 and 1 V into the bridges. d_cosim starts every input of the
-* logic at 0, so rst_n starts high to give its fall an edge.
-vreset   reset_level  0      pwl(0 1 20n 1 21n 0 0.15u 0 0.151u 1)
-venable  enable_level 0      pwl(0 0 0.3u 0 0.301u 1)
+* ---------------------------------------------------------------- store and test inputs
 vzero    zero_level   0      0
 vone     one_level    0      1
 
@@ -33,7 +18,7 @@ astore   [one_level zero_level zero_level zero_level zero_level one_level]
 apins    [clk pump_req] [clk_logic pump_req_logic] from_pins
 
 * ---------------------------------------------------------------- rail_ctrl
-* Ports in declaration order, vectors MSB first.
+* Ports in declaration order, vectors MSB first. make cosim builds the image.
 .model rail_ctrl_logic d_cosim simulation = "ivlng"
 + sim_args = ["$ROOT/build/cosim/rail_ctrl.vvp"]
 actrl    [clk_logic rst_n en_in trim_load trim_data
@@ -42,7 +27,8 @@ actrl    [clk_logic rst_n en_in trim_load trim_data
 +        rail_ctrl_logic
 
 * ---------------------------------------------------------------- bridges out
-* 1 V levels with 1 ns edges, scaled to the supply as the pins see it.
+* 1 V levels with 1 ns edges, scaled to the supply as the pins see it, then
+* the bench's 100 ohm.
 .model to_pins dac_bridge (out_low = 0 out_high = 1 t_rise = 1n t_fall = 1n)
 aoutputs [pump_en_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic]
 +        [en_level trim4_level trim3_level trim2_level trim1_level trim0_level] to_pins
@@ -58,24 +44,3 @@ rtrim3   trim3_in  trim3     100
 rtrim2   trim2_in  trim2     100
 rtrim1   trim1_in  trim1     100
 rtrim0   trim0_in  trim0     100
-
-* ---------------------------------------------------------------- device under test
-xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_rail
-
-* ---------------------------------------------------------------- photodiode load
-cload    vrail     0         0.5p
-vload    vrail     load      0
-bload    load      0         i = 50u*min(1, max(v(load), 0)/0.3)
-
-* ---------------------------------------------------------------- analysis
-.tran 50p 6.3u 0 250p
-.include benches/probes.inc
-.save v(vdd) v(clk) v(en) v(vrail) v(vpump) v(pump_req) v(trim4) v(trim0) i(vsupply) i(vload)
-
-.control
-set filetype = binary
-run
-rusage time accept rejected
-write rail.raw
-.endc
-.end
