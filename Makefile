@@ -26,7 +26,7 @@ export KLAYOUT_PATH
 .PHONY: sim trim test probes signoff layout lvs picture model datasheet supply_sweep clean crossings logic flow cosim
 
 # ---------------------------------------------------------------- simulation
-sim:
+sim: cosim
 	signoff sim $(CONFIG) rail --corner $(corner) $(mismatch) --out $(OUT)/sim_$(CORNER)
 
 trim:
@@ -36,7 +36,7 @@ trim:
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout cosim
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------- generated sources
