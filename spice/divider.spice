@@ -93,16 +93,24 @@ xcab0 p31   b1  cap_cmim w=9.1u  l=9.1u                    $ 0.13 pF
 xcab1 b1    vss cap_cmim w=8.1u  l=8.1u                    $ 0.10 pF
 
 * ---------------------------------------------------------------- code inverters
-xi0n s0b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi0p s0b trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xi1n s1b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi1p s1b trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xi2n s2b trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi2p s2b trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xi3n s3b trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi3p s3b trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xi4n s4b trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi4p s4b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* A code pin at vdd faces its inverter's output at vss, so any kick past a
+* rail exceeds the 1.32 V device limit at fast_hot: hold each code node with
+* four times the first widths and a MIM against the tap switches' coupling.
+xi0n s0b trim0 vss vss sg13_lv_nmos w=1.2u l=0.13u                 $ 0.6 kOhm on
+xi0p s0b trim0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u                 $ 1.2 kOhm on
+xi1n s1b trim1 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xi1p s1b trim1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xi2n s2b trim2 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xi2p s2b trim2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xi3n s3b trim3 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xi3p s3b trim3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xi4n s4b trim4 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xi4p s4b trim4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xcs0 s0b vss cap_cmim w=8u l=8u                                    $ 100 fF each
+xcs1 s1b vss cap_cmim w=8u l=8u
+xcs2 s2b vss cap_cmim w=8u l=8u
+xcs3 s3b vss cap_cmim w=8u l=8u
+xcs4 s4b vss cap_cmim w=8u l=8u
 
 * ---------------------------------------------------------------- tap select
 * code 0 takes the highest tap (lowest rail), code 31 the lowest
