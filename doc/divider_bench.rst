@@ -9,7 +9,10 @@ The divider is an rppd string of about 860 kOhm (2.8 uA at 2.4 V) from vrail
 to vss: a 554 kOhm top arm in four units, 31 tap steps of 1.2 kOhm and a
 269 kOhm bottom arm in two units. A 32-to-1 tree of single PMOS switches
 (62 devices) passes the selected tap to vfb; every tap sits at 0.75 to
-0.85 V, where an NMOS would not conduct. A MIM across each resistor unit and
+0.85 V, where an NMOS would not conduct. The switches' wells and the sg13_hv
+code inverters run from vcode, 10 kOhm and 2 pF from vdd with a 1 MOhm
+bleeder, which keeps vdd's spikes past the supply off the sg13_lv switches;
+each code node carries a 100 fF MIM. A MIM across each resistor unit and
 one across the tap string hold each tap's ratio at high frequency, so that a
 code change settles with a short time constant. vfb carries 0.45 pF to vss,
 0.15 pF from vrail and 0.12 pF from the pump lead, about 0.75 pF in all to
@@ -25,7 +28,7 @@ The table below gives the ports.
 =======  =========  =============================================
 Port     Direction  Function
 =======  =========  =============================================
-vdd      supply     Code inverters and tap-select wells
+vdd      supply     Code supply vcode: code inverters, tap-select wells
 vss      supply     Ground
 vpump    input      Pump output before the filter, for the pump lead
 vrail    input      Rail, divided to vfb
@@ -89,3 +92,9 @@ fixed capacitors on vfb pull the ratio above about 1 MHz toward a third,
 constant of 0.13 to 0.16 us, so a code step or enable at those codes leaves a
 tail that is gone within about 1 us. A code step settles to 0.1 mV within
 1.5 us, well inside a trim search step.
+
+The bench was run again at the three corners on 2026-12-25 after the code
+inverters moved to vcode (``signoff sim signoff/bugle_rail.toml divider``,
+schematic). It met every row, and each figure agrees with the table within
+0.1 mV for the setpoints, 0.01 mV for the steps, 0.001 for the ratios and
+0.001 us for the time constants.

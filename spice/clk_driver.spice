@@ -16,10 +16,11 @@
 + a1_drive a2_drive b1_drive b2_drive cmp_clk vlogic
 
 * ---------------------------------------------------------------- local supply
-* The bleeder holds vlogic 33 mV below vdd before the clock runs; the logic's
-* own current adds 20 to 60 mV over corners and load.
+* The bleeder holds vlogic about 6 mV below vdd before the clock runs; the
+* logic's own current adds 20 to 60 mV over corners and load. The clock's
+* input stage, an sg13_hv inverter, needs no more headroom than that.
 xr_logic  vdd      vlogic   vss     rppd     w=1u   l=10u  b=0      $ 2.6 kOhm
-xr_bleed  vlogic   vss      vss     rppd     w=0.5u l=192u b=0     $ 100 kOhm, 12 uA
+xr_bleed  vlogic   vss      vss     rppd     w=0.5u l=960u b=0     $ 500 kOhm, 2.4 uA
 xc_logic  vlogic   vss      cap_cmim w=60u l=60u                   $ 5.6 pF
 
 * ---------------------------------------------------------------- clock and enable
@@ -59,6 +60,9 @@ xm23  request_n pump_req vlogic   vlogic sg13_lv_pmos w=0.6u  l=0.13u
 xm24  request_n en       vlogic   vlogic sg13_lv_pmos w=0.6u  l=0.13u
 xm25  request   request_n vss     vss    sg13_lv_nmos w=0.6u  l=0.13u
 xm26  request   request_n vlogic  vlogic sg13_lv_pmos w=1.2u  l=0.13u
+* Hold request_n with a MIM: pump_req swings to vdd, and its rising edge
+* kicked request_n 45 mV above vlogic through xm21 and xm23.
+xc_request request_n vss  cap_cmim w=4u l=4u                       $ 25 fF
 
 * ---------------------------------------------------------------- branch A window
 xm27  a_go_n   request  a_go_s1  vss     sg13_lv_nmos w=0.9u  l=0.13u

@@ -92,21 +92,32 @@ xcas  p0    p31 cap_cmim w=24.9u l=24.9u                   $ 0.93 pF across the 
 xcab0 p31   b1  cap_cmim w=9.1u  l=9.1u                    $ 0.13 pF
 xcab1 b1    vss cap_cmim w=8.1u  l=8.1u                    $ 0.10 pF
 
+* ---------------------------------------------------------------- local supply
+* The pump pushes vdd up to 0.2 mV past the supply at fast_hot, and every
+* sg13_lv device across vdd and a grounded pin then reads past 1.32 V. Feed
+* the code inverters and the switches' wells from vcode, 13 mV below vdd
+* and filtered over 20 ns. Keep the bleeder: without it the code pins'
+* gate leakage into the wells lifted vcode to 1.32003 V.
+xr_code  vdd   vcode  vss rppd w=0.5u l=19.2u b=0          $ 10 kOhm
+xr_drain vcode vss    vss rppd w=0.5u l=1920u b=0          $ 1 MOhm, 1.3 uA
+xc_code  vcode vss    cap_cmim w=36u l=36u                 $ 2 pF: 85 mV dip at a code step
+
 * ---------------------------------------------------------------- code inverters
-* A code pin at vdd faces its inverter's output at vss, so any kick past a
-* rail exceeds the 1.32 V device limit at fast_hot: hold each code node with
-* four times the first widths and a MIM against the tap switches' coupling.
-xi0n s0b trim0 vss vss sg13_lv_nmos w=1.2u l=0.13u                 $ 0.6 kOhm on
-xi0p s0b trim0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u                 $ 1.2 kOhm on
-xi1n s1b trim1 vss vss sg13_lv_nmos w=1.2u l=0.13u
-xi1p s1b trim1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xi2n s2b trim2 vss vss sg13_lv_nmos w=1.2u l=0.13u
-xi2p s2b trim2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xi3n s3b trim3 vss vss sg13_lv_nmos w=1.2u l=0.13u
-xi3p s3b trim3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xi4n s4b trim4 vss vss sg13_lv_nmos w=1.2u l=0.13u
-xi4p s4b trim4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xcs0 s0b vss cap_cmim w=8u l=8u                                    $ 100 fF each
+* sg13_hv: each has a code pin on its gate, at vdd or vss, facing its
+* output at the other rail, with no margin to the sg13_lv limit. The
+* comparator pulls vfb 36 mV in 0.2 ns and the on switch's gate passes
+* it to its code node: a wide NMOS and a MIM hold each node.
+xi0n s0b trim0 vss   vss   sg13_hv_nmos w=4u l=0.45u
+xi0p s0b trim0 vcode vcode sg13_hv_pmos w=8u l=0.40u
+xi1n s1b trim1 vss   vss   sg13_hv_nmos w=4u l=0.45u
+xi1p s1b trim1 vcode vcode sg13_hv_pmos w=8u l=0.40u
+xi2n s2b trim2 vss   vss   sg13_hv_nmos w=4u l=0.45u
+xi2p s2b trim2 vcode vcode sg13_hv_pmos w=8u l=0.40u
+xi3n s3b trim3 vss   vss   sg13_hv_nmos w=4u l=0.45u
+xi3p s3b trim3 vcode vcode sg13_hv_pmos w=8u l=0.40u
+xi4n s4b trim4 vss   vss   sg13_hv_nmos w=4u l=0.45u
+xi4p s4b trim4 vcode vcode sg13_hv_pmos w=8u l=0.40u
+xcs0 s0b vss cap_cmim w=8u l=8u                            $ 100 fF each
 xcs1 s1b vss cap_cmim w=8u l=8u
 xcs2 s2b vss cap_cmim w=8u l=8u
 xcs3 s3b vss cap_cmim w=8u l=8u
@@ -115,10 +126,10 @@ xcs4 s4b vss cap_cmim w=8u l=8u
 * ---------------------------------------------------------------- tap select
 * code 0 takes the highest tap (lowest rail), code 31 the lowest
 xlo p0  p1  p2  p3  p4  p5  p6  p7  p8  p9  p10 p11 p12 p13 p14 p15 ml
-+ trim0 s0b trim1 s1b trim2 s2b trim3 s3b vdd divider_mux16
++ trim0 s0b trim1 s1b trim2 s2b trim3 s3b vcode divider_mux16
 xhi p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 mh
-+ trim0 s0b trim1 s1b trim2 s2b trim3 s3b vdd divider_mux16
-xtop ml mh vfb trim4 s4b vdd divider_mux2
++ trim0 s0b trim1 s1b trim2 s2b trim3 s3b vcode divider_mux16
+xtop ml mh vfb trim4 s4b vcode divider_mux2
 
 * ---------------------------------------------------------------- pump lead
 * lead follows vpump within 0.1 us and vrail beyond it, so the comparator

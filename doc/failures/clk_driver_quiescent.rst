@@ -14,30 +14,73 @@ at tt against the limit of 40 uA (``signoff sim signoff/bugle_rail.toml idle
 =======
 
 The pump fires once every 1.5 us at no load, so the idle current is what the
-blocks draw between fires. The reworked driver adds three loads that run at
-every clock edge or all the time: the sg13_hv clock level shifter with its
-cross-coupled pull-ups on vlogic and 100 fF kick capacitors on clk_n and
-clk_p, the logic on vlogic, and the 100 kOhm bleeder that holds vlogic below
-vdd (12 uA).
+blocks draw between fires. A copy of the idle deck that ``signoff sim idle
+--corner tt`` wrote on 2026-12-25, with a 0 V source in each supply feed and
+otherwise unchanged (its own reltol 1e-3, 315 s of CPU), split the supply
+current over the bench's own window of the last three fires. The table below
+gives the split; the clock driver's logic is what remains of vlogic's feed.
+
+=================================================  ========
+Feed                                               Current
+=================================================  ========
+vlogic, clock level shifter (xmc5, xmc6, xcc, xcp)  17.8 uA
+vlogic, bleeder (xr_bleed)                          11.3 uA
+vlogic, clock driver logic                           6.3 uA
+vlogic, phase sense pull-ups                         0.1 uA
+vdd, pre-drivers and bottom-plate stages             9.1 uA
+vdd, clock and enable input inverters                0.2 uA
+vdd, comparator                                      6.9 uA
+vdd, pump core                                       2.4 uA
+vdd, divider                                         0.0 uA
+Total                                               54.2 uA
+=================================================  ========
+
+The level shifter and the bleeder draw 29 uA of the 54. The shifter's
+ratioed pull-downs fight the cross-coupled pull-ups at every 25 MHz edge;
+its two 100 fF kick capacitors account for about 5.5 uA of its 17.8.
 
 3 Attempts
 ==========
 
-The table below gives the attempts so far, each a copy of the circuit run
-with ``signoff sim`` at reltol 1e-3 on 2026-12-25.
+The table below gives every attempt, each run with ``signoff sim`` on
+2026-12-25: idle at tt (reltol 1e-3, the deck's own), rail at fast_hot
+(reltol 1e-4). Attempts 2 to 4 each add one change to the one before. The
+sg13_lv figure is the whole rail's worst pair; the clock driver's own worst
+pair follows it where it differs.
 
-=======================================================  ==========================================
-Change                                                   Result
-=======================================================  ==========================================
-Bleeder 500 kOhm, kick capacitors on clk_n, clk_p out    rail fast_hot: sg13_lv 1.589 V (xclk),
-                                                         efficiency 35.5% against 32.4%; idle tt
-                                                         stopped at 0.29 us (timestep too small)
-=======================================================  ==========================================
+=========================================  ==========================================
+Change                                     Result
+=========================================  ==========================================
+1: bleeder 500 kOhm, kick capacitors on    rail fast_hot: sg13_lv 1.589 V (xclk),
+clk_n, clk_p out                           efficiency 35.5% against 32.4%; idle tt
+                                           stopped at 0.29 us (timestep too small)
+2: clock level shifter replaced by one     idle tt: 40.63 uA, sg13_lv 1.2003 V,
+sg13_hv inverter on vlogic (xmc3, xmc5);   325 s. rail fast_hot: sg13_lv 1.3202 V
+clk_p, clk_hv, xmc1, xmc2, xmc4, xmc6      (divider, xdiv.xi4n), clock driver
+and xcp out; bleeder 100 kOhm              1.2991 V (xm21 drain to bulk), sg13_hv
+                                           2.367 V, efficiency 34.09%, ripple
+                                           6.11 mV, settling 1.717 us, 646 s
+3: as 2, bleeder 500 kOhm                  idle tt: 31.06 uA, sg13_lv 1.2155 V
+                                           (xclk.xm21), 311 s. rail fast_hot:
+                                           sg13_lv 1.3246 V (xclk.xm21 drain to
+                                           bulk at 2.732 us), sg13_hv 2.371 V,
+                                           efficiency 35.49%, ripple 6.14 mV,
+                                           settling 1.717 us, 635 s
+4: as 3, 25 fF MIM on request_n            idle tt: 31.61 uA, sg13_lv 1.2100 V
+                                           (xclk.xm61 drain to source), 302 s.
+                                           rail fast_hot: RAIL4
+=========================================  ==========================================
+
+In attempt 3 vlogic rose by 24 mV, to a mean of 1.231 V at fast_hot, and
+pump_req's rising edge, which swings to the comparator's supply near vdd,
+kicked request_n 45 mV above vlogic through the gate-drain capacitance of
+xm21 and xm23. Attempt 4 holds request_n with the same 25 fF MIM as the
+stacked nodes. Each attempt ran with the divider of the same branch: the
+first step of doc/failures/divider_code_stress.rst in attempt 2, the
+second in the idle run of attempt 3 and 4, and the third in the rail runs of
+attempt 3 and 4 as stated there.
 
 4 Fix
 =====
 
-None yet. The row stands unmet on the pending list. The attempt changed two
-things at once, so it does not tell which of them raised the stress; the
-next attempts change one at a time: a bleeder sized for the logic's leakage
-alone, then a level shifter whose pull-ups do not fight the pin's pull-down.
+FIX4

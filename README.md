@@ -35,10 +35,10 @@ The blocks are listed in the table below.
 | Block | Devices | Function |
 |---|---|---|
 | clk_driver | sg13_lv, rppd, cap_cmim | Static gating logic on an RC-filtered local supply below vdd: comparator evaluate pulse after each clock edge, two gated non-overlapping phase pairs |
-| phase_driver | sg13_hv, cap_cmim | Level shifters from the pins, pre-drivers and bottom-plate stages of the four phases, phase sense for the non-overlap, supply decoupling |
+| phase_driver | sg13_hv, cap_cmim | Clock input inverter and enable level shifter from the pins, pre-drivers and bottom-plate stages of the four phases, phase sense for the non-overlap, supply decoupling |
 | pump_core | sg13_hv, cap_cmim | Two antiphase branches of NCP2 stages 1 and 2 with the PGI-1 output stage; isolated NMOS with switched p-wells on a selected well supply; drawn and extracted |
 | comparator | sg13_lv, rppd, cap_cmim | StrongARM with buffered set and clear into an output latch, on a local supply below vdd; reference input balanced to the divider's impedance |
-| divider | rppd, cap_cmim, sg13_lv | Ratio 3 at code 16, 32 taps from 2.25 to 2.56 V in 10 mV steps, a MIM across each arm, PMOS tap select, and a lead from vpump so that the comparator sees each packet as it lands |
+| divider | rppd, cap_cmim, sg13_lv, sg13_hv | Ratio 3 at code 16, 32 taps from 2.25 to 2.56 V in 10 mV steps, a MIM across each arm, PMOS tap select on a filtered local supply, and a lead from vpump so that the comparator sees each packet as it lands |
 | filter | rppd, cap_cmim | 80 pF reservoir, 1.5 kOhm series arm, 160 pF at the pin |
 
 ## 2 Ports
