@@ -39,10 +39,10 @@ cw_boost boost vss 20f
 
 * ---------------------------------------------------------------- inputs
 * clk_n is one sg13_hv inverter on vlogic: with the pin at vdd its PMOS is
-* off by vdd less vlogic, so no pull-up fights the pull-down. The ratioed
-* shifter before it drew 18 uA of the 54 uA at idle.
+* off by vdd less vlogic, so nothing fights the pull-down and the clock
+* needs no ratioed shifter, which drew current at every edge.
 xmc3 clk_n   clk     vss    vss    sg13_hv_nmos w=2u   l=0.45u
-xmc5 clk_n   clk     vlogic vlogic sg13_hv_pmos w=4u   l=0.40u   $ 1 ns rise into 110 fF
+xmc5 clk_n   clk     vlogic vlogic sg13_hv_pmos w=4u   l=0.40u   $ 2.2 ns rise at tt into 110 fF
 * en keeps the ratioed shifter: it switches only at enable.
 xme1 en_hv   en      vss    vss    sg13_hv_nmos w=0.6u l=0.45u
 xme2 en_hv   en      vdd    vdd    sg13_hv_pmos w=1.2u l=0.40u
@@ -51,7 +51,7 @@ xme4 en_p    en_hv   vss    vss    sg13_hv_nmos w=1u   l=0.45u
 xme5 en_n    en_p    vlogic vlogic sg13_lv_pmos w=0.3u l=0.13u
 xme6 en_p    en_n    vlogic vlogic sg13_lv_pmos w=0.3u l=0.13u
 * Hold the pins' kicks through the gate-drain capacitance off vlogic.
-xcc  clk_n   vss cap_cmim w=8u l=8u                              $ 100 fF each
+xcc  clk_n   vss cap_cmim w=8u l=8u                              $ 100 fF
 xce  en_n    vss cap_cmim w=6u l=6u
 xcq  en_p    vss cap_cmim w=6u l=6u
 

@@ -68,19 +68,40 @@ and xcp out; bleeder 100 kOhm              1.2991 V (xm21 drain to bulk), sg13_h
                                            settling 1.717 us, 635 s
 4: as 3, 25 fF MIM on request_n            idle tt: 31.61 uA, sg13_lv 1.2100 V
                                            (xclk.xm61 drain to source), 302 s.
-                                           rail fast_hot: RAIL4
+                                           rail fast_hot: sg13_lv 1.3188 V
+                                           (xclk.xm27 drain to source at
+                                           2.251 us), sg13_hv 2.377 V,
+                                           efficiency 35.31%, ripple 7.11 mV,
+                                           settling 1.717 us, 644 s
 =========================================  ==========================================
 
 In attempt 3 vlogic rose by 24 mV, to a mean of 1.231 V at fast_hot, and
 pump_req's rising edge, which swings to the comparator's supply near vdd,
 kicked request_n 45 mV above vlogic through the gate-drain capacitance of
 xm21 and xm23. Attempt 4 holds request_n with the same 25 fF MIM as the
-stacked nodes. Each attempt ran with the divider of the same branch: the
-first step of doc/failures/divider_code_stress.rst in attempt 2, the
-second in the idle run of attempt 3 and 4, and the third in the rail runs of
-attempt 3 and 4 as stated there.
+stacked nodes. Each attempt ran with the divider of the same branch, whose
+steps are in the note Code inverter stress in the divider, section 3: step 1
+in attempt 2 and in the idle run of attempt 3, step 2 in the rail run of
+attempt 3 and the idle run of attempt 4, step 3 in the rail run of attempt
+4. The divider's steps move the supply current by its 1.3 uA bleeder alone.
 
 4 Fix
 =====
 
-FIX4
+Attempt 4 is the fix: the clock input is one sg13_hv inverter on vlogic
+(xmc3, xmc5 in phase_driver), the bleeder is 500 kOhm and request_n carries
+a 25 fF MIM. With the divider's step 3 as well, the runs in the table below
+were made with ``signoff sim`` on 2026-12-25.
+
+================================  ==========  ===============  ==========
+Figure                            idle tt     startup fast_hot  rail slow_cold
+================================  ==========  ===============  ==========
+IDLEROWS
+================================  ==========  ===============  ==========
+
+The ripple at fast_hot rose from 6.1 to 7.1 mV in attempt 4, inside its
+10 mV limit. The clock driver's worst sg13_lv pair at fast_hot is now
+1.3188 V, 1.2 mV inside the limit, at a stacked node of branch A's window
+gate (xm27, drain to source), since vlogic sits 25 mV higher than with the
+100 kOhm bleeder. The crossings of the clock driver outside the sign-off
+corners were not rerun.

@@ -46,7 +46,9 @@ Change                                          Rail fast_hot, divider's worst s
 8 um) on vcode, 10 kOhm and 2 pF from vdd       2.172 us; vcode up to 1.32003 V with a mean
                                                 0.6 mV above vdd's, lifted by the code
                                                 pins' gate leakage into the wells; 635 s
-3: as 2 with a 1 MOhm bleeder on vcode          RAIL3
+3: as 2 with a 1 MOhm bleeder on vcode          1.30699 V, xtop.x1.xp gate to bulk at
+                                                2.172 us; vcode 1.3048 to 1.3068 V,
+                                                s4b down to -0.28 mV; 644 s
 ==============================================  ===========================================
 
 The rail runs of steps 2 and 3 are those of attempts 3 and 4 of the
@@ -57,4 +59,23 @@ divider's devices alone.
 4 Fix
 =====
 
-FIXDIV
+Step 3 is the fix: the code inverters are sg13_hv (4 um NMOS, 8 um PMOS,
+each output with a 100 fF MIM) and run, with the tap switches' wells, from
+vcode, 10 kOhm and 2 pF from vdd with a 1 MOhm bleeder to vss. vcode sits
+13 mV below vdd and carries 1.3 uA. The table below gives the divider
+bench's rows with it (``signoff sim signoff/bugle_rail.toml divider``,
+schematic, 2026-12-25), all met.
+
+====================  ==========  ==========  ==========
+Row                   tt          slow_cold   fast_hot
+====================  ==========  ==========  ==========
+Setpoint, code 16     2.40007 V   2.40016 V   2.39986 V
+Step, code 15-16      10.05 mV    10.02 mV    10.10 mV
+Step, code 16-17      10.14 mV    10.11 mV    10.17 mV
+Span, code 0-31       312.82 mV   312.02 mV   314.08 mV
+Step time, 16-24      0.156 us    0.159 us    0.126 us
+====================  ==========  ==========  ==========
+
+At fast_hot the divider's worst sg13_lv pair is now 1.307 V in the rail
+bench and 1.307 V in the startup bench, and the whole rail's is set by the
+clock driver (1.3188 V and 1.3183 V; see the quiescent note, section 4).

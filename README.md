@@ -226,11 +226,13 @@ every configuration in `signoff/`.
 
 Every failing item of the sign-off stands on the pending list
 `signoff/pending`, which CI prints, so that the check ends OPEN. The unmet
-rows are the sg13_lv stress at fast_hot, where a code inverter of the
-divider across the 1.32 V supply reads 1 mV past it
-(`doc/failures/clk_driver_stress.rst`); the quiescent current, which the
-reworked clock driver raised from about 20 to 54 uA
-(`doc/failures/clk_driver_quiescent.rst`). The clock driver also misses
+rows were the sg13_lv stress at fast_hot, where a code inverter of the
+divider across the 1.32 V supply read 1 mV past it, and the quiescent
+current, which the reworked clock driver raised from about 20 to 54 uA.
+Single-bench runs of 2026-12-25 meet both now (1.3188 V at fast_hot,
+32.8 uA at tt; `doc/failures/divider_code_stress.rst`,
+`doc/failures/clk_driver_quiescent.rst`); a whole sign-off run has not
+been made with them. The clock driver also misses
 its own rows at the crossings outside the sign-off corners
 (`doc/failures/clk_driver_crossings.rst`).
 The model, the control logic rail_ctrl (with the reload of the trim code from
