@@ -1,6 +1,6 @@
-=============================================
+==============================================
 Quiescent current of the reworked clock driver
-=============================================
+==============================================
 
 1 Failure
 =========
@@ -20,24 +20,26 @@ otherwise unchanged (its own reltol 1e-3, 315 s of CPU), split the supply
 current over the bench's own window of the last three fires. The table below
 gives the split; the clock driver's logic is what remains of vlogic's feed.
 
-=================================================  ========
-Feed                                               Current
-=================================================  ========
-vlogic, clock level shifter (xmc5, xmc6, xcc, xcp)  17.8 uA
-vlogic, bleeder (xr_bleed)                          11.3 uA
-vlogic, clock driver logic                           6.3 uA
-vlogic, phase sense pull-ups                         0.1 uA
-vdd, pre-drivers and bottom-plate stages             9.1 uA
-vdd, clock and enable input inverters                0.2 uA
-vdd, comparator                                      6.9 uA
-vdd, pump core                                       2.4 uA
-vdd, divider                                         0.0 uA
-Total                                               54.2 uA
-=================================================  ========
+====================================================  ========
+Feed                                                  Current
+====================================================  ========
+vlogic, shifter pull-ups (xmc5, xmc6, xme5, xme6)     17.8 uA
+vlogic, bleeder (xr_bleed)                            11.3 uA
+vlogic, clock driver logic                             6.3 uA
+vlogic, phase sense pull-ups                           0.1 uA
+vdd, pre-drivers and bottom-plate stages               9.1 uA
+vdd, clock and enable input inverters                  0.2 uA
+vdd, comparator                                        6.9 uA
+vdd, pump core                                         2.4 uA
+vdd, divider                                           0.0 uA
+Total                                                 54.2 uA
+====================================================  ========
 
-The level shifter and the bleeder draw 29 uA of the 54. The shifter's
-ratioed pull-downs fight the cross-coupled pull-ups at every 25 MHz edge;
-its two 100 fF kick capacitors account for about 5.5 uA of its 17.8.
+The clock's level shifter and the bleeder draw 29 uA of the 54; en is
+static, so its shifter draws nothing here. The clock shifter's ratioed
+pull-downs fight the cross-coupled pull-ups at every 25 MHz edge, and its
+two 100 fF kick capacitors take about 5.5 uA of the 17.8 (2 x 100 fF x
+1.1 V x 25 MHz).
 
 3 Attempts
 ==========
@@ -91,17 +93,32 @@ attempt 3 and the idle run of attempt 4, step 3 in the rail run of attempt
 Attempt 4 is the fix: the clock input is one sg13_hv inverter on vlogic
 (xmc3, xmc5 in phase_driver), the bleeder is 500 kOhm and request_n carries
 a 25 fF MIM. With the divider's step 3 as well, the runs in the table below
-were made with ``signoff sim`` on 2026-12-25.
+were made with ``signoff sim`` on 2026-12-25 (idle and startup at their
+decks' reltol 1e-3, rail at 1e-4).
 
-================================  ==========  ===============  ==========
-Figure                            idle tt     startup fast_hot  rail slow_cold
-================================  ==========  ===============  ==========
-IDLEROWS
-================================  ==========  ===============  ==========
+=================  ================  ================  ================  ================
+Figure             idle tt           startup fast_hot  rail tt           rail slow_cold
+=================  ================  ================  ================  ================
+supply current     32.83 uA          266.8 uA          254.3 uA          268.3 uA
+vout               2.4061 V          2.4044 V          2.4030 V          2.4005 V
+ripple             -                 6.07 mV           4.55 mV           3.74 mV
+settling           -                 1.454 us          2.213 us          2.828 us
+efficiency         -                 34.18 %           39.42 %           39.28 %
+sg13_lv pair       1.2100 V, xm61    1.3183 V, xm27    1.2099 V, xm61    1.1598 V, comparator
+sg13_hv pair       2.700 V           2.372 V           2.311 V           2.163 V
+CPU                308 s             256 s             668 s             774 s
+=================  ================  ================  ================  ================
+
+The rail at fast_hot is attempt 4's row in section 3. clk_n rises from 10
+to 90% in 2.2 ns at tt, 1.3 ns at fast_hot and 4.0 ns at slow_cold (4.5 ns
+at most), against 1.5 ns at fast_hot with the ratioed shifter; its fall takes
+1.35 ns or less, against 2.6 ns.
 
 The ripple at fast_hot rose from 6.1 to 7.1 mV in attempt 4, inside its
 10 mV limit. The clock driver's worst sg13_lv pair at fast_hot is now
 1.3188 V, 1.2 mV inside the limit, at a stacked node of branch A's window
 gate (xm27, drain to source), since vlogic sits 25 mV higher than with the
 100 kOhm bleeder. The crossings of the clock driver outside the sign-off
-corners were not rerun.
+corners were not rerun, nor the clock driver's block bench, so the slower
+clk_n rise at slow_cold is not yet checked against the decision-to-transfer
+budget there.
