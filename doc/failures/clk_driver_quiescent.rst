@@ -118,7 +118,35 @@ The ripple at fast_hot rose from 6.1 to 7.1 mV in attempt 4, inside its
 10 mV limit. The clock driver's worst sg13_lv pair at fast_hot is now
 1.3188 V, 1.2 mV inside the limit, at a stacked node of branch A's window
 gate (xm27, drain to source), since vlogic sits 25 mV higher than with the
-100 kOhm bleeder. The crossings of the clock driver outside the sign-off
-corners were not rerun, nor the clock driver's block bench, so the slower
-clk_n rise at slow_cold is not yet checked against the decision-to-transfer
-budget there.
+100 kOhm bleeder.
+
+5 Open on the block bench
+=========================
+
+The fix misses own rows of the clock driver's block bench that the
+ratioed shifter met. The table below gives ``make crossings
+CROSSING_BENCHES=clk_driver_tb`` (schematic, 2026-12-25, 45 to 51 s of CPU
+a corner) at the corners where a row moved from met to missed or where the
+edge delay moved by more than 1 ns.
+
+===============  ==============  =============  ==========  ==========
+Corner           clock_stress    gap, least     edge delay  wrong halves
+===============  ==============  =============  ==========  ==========
+tt               1.212 V         1.31 ns        6.42 ns     0
+slow_cold        1.159 V         2.38 ns        9.55 ns     0
+fast_hot         1.328 V, xm3    0.65 ns        4.18 ns     0
+ff_hot_low       1.150 V         0.86 ns        5.56 ns     0
+ff_passives_wcs  1.327 V         0.74 ns        4.62 ns     0
+ff_cold_high     1.331 V         0.83 ns        3.76 ns     0
+ss_hot_low       1.153 V         1.62 ns        22.57 ns    2
+===============  ==============  =============  ==========  ==========
+
+The limits are 1.32 V, at least 1 ns and at most 5 ns. The edge delay fell
+at tt and slow_cold (9.06 and 11.97 ns with the ratioed shifter) but rose
+to 22.6 ns at ss_hot_low. The block bench's sg13_lv figure is xclk.xm3,
+gate to source, at the first clock edge, when vlogic has only the
+bleeder's drop: with the 100 kOhm bleeder put back for one run at fast_hot
+it read 1.301 V, while the least gap stayed at 0.73 ns, so the shorter gap
+comes from the faster clk_n edges of the single inverter. The rail and
+startup benches, which ramp the supply before the clock's first edge, meet
+their rows (section 3 and the table above).
