@@ -149,4 +149,4 @@ bleeder's drop: with the 100 kOhm bleeder put back for one run at fast_hot
 it read 1.301 V, while the least gap stayed at 0.73 ns, so the shorter gap
 comes from the faster clk_n edges of the single inverter. The rail and
 startup benches, which ramp the supply before the clock's first edge, meet
-their rows (section 3 and the table above).
+their rows (sections 3 and 4).

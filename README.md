@@ -234,7 +234,10 @@ Single-bench runs of 2026-12-25 meet both now (1.3188 V at fast_hot,
 `doc/failures/clk_driver_quiescent.rst`); a whole sign-off run has not
 been made with them. The clock driver also misses
 its own rows at the crossings outside the sign-off corners
-(`doc/failures/clk_driver_crossings.rst`).
+(`doc/failures/clk_driver_crossings.rst`), and since the quiescent fix its
+block bench misses the least non-overlap gap and the first-edge sg13_lv
+stress at the fast corners (`doc/failures/clk_driver_quiescent.rst`,
+section 5).
 The model, the control logic rail_ctrl (with the reload of the trim code from
 the chip's non-volatile store at every reset), the datasheet, the model and
 logic faults and the negative companion rail are not built yet. signoff's
