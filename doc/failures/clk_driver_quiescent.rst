@@ -1,6 +1,6 @@
-=============================================
+==============================================
 Quiescent current of the reworked clock driver
-=============================================
+==============================================
 
 1 Failure
 =========
@@ -14,30 +14,139 @@ at tt against the limit of 40 uA (``signoff sim signoff/bugle_rail.toml idle
 =======
 
 The pump fires once every 1.5 us at no load, so the idle current is what the
-blocks draw between fires. The reworked driver adds three loads that run at
-every clock edge or all the time: the sg13_hv clock level shifter with its
-cross-coupled pull-ups on vlogic and 100 fF kick capacitors on clk_n and
-clk_p, the logic on vlogic, and the 100 kOhm bleeder that holds vlogic below
-vdd (12 uA).
+blocks draw between fires. A copy of the idle deck that ``signoff sim idle
+--corner tt`` wrote on 2026-12-25, with a 0 V source in each supply feed and
+otherwise unchanged (its own reltol 1e-3, 315 s of CPU), split the supply
+current over the bench's own window of the last three fires. The table below
+gives the split; the clock driver's logic is what remains of vlogic's feed.
+
+====================================================  ========
+Feed                                                  Current
+====================================================  ========
+vlogic, shifter pull-ups (xmc5, xmc6, xme5, xme6)     17.8 uA
+vlogic, bleeder (xr_bleed)                            11.3 uA
+vlogic, clock driver logic                             6.3 uA
+vlogic, phase sense pull-ups                           0.1 uA
+vdd, pre-drivers and bottom-plate stages               9.1 uA
+vdd, clock and enable input inverters                  0.2 uA
+vdd, comparator                                        6.9 uA
+vdd, pump core                                         2.4 uA
+vdd, divider                                           0.0 uA
+Total                                                 54.2 uA
+====================================================  ========
+
+The clock's level shifter and the bleeder draw 29 uA of the 54; en is
+static, so its shifter draws nothing here. The clock shifter's ratioed
+pull-downs fight the cross-coupled pull-ups at every 25 MHz edge, and its
+two 100 fF kick capacitors take about 5.5 uA of the 17.8 (2 x 100 fF x
+1.1 V x 25 MHz).
 
 3 Attempts
 ==========
 
-The table below gives the attempts so far, each a copy of the circuit run
-with ``signoff sim`` at reltol 1e-3 on 2026-12-25.
+The table below gives every attempt, each run with ``signoff sim`` on
+2026-12-25: idle at tt (reltol 1e-3, the deck's own), rail at fast_hot
+(reltol 1e-4). Attempts 2 to 4 each add one change to the one before. The
+sg13_lv figure is the whole rail's worst pair; the clock driver's own worst
+pair follows it where it differs.
 
-=======================================================  ==========================================
-Change                                                   Result
-=======================================================  ==========================================
-Bleeder 500 kOhm, kick capacitors on clk_n, clk_p out    rail fast_hot: sg13_lv 1.589 V (xclk),
-                                                         efficiency 35.5% against 32.4%; idle tt
-                                                         stopped at 0.29 us (timestep too small)
-=======================================================  ==========================================
+=========================================  ==========================================
+Change                                     Result
+=========================================  ==========================================
+1: bleeder 500 kOhm, kick capacitors on    rail fast_hot: sg13_lv 1.589 V (xclk),
+clk_n, clk_p out                           efficiency 35.5% against 32.4%; idle tt
+                                           stopped at 0.29 us (timestep too small)
+2: clock level shifter replaced by one     idle tt: 40.63 uA, sg13_lv 1.2003 V,
+sg13_hv inverter on vlogic (xmc3, xmc5);   325 s. rail fast_hot: sg13_lv 1.3202 V
+clk_p, clk_hv, xmc1, xmc2, xmc4, xmc6      (divider, xdiv.xi4n), clock driver
+and xcp out; bleeder 100 kOhm              1.2991 V (xm21 drain to bulk), sg13_hv
+                                           2.367 V, efficiency 34.09%, ripple
+                                           6.11 mV, settling 1.717 us, 646 s
+3: as 2, bleeder 500 kOhm                  idle tt: 31.06 uA, sg13_lv 1.2155 V
+                                           (xclk.xm21), 311 s. rail fast_hot:
+                                           sg13_lv 1.3246 V (xclk.xm21 drain to
+                                           bulk at 2.732 us), sg13_hv 2.371 V,
+                                           efficiency 35.49%, ripple 6.14 mV,
+                                           settling 1.717 us, 635 s
+4: as 3, 25 fF MIM on request_n            idle tt: 31.61 uA, sg13_lv 1.2100 V
+                                           (xclk.xm61 drain to source), 302 s.
+                                           rail fast_hot: sg13_lv 1.3188 V
+                                           (xclk.xm27 drain to source at
+                                           2.251 us), sg13_hv 2.377 V,
+                                           efficiency 35.31%, ripple 7.11 mV,
+                                           settling 1.717 us, 644 s
+=========================================  ==========================================
+
+In attempt 3 vlogic rose by 24 mV, to a mean of 1.231 V at fast_hot, and
+pump_req's rising edge, which swings to the comparator's supply near vdd,
+kicked request_n 45 mV above vlogic through the gate-drain capacitance of
+xm21 and xm23. Attempt 4 holds request_n with the same 25 fF MIM as the
+stacked nodes. Each attempt ran with the divider of the same branch, whose
+steps are in the note Code inverter stress in the divider, section 3: step 1
+in attempt 2 and in the idle run of attempt 3, step 2 in the rail run of
+attempt 3 and the idle run of attempt 4, step 3 in the rail run of attempt
+4. The divider's steps move the supply current by its 1.3 uA bleeder alone.
 
 4 Fix
 =====
 
-None yet. The row stands unmet on the pending list. The attempt changed two
-things at once, so it does not tell which of them raised the stress; the
-next attempts change one at a time: a bleeder sized for the logic's leakage
-alone, then a level shifter whose pull-ups do not fight the pin's pull-down.
+Attempt 4 is the fix: the clock input is one sg13_hv inverter on vlogic
+(xmc3, xmc5 in phase_driver), the bleeder is 500 kOhm and request_n carries
+a 25 fF MIM. With the divider's step 3 as well, the runs in the table below
+were made with ``signoff sim`` on 2026-12-25 (idle and startup at their
+decks' reltol 1e-3, rail at 1e-4).
+
+=================  ================  ================  ================  ================
+Figure             idle tt           startup fast_hot  rail tt           rail slow_cold
+=================  ================  ================  ================  ================
+supply current     32.83 uA          266.8 uA          254.3 uA          268.3 uA
+vout               2.4061 V          2.4044 V          2.4030 V          2.4005 V
+ripple             -                 6.07 mV           4.55 mV           3.74 mV
+settling           -                 1.454 us          2.213 us          2.828 us
+efficiency         -                 34.18 %           39.42 %           39.28 %
+sg13_lv pair       1.2100 V, xm61    1.3183 V, xm27    1.2099 V, xm61    1.1598 V, comparator
+sg13_hv pair       2.700 V           2.372 V           2.311 V           2.163 V
+CPU                308 s             256 s             668 s             774 s
+=================  ================  ================  ================  ================
+
+The rail at fast_hot is attempt 4's row in section 3. clk_n rises from 10
+to 90% in 2.2 ns at tt, 1.3 ns at fast_hot and 4.0 ns at slow_cold (4.5 ns
+at most), against 1.5 ns at fast_hot with the ratioed shifter; its fall takes
+1.35 ns or less, against 2.6 ns.
+
+The ripple at fast_hot rose from 6.1 to 7.1 mV in attempt 4, inside its
+10 mV limit. The clock driver's worst sg13_lv pair at fast_hot is now
+1.3188 V, 1.2 mV inside the limit, at a stacked node of branch A's window
+gate (xm27, drain to source), since vlogic sits 25 mV higher than with the
+100 kOhm bleeder.
+
+5 Open on the block bench
+=========================
+
+The fix misses own rows of the clock driver's block bench that the
+ratioed shifter met. The table below gives ``make crossings
+CROSSING_BENCHES=clk_driver_tb`` (schematic, 2026-12-25, 45 to 51 s of CPU
+a corner) at the corners where a row moved from met to missed or where the
+edge delay moved by more than 1 ns.
+
+===============  ==============  =============  ==========  ==========
+Corner           clock_stress    gap, least     edge delay  wrong halves
+===============  ==============  =============  ==========  ==========
+tt               1.212 V         1.31 ns        6.42 ns     0
+slow_cold        1.159 V         2.38 ns        9.55 ns     0
+fast_hot         1.328 V, xm3    0.65 ns        4.18 ns     0
+ff_hot_low       1.150 V         0.86 ns        5.56 ns     0
+ff_passives_wcs  1.327 V         0.74 ns        4.62 ns     0
+ff_cold_high     1.331 V         0.83 ns        3.76 ns     0
+ss_hot_low       1.153 V         1.62 ns        22.57 ns    2
+===============  ==============  =============  ==========  ==========
+
+The limits are 1.32 V, at least 1 ns and at most 5 ns. The edge delay fell
+at tt and slow_cold (9.06 and 11.97 ns with the ratioed shifter) but rose
+to 22.6 ns at ss_hot_low. The block bench's sg13_lv figure is xclk.xm3,
+gate to source, at the first clock edge, when vlogic has only the
+bleeder's drop: with the 100 kOhm bleeder put back for one run at fast_hot
+it read 1.301 V, while the least gap stayed at 0.73 ns, so the shorter gap
+comes from the faster clk_n edges of the single inverter. The rail and
+startup benches, which ramp the supply before the clock's first edge, meet
+their rows (sections 3 and 4).

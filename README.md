@@ -35,10 +35,10 @@ The blocks are listed in the table below.
 | Block | Devices | Function |
 |---|---|---|
 | clk_driver | sg13_lv, rppd, cap_cmim | Static gating logic on an RC-filtered local supply below vdd: comparator evaluate pulse after each clock edge, two gated non-overlapping phase pairs |
-| phase_driver | sg13_hv, cap_cmim | Level shifters from the pins, pre-drivers and bottom-plate stages of the four phases, phase sense for the non-overlap, supply decoupling |
+| phase_driver | sg13_hv, cap_cmim | Clock input inverter and enable level shifter from the pins, pre-drivers and bottom-plate stages of the four phases, phase sense for the non-overlap, supply decoupling |
 | pump_core | sg13_hv, cap_cmim | Two antiphase branches of NCP2 stages 1 and 2 with the PGI-1 output stage; isolated NMOS with switched p-wells on a selected well supply; drawn and extracted |
 | comparator | sg13_lv, rppd, cap_cmim | StrongARM with buffered set and clear into an output latch, on a local supply below vdd; reference input balanced to the divider's impedance |
-| divider | rppd, cap_cmim, sg13_lv | Ratio 3 at code 16, 32 taps from 2.25 to 2.56 V in 10 mV steps, a MIM across each arm, PMOS tap select, and a lead from vpump so that the comparator sees each packet as it lands |
+| divider | rppd, cap_cmim, sg13_lv, sg13_hv | Ratio 3 at code 16, 32 taps from 2.25 to 2.56 V in 10 mV steps, a MIM across each arm, PMOS tap select on a filtered local supply, and a lead from vpump so that the comparator sees each packet as it lands |
 | filter | rppd, cap_cmim | 80 pF reservoir, 1.5 kOhm series arm, 160 pF at the pin |
 
 ## 2 Ports
@@ -226,13 +226,18 @@ every configuration in `signoff/`.
 
 Every failing item of the sign-off stands on the pending list
 `signoff/pending`, which CI prints, so that the check ends OPEN. The unmet
-rows are the sg13_lv stress at fast_hot, where a code inverter of the
-divider across the 1.32 V supply reads 1 mV past it
-(`doc/failures/clk_driver_stress.rst`); the quiescent current, which the
-reworked clock driver raised from about 20 to 54 uA
-(`doc/failures/clk_driver_quiescent.rst`). The clock driver also misses
+rows were the sg13_lv stress at fast_hot, where a code inverter of the
+divider across the 1.32 V supply read 1 mV past it, and the quiescent
+current, which the reworked clock driver raised from about 20 to 54 uA.
+Single-bench runs of 2026-12-25 meet both now (1.3188 V at fast_hot,
+32.8 uA at tt; `doc/failures/divider_code_stress.rst`,
+`doc/failures/clk_driver_quiescent.rst`); a whole sign-off run has not
+been made with them. The clock driver also misses
 its own rows at the crossings outside the sign-off corners
-(`doc/failures/clk_driver_crossings.rst`).
+(`doc/failures/clk_driver_crossings.rst`), and since the quiescent fix its
+block bench misses the least non-overlap gap and the first-edge sg13_lv
+stress at the fast corners (`doc/failures/clk_driver_quiescent.rst`,
+section 5).
 The model, the control logic rail_ctrl (with the reload of the trim code from
 the chip's non-volatile store at every reset), the datasheet, the model and
 logic faults and the negative companion rail are not built yet. signoff's
