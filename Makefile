@@ -77,8 +77,12 @@ $(CROSSING_RUNS): crossing/%:
 
 .PHONY: $(CROSSING_RUNS)
 
+# ---------------------------------------------------------------- model
+model:
+	signoff sim $(CONFIG) model --corner tt --out $(OUT)/model
+
 # ---------------------------------------------------------------- not built yet
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
