@@ -21,7 +21,7 @@ SOURCES := benches/rail.sp spice/clk_driver.spice spice/phase_driver.spice \
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: sim trim test probes signoff layout lvs picture model datasheet clean crossings
+.PHONY: sim trim test probes signoff layout lvs picture model model_trim model_startup datasheet clean crossings
 
 # ---------------------------------------------------------------- simulation
 sim:
@@ -78,8 +78,24 @@ $(CROSSING_RUNS): crossing/%:
 .PHONY: $(CROSSING_RUNS)
 
 # ---------------------------------------------------------------- model
+MODEL_BLOCKS  := benches/model/blocks.toml
+MODEL_NOMINAL := $(OUT)/model_blocks/spec/model_blocks/tt/model.params
+
 model:
 	signoff sim $(CONFIG) model --corner tt --out $(OUT)/model
+
+# Long records outside CI (doc/model.rst): the blocks' fit at tt and over
+# five mismatch samples, then the model alone in Icarus.
+$(MODEL_NOMINAL):
+	signoff sim $(MODEL_BLOCKS) model_blocks --corner tt --out $(OUT)/model_blocks
+
+model_trim: $(MODEL_NOMINAL)
+	signoff sim $(MODEL_BLOCKS) model_blocks --corner tt --samples $(SAMPLES) --out $(OUT)/model_samples
+	python3 model/records.py trim --nominal $(MODEL_NOMINAL) --samples $(OUT)/model_samples \
+	    --histogram doc/model_trim_histogram.png --out $(OUT)/model_trim
+
+model_startup: $(MODEL_NOMINAL)
+	python3 model/records.py startup --nominal $(MODEL_NOMINAL) --out $(OUT)/model_startup
 
 # ---------------------------------------------------------------- not built yet
 datasheet:

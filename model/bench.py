@@ -47,10 +47,11 @@ CLOCK_START     = 0.2e-6      # phase edges read from here on
 # ---------------------------------------------------------------- comparator deck
 TOGGLE_END      = 200e-9
 TOGGLE_OVER     = 10e-3
-SWEEP_START     = 210e-9
-SWEEP_STOP      = 1.41e-6
-SWEEP_SPAN      = 6e-3        # either side of vref, 0.2 mV a decision
-COMPARE_STOP    = 1.43e-6
+SWEEP_START     = 210e-9      # up, then down: the two thresholds give offset and hysteresis
+SWEEP_TURN      = 1.01e-6
+SWEEP_STOP      = 1.81e-6
+SWEEP_SPAN      = 7e-3        # either side of vref, 0.35 mV a decision
+COMPARE_STOP    = 1.83e-6
 COMPARE_SETTLE  = 12e-9       # decision read this long after its clock edge
 
 # ---------------------------------------------------------------- divider deck
@@ -201,7 +202,8 @@ def comparator_inputs():
         tap += [(start, REFERENCE - TOGGLE_OVER), (start + 1e-9, REFERENCE + TOGGLE_OVER),
                 (start + 20e-9, REFERENCE + TOGGLE_OVER), (start + 21e-9, REFERENCE - TOGGLE_OVER)]
     tap = [(0.0, REFERENCE - TOGGLE_OVER)] + tap
-    tap += [(SWEEP_START, REFERENCE - SWEEP_SPAN), (SWEEP_STOP, REFERENCE + SWEEP_SPAN)]
+    tap += [(SWEEP_START, REFERENCE - SWEEP_SPAN), (SWEEP_TURN, REFERENCE + SWEEP_SPAN),
+            (SWEEP_STOP, REFERENCE - SWEEP_SPAN)]
     rail = [(when, RAIL_TEST + 3 * (level - REFERENCE)) for when, level in tap]
     return pwl(tap), pwl(rail)
 
@@ -216,9 +218,14 @@ def fit_comparator_deck(env, clock_delay):
     swing = vdd - 0.08
     delay = fit.decision_delay(waves.time, waves["clk"], waves["req"], 0.5 * swing, 0.5 * swing,
                                20e-9, TOGGLE_END)
-    level = fit.threshold(waves.time, waves["clk"], waves["req"], waves["inn"], 0.5 * swing,
-                          0.5 * swing, SWEEP_START, COMPARE_SETTLE)
-    return {"OFFSET": level - REFERENCE, "DECISION_DELAY": clock_delay + delay}
+    rising, falling = (fit.threshold(waves.time, waves["clk"], waves["req"], waves["inn"],
+                                     0.5 * swing, 0.5 * swing, start, stop, COMPARE_SETTLE, up)
+                       for start, stop, up in ((SWEEP_START, SWEEP_TURN, True),
+                                               (SWEEP_TURN, SWEEP_STOP, False)))
+    log(f"comparator: request falls at {1e3 * (rising - REFERENCE):+.2f} mV, "
+        f"rises at {1e3 * (falling - REFERENCE):+.2f} mV")
+    return {"OFFSET": 0.5 * (rising + falling) - REFERENCE, "HYSTERESIS": rising - falling,
+            "DECISION_DELAY": clock_delay + delay}
 
 
 # ---------------------------------------------------------------- divider and filter

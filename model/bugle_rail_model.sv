@@ -35,7 +35,8 @@ module bugle_rail_model #(
     parameter real DRIVER_CURRENT     = 15e-6,    // drivers, comparator, clock buffer
     // ------------------------------------------------------------ comparator
     parameter real REFERENCE          = 0.8,
-    parameter real OFFSET             = 0.0,      // vfb threshold less vref
+    parameter real OFFSET             = 0.0,      // vfb threshold less vref, mean of both ways
+    parameter real HYSTERESIS         = 0.0,      // rising less falling threshold
     parameter real DECISION_DELAY     = 1.0e-9,
     // ------------------------------------------------------------ divider
     parameter real DIVIDER_RATIO      = 0.33333,  // vfb / vrail at code 16
@@ -65,7 +66,7 @@ module bugle_rail_model #(
     real stage1_resistance, stage2_resistance, output_resistance;
     real stage1_bottom, stage2_bottom, stage_capacitance;
     real clock_period, phase_delay, transfer_width, driver_current;
-    real reference, offset, decision_delay;
+    real reference, offset, hysteresis, decision_delay;
     real divider_ratio, divider_step, divider_resistance;
     real reservoir, filter_resistance, output_capacitance;
     real load_current, load_capacitance, load_knee, time_step;
@@ -94,6 +95,7 @@ module bugle_rail_model #(
         driver_current     = DRIVER_CURRENT;
         reference          = REFERENCE;
         offset             = OFFSET;
+        hysteresis         = HYSTERESIS;
         decision_delay     = DECISION_DELAY;
         divider_ratio      = DIVIDER_RATIO;
         divider_step       = DIVIDER_STEP;
@@ -144,6 +146,7 @@ module bugle_rail_model #(
         else if (name == "DRIVER_CURRENT")     driver_current     = value;
         else if (name == "REFERENCE")          reference          = value;
         else if (name == "OFFSET")             offset             = value;
+        else if (name == "HYSTERESIS")         hysteresis         = value;
         else if (name == "DECISION_DELAY")     decision_delay     = value;
         else if (name == "DIVIDER_RATIO")      divider_ratio      = value;
         else if (name == "DIVIDER_STEP")       divider_step       = value;
@@ -195,7 +198,8 @@ module bugle_rail_model #(
             if (clk !== last_clock) begin
                 last_clock = clk;
                 edge_time  = now;
-                sampled    = (vfb < reference + offset);
+                sampled    = (vfb < reference + offset
+                                     + (pump_req ? 0.5 : -0.5) * hysteresis);
                 decided    = 1'b0;
                 window_start[clk ? 0 : 1] = now + phase_delay;
                 opened[clk ? 0 : 1]       = 1'b0;

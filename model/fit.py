@@ -187,25 +187,29 @@ def decision_delay(time, clock, request, clock_level, request_level, start, stop
     return float(delays.mean())
 
 
-def threshold(time, clock, request, feedback, clock_level, request_level, start, settle):
-    """Feedback level at which the request first falls in a rising sweep after start.
+def threshold(time, clock, request, feedback, clock_level, request_level, start, stop, settle,
+              rising=True):
+    """Feedback level at which the request first turns in a sweep over [start, stop].
 
-    Each decision is read settle after its clock edge; the threshold lies
-    halfway between the feedback of the last high and first low decision,
-    each read just before its clock edge.
+    A rising sweep starts with the request high and finds where it falls; a
+    falling one the reverse. Each decision is read settle after its clock
+    edge; the threshold lies halfway between the feedback of the last
+    decision before the turn and the first after it, each read just before
+    its clock edge.
     """
     edges = crossings(time, clock, clock_level, True)
-    edges = edges[(edges >= start) & (edges + settle <= time[-1])]
+    edges = edges[(edges >= start) & (edges <= stop) & (edges + settle <= time[-1])]
     if edges.size < 3:
         raise FitError("fewer than three decisions in the sweep")
-    decided = numpy.interp(edges + settle, time, request) > request_level
+    high = numpy.interp(edges + settle, time, request) > request_level
     level = numpy.interp(edges - 0.2e-9, time, feedback)
-    if not decided[0]:
-        raise FitError("the request is low at the sweep's first decision")
-    low = numpy.nonzero(~decided)[0]
-    if low.size == 0:
-        raise FitError("the request never falls in the sweep")
-    first = low[0]
+    held = high if rising else ~high
+    if not held[0]:
+        raise FitError("the request has already turned at the sweep's first decision")
+    turned = numpy.nonzero(~held)[0]
+    if turned.size == 0:
+        raise FitError(f"the request never {'falls' if rising else 'rises'} in the sweep")
+    first = turned[0]
     return float(0.5 * (level[first - 1] + level[first]))
 
 

@@ -168,14 +168,23 @@ def comparator_waves(offset, delay):
 @pytest.mark.parametrize("offset", [2.0e-3, -3.0e-3])
 def test_threshold_finds_offset_with_its_sign(offset):
     time, clock, request, feedback = comparator_waves(offset, 1e-9)
-    level = fit.threshold(time, clock, request, feedback, 0.6, 0.6, 0.2e-6, 12e-9)
+    level = fit.threshold(time, clock, request, feedback, 0.6, 0.6, 0.2e-6, 1.2e-6, 12e-9)
     assert level - 0.8 == pytest.approx(offset, abs=0.25e-3)
+
+
+def test_threshold_falling_sweep():
+    time, clock, request, feedback = comparator_waves(2.0e-3, 1e-9)
+    falling = 0.8 + 0.8 - feedback
+    down = numpy.where(request > 0.6, 0.0, 1.2)
+    level = fit.threshold(time, clock, down, falling, 0.6, 0.6, 0.2e-6, 1.2e-6, 12e-9,
+                          rising=False)
+    assert level - 0.8 == pytest.approx(-2.0e-3, abs=0.25e-3)
 
 
 def test_threshold_fails_when_never_falling():
     time, clock, request, feedback = comparator_waves(20e-3, 1e-9)
     with pytest.raises(FitError, match="never falls"):
-        fit.threshold(time, clock, request, feedback, 0.6, 0.6, 0.2e-6, 12e-9)
+        fit.threshold(time, clock, request, feedback, 0.6, 0.6, 0.2e-6, 1.2e-6, 12e-9)
 
 
 def test_decision_delay_known():
