@@ -35,7 +35,10 @@ REFERENCE       = 0.8
 # ---------------------------------------------------------------- pump deck
 # vpump held at each fraction of vdd in turn; the first hold also primes
 # the pump's own nodes. Each level is read over its last five periods.
-PUMP_LEVELS     = (1.7, 2.0, 2.3)
+# The levels span the rail's start-up: below 1.5 vdd the pump's current
+# falls short of the line through the upper levels alone, by a quarter at
+# 0.8 vdd, and the model settled 0.3 to 0.4 us early with such a fit.
+PUMP_LEVELS     = (0.8, 1.2, 1.6, 2.0, 2.3)
 PUMP_FIRST      = 0.5e-6
 PUMP_HOLD       = 0.3e-6
 PUMP_SPARE      = 5e-9        # the run's last point can fall a rounding short
@@ -164,7 +167,8 @@ def fit_pump_deck(env):
     points, windows = pump_schedule(vdd)
     probes = stage_probes(env)
     deck = write_deck(env, "pump", {
-        "first_level": f"{points[0][1]:.4f}", "levels": pwl(points),
+        "first_level": f"{points[0][1]:.4f}", "well_start": f"{max(points[0][1], vdd):.4f}",
+        "levels": pwl(points),
         "stop": f"{windows[-1][2] + PUMP_SPARE:.6e}",
         "probes": " ".join(f"v({name})" for name in probes.values())})
     run_deck(env, deck)
@@ -185,6 +189,7 @@ def fit_pump_deck(env):
         log(f"pump: vpump {level:.3f} V, {1e6 * currents[-1]:.2f} uA, stage peaks "
             f"{stage1[-1]:.3f} and {stage2[-1]:.3f} V")
     parameters = fit.fit_pump(vdd, currents, stage1, stage2, output)
+    figure("pump_fit_residual_mv", 1e3 * fit.line_residual(currents, output))
     parameters["STAGE1_BOTTOM"] = fit.fit_bottom(vdd, PERIOD, STAGE_CAPACITOR, currents, pushed1)
     parameters["STAGE2_BOTTOM"] = fit.fit_bottom(vdd, PERIOD, STAGE_CAPACITOR, currents, pushed2)
     delays = fit.clock_delays(time, waves["clk"], waves["a2"], waves["b2"], waves["cmp_clk"],
@@ -205,20 +210,24 @@ def comparator_inputs():
     tap += [(SWEEP_START, REFERENCE - SWEEP_SPAN), (SWEEP_TURN, REFERENCE + SWEEP_SPAN),
             (SWEEP_STOP, REFERENCE - SWEEP_SPAN)]
     rail = [(when, RAIL_TEST + 3 * (level - REFERENCE)) for when, level in tap]
-    return pwl(tap), pwl(rail)
+    return tap, rail
 
 
 def fit_comparator_deck(env, clock_delay):
     vdd = env["VDD"]
     tap, rail = comparator_inputs()
-    deck = write_deck(env, "comparator", {"tap": tap, "rail": rail,
+    deck = write_deck(env, "comparator", {"tap": pwl(tap), "rail": pwl(rail),
                                           "stop": f"{COMPARE_STOP:.6e}"})
     run_deck(env, deck)
     waves = read_raw(os.path.join(env["DIR"], "comparator.raw"))
     swing = vdd - 0.08
+    # Take the threshold at the tap, the divider's settled level: the gate
+    # itself still carries some 4 mV of the last decision's kick.
+    when, level = zip(*tap)
+    settled_tap = numpy.interp(waves.time, when, level)
     delay = fit.decision_delay(waves.time, waves["clk"], waves["req"], 0.5 * swing, 0.5 * swing,
                                20e-9, TOGGLE_END)
-    rising, falling = (fit.threshold(waves.time, waves["clk"], waves["req"], waves["inn"],
+    rising, falling = (fit.threshold(waves.time, waves["clk"], waves["req"], settled_tap,
                                      0.5 * swing, 0.5 * swing, start, stop, COMPARE_SETTLE, up)
                        for start, stop, up in ((SWEEP_START, SWEEP_TURN, True),
                                                (SWEEP_TURN, SWEEP_STOP, False)))
@@ -335,7 +344,8 @@ def transistor_settling(env):
 
 # ---------------------------------------------------------------- report
 UNITS = {"RESISTANCE": (1.0, "ohm"), "RESERVOIR": (1e12, "pf"), "CAPACITANCE": (1e12, "pf"),
-         "DELAY": (1e9, "ns"), "WIDTH": (1e9, "ns"), "OFFSET": (1e3, "mv")}
+         "DELAY": (1e9, "ns"), "WIDTH": (1e9, "ns"), "OFFSET": (1e3, "mv"),
+         "HYSTERESIS": (1e3, "mv")}
 
 
 def print_parameters(parameters):

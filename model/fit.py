@@ -114,6 +114,12 @@ def line(x, y):
     return float(intercept), float(slope)
 
 
+def line_residual(x, y):
+    """Largest distance of a point from its least-squares line."""
+    intercept, slope = line(x, y)
+    return float(numpy.max(numpy.abs(numpy.asarray(y) - intercept - slope * numpy.asarray(x))))
+
+
 # ---------------------------------------------------------------- pump
 def fit_pump(vdd, currents, stage1, stage2, output):
     """Per-stage gain and resistance from levels at two or more load currents.

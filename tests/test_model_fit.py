@@ -98,6 +98,11 @@ def test_fit_pump_needs_two_loads():
         fit.fit_pump(1.2, [50e-6], [2.2], [3.3], [3.0])
 
 
+def test_line_residual_of_a_bent_line():
+    assert fit.line_residual([0, 1, 2], [0, 1, 2]) == pytest.approx(0, abs=1e-12)
+    assert fit.line_residual([0, 1, 2], [0, 1.5, 2]) == pytest.approx(1 / 3)
+
+
 def test_bottom_ratio_from_intercept():
     capacitance, vdd = 8.9e-12, 1.2
     currents = numpy.array([30e-6, 60e-6, 90e-6])

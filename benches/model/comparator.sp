@@ -4,8 +4,8 @@ model block bench: comparator threshold sweep and decision delay
 * ============================================================================
 * model/bench.py fills in the dollar fields (Python string.Template).
 * The feedback input first alternates 10 mV either side of vref, one
-* decision each, for the decision delay; it then ramps slowly up through
-* vref, and the decision at which pump_req first falls gives the offset.
+* decision each, for the decision delay; it then ramps slowly up and down through
+* vref, and the decisions at which pump_req turns give offset and hysteresis.
 * Input network and load as in the comparator's block bench.
 
 .include "${header}"

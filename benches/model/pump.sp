@@ -14,7 +14,8 @@ model block bench: clock path and pump core at three held outputs
 .option reltol=1e-3
 
 * ---------------------------------------------------------------- start near the first level
-.ic v(vpump_in)=${first_level} v(xpump.vwell)=${first_level} v(xpump.vhigh)=${first_level}
+* The well supply starts at the higher of vdd and vpump, where the pump holds it.
+.ic v(vpump_in)=${first_level} v(xpump.vwell)=${well_start} v(xpump.vhigh)=${well_start}
 
 * ---------------------------------------------------------------- supply, clock, enable, request
 vsupply  supply    0         {vdd}

@@ -154,14 +154,17 @@ pump --corner CORNER --schematic` of 2026-12-25; the row at 1.14 V is from
 | LVS, signoff's check | match | cannot read an isolbox | | | open, tool row |
 | LU.b reach (own row) | 20 um | 11.15 um | | | met |
 
-Three planted faults run in CI. `tests/faults/swapped_divider_halves.patch`
+Four planted faults run in CI. `tests/faults/swapped_divider_halves.patch`
 swaps the halves of the tap select, so code 16 takes the top tap, and fails
 divider_setpoint; `tests/faults/swapped_comparator_inputs.patch` swaps the
 comparator's inputs at the top level and fails load_step_recovery (in a
 patched copy at tt, `signoff sim`, 2026-12-25, the recovery read -160 mV
 and the output 2.12 V before the step); `tests/faults/shared_gate_track.patch`
 joins the output-switch gates of both branches in the layout and fails the
-netgen match of the pump core.
+netgen match of the pump core; `tests/faults/divider_bottom_length.patch`
+types one length of the divider's bottom arm with two digits swapped, moves
+the model's fitted divider ratio and its output, and fails divider_setpoint
+(`doc/model.rst`).
 
 The table below gives the CPU time of each bench at one corner, from
 `signoff sim` runs of 2026-12-25 under `/usr/bin/time` (user seconds; the
@@ -206,8 +209,12 @@ core and writes its GDS and extracted netlist under `build/layout`
 lvs` matches that netlist with the schematic in netgen, and `make picture`
 redraws `doc/pump_core_layout.png`. `make crossings` runs each block's
 shortest bench at the corner crossings of `benches/crossings.toml`, outside
-CI (`doc/crossings.rst`). `make model` and `make datasheet` are not built yet
-and say so.
+CI (`doc/crossings.rst`). `make model` fits the real-number model
+`model/bugle_rail_model.sv` from block simulations at tt, runs it in Icarus
+Verilog and compares its settling time with the transistors', as the bench
+model of `signoff/bugle_rail.toml`; `make model_trim` and `make
+model_startup` run the model's long records outside CI (`doc/model.rst`).
+`make datasheet` is not built yet and says so.
 
 The project needs `signoff`, the sign-off command installed on this machine,
 ngspice 45 with libngspice, KLayout 0.30 (with its Python module), Magic and
@@ -233,9 +240,9 @@ reworked clock driver raised from about 20 to 54 uA
 (`doc/failures/clk_driver_quiescent.rst`). The clock driver also misses
 its own rows at the crossings outside the sign-off corners
 (`doc/failures/clk_driver_crossings.rst`).
-The model, the control logic rail_ctrl (with the reload of the trim code from
-the chip's non-volatile store at every reset), the datasheet, the model and
-logic faults and the negative companion rail are not built yet. signoff's
+The control logic rail_ctrl (with the reload of the trim code from the
+chip's non-volatile store at every reset), the datasheet, the logic fault
+and the negative companion rail are not built yet. signoff's
 own LVS check cannot read an isolation box, so its item for the pump core
 stands on the list as a tool fault, with the own netgen row in its place.
 
@@ -246,7 +253,8 @@ The design review's findings and their coverage are in
 Each design failure met so far has a short note in `doc/failures/`. The
 block benches' results are in `doc/pump_core_bench.rst`,
 `doc/divider_bench.rst` and `doc/crossings.rst`; the ripple runs in
-`doc/ripple_runs.rst`, the trim runs in `doc/trim.rst`, the cost of the
+`doc/ripple_runs.rst`, the trim runs in `doc/trim.rst`, the model, its fit
+and its records in `doc/model.rst`, the cost of the
 benches in `doc/bench_cost.rst`, and the pump core's floorplan, extraction
 and layout results in `doc/pump_core_layout.rst`. The design follows High
 Efficiency MOS Charge Pumps Based on Exponential-Gain Structure With Pumping
