@@ -80,6 +80,7 @@ $(CROSSING_RUNS): crossing/%:
 # ---------------------------------------------------------------- model
 MODEL_BLOCKS  := benches/model/blocks.toml
 MODEL_NOMINAL := $(OUT)/model_blocks/spec/model_blocks/tt/model.params
+MODEL_CORES   ?= 3
 
 model:
 	signoff sim $(CONFIG) model --corner tt --out $(OUT)/model
@@ -90,7 +91,7 @@ $(MODEL_NOMINAL):
 	signoff sim $(MODEL_BLOCKS) model_blocks --corner tt --out $(OUT)/model_blocks
 
 model_trim: $(MODEL_NOMINAL)
-	signoff sim $(MODEL_BLOCKS) model_blocks --corner tt --samples $(SAMPLES) --out $(OUT)/model_samples
+	signoff sim $(MODEL_BLOCKS) model_blocks --corner tt --samples $(SAMPLES) -j $(MODEL_CORES) --out $(OUT)/model_samples
 	python3 model/records.py trim --nominal $(MODEL_NOMINAL) --samples $(OUT)/model_samples \
 	    --histogram doc/model_trim_histogram.png --out $(OUT)/model_trim
 

@@ -18,37 +18,38 @@
 
 module bugle_rail_model #(
     // ------------------------------------------------------------ pump, per stage
-    // tt fit: signoff sim model --corner tt, 2026-12-25
-    parameter real STAGE1_GAIN        = 0.93,     // volts added per volt of vdd
-    parameter real STAGE2_GAIN        = 0.90,
-    parameter real OUTPUT_GAIN        = -0.06,    // PGI output stage: a small loss
-    parameter real STAGE1_RESISTANCE  = 2.0e3,    // ohm
-    parameter real STAGE2_RESISTANCE  = 2.5e3,
-    parameter real OUTPUT_RESISTANCE  = 1.5e3,
-    parameter real STAGE1_BOTTOM      = 0.10,     // bottom-plate to stage capacitance
-    parameter real STAGE2_BOTTOM      = 0.10,
-    parameter real STAGE_CAPACITANCE  = 8.9e-12,  // farad, each stage of a branch
+    // Defaults: the tt fit of signoff sim model --corner tt, 2026-12-25;
+    // both branches share them. Resistances act with both branches firing.
+    parameter real STAGE1_GAIN        = 1.179,      // volts added per volt of vdd
+    parameter real STAGE2_GAIN        = 0.917,
+    parameter real OUTPUT_GAIN        = -0.049,     // PGI output stage: a small loss
+    parameter real STAGE1_RESISTANCE  = 2127.0,     // ohm
+    parameter real STAGE2_RESISTANCE  = 1525.0,
+    parameter real OUTPUT_RESISTANCE  = 2213.0,
+    parameter real STAGE1_BOTTOM      = 0.138,      // bottom-plate to stage capacitance
+    parameter real STAGE2_BOTTOM      = 0.164,
+    parameter real STAGE_CAPACITANCE  = 8.9e-12,    // farad, each stage of a branch
     // ------------------------------------------------------------ clock path
-    parameter real CLOCK_PERIOD       = 40e-9,
-    parameter real PHASE_DELAY        = 4.0e-9,   // clock edge to transfer start
-    parameter real TRANSFER_WIDTH     = 13.0e-9,
-    parameter real DRIVER_CURRENT     = 15e-6,    // drivers, comparator, clock buffer
+    parameter real CLOCK_PERIOD       = 40e-9,      // bench clock, not fitted
+    parameter real PHASE_DELAY        = 8.73e-9,    // clock edge to transfer start
+    parameter real TRANSFER_WIDTH     = 18.08e-9,
+    parameter real DRIVER_CURRENT     = 15e-6,      // drivers and comparator, not fitted
     // ------------------------------------------------------------ comparator
     parameter real REFERENCE          = 0.8,
-    parameter real OFFSET             = 0.0,      // vfb threshold less vref, mean of both ways
-    parameter real HYSTERESIS         = 0.0,      // rising less falling threshold
-    parameter real DECISION_DELAY     = 1.0e-9,
+    parameter real OFFSET             = -0.88e-3,   // mean threshold at the tap less vref
+    parameter real HYSTERESIS         = -0.22e-3,   // rising less falling threshold
+    parameter real DECISION_DELAY     = 4.33e-9,    // clock edge to pump_req
     // ------------------------------------------------------------ divider
-    parameter real DIVIDER_RATIO      = 0.33333,  // vfb / vrail at code 16
-    parameter real DIVIDER_STEP       = 1.39e-3,  // ratio fall per code
-    parameter real DIVIDER_RESISTANCE = 823e3,
+    parameter real DIVIDER_RATIO      = 0.33332,    // vfb / vrail at code 16
+    parameter real DIVIDER_STEP       = 1.401e-3,   // ratio fall per code
+    parameter real DIVIDER_RESISTANCE = 850e3,
     // ------------------------------------------------------------ filter and load
-    parameter real RESERVOIR          = 80e-12,
-    parameter real FILTER_RESISTANCE  = 1.5e3,
-    parameter real OUTPUT_CAPACITANCE = 161e-12,
+    parameter real RESERVOIR          = 80.55e-12,
+    parameter real FILTER_RESISTANCE  = 1482.0,
+    parameter real OUTPUT_CAPACITANCE = 161.1e-12,
     parameter real LOAD_CURRENT       = 50e-6,
     parameter real LOAD_CAPACITANCE   = 0.5e-12,
-    parameter real LOAD_KNEE          = 0.3,      // sink falls to zero below this
+    parameter real LOAD_KNEE          = 0.3,        // sink falls to zero below this
     // ------------------------------------------------------------ integration
     parameter real TIME_STEP          = 0.25e-9
 ) (

@@ -1,0 +1,240 @@
+==========================================
+Real-number model of the rail and its fit
+==========================================
+
+1 Design
+========
+
+``model/bugle_rail_model.sv`` is a real-number SystemVerilog model of the
+whole rail for Icarus Verilog (``iverilog -g2012``). It advances in fixed
+steps of 0.25 ns and reads as its equations:
+
+- Each clock edge starts a half period. The comparator samples
+  vfb = vrail x ratio(trim) at the edge against vref + OFFSET (plus or minus
+  half the hysteresis, by its last decision) and shows the decision on
+  pump_req DECISION_DELAY later.
+- The branch of that half (A after a rising edge, B after a falling one)
+  transfers from PHASE_DELAY after the edge for TRANSFER_WIDTH if pump_req
+  and en were high as its window opened. A transferring branch is a source
+  of vdd (1 + g1 + g2 + g3) behind the three stage resistances, scaled by the
+  transfer share of the half, so that both branches firing every half give
+  the pump's continuous characteristic. Each step charges vpump with the
+  exact exponential of that source and the reservoir.
+- The pi filter, the 50 uA photodiode sink (falling to zero below 0.3 V),
+  its 0.5 pF and the divider's string current are integrated between steps.
+- ratio(code) = DIVIDER_RATIO - DIVIDER_STEP (code - 16).
+- The supply current (internal, not a port) is three times the pumped
+  current, plus the bottom plates' charge per transfer and a fixed 15 uA.
+
+The table below gives the ports. The module has exactly these, so that the
+logic bench can instantiate it.
+
+=========  =========  ===========  ===========================================
+Port       Direction  Type         Function
+=========  =========  ===========  ===========================================
+vdd        input      real         Supply, volts
+clk        input      logic        25 MHz clock
+en         input      logic        Enables the pump; low holds both branches
+trim[4:0]  input      logic        Divider code, 16 nominal
+vrail      output     real         Rail at the pin, volts
+vpump      output     real         Pump output before the filter, volts
+pump_req   output     logic        Comparator's decision: high while the rail
+                                   is below its setpoint
+=========  =========  ===========  ===========================================
+
+Every fitted value is a module parameter whose default is the tt fit of
+section 3. ``+params=FILE`` overrides any of them from a file of
+``NAME value`` lines, read in an initial block; an unknown name or an
+unreadable line stops the run. ``model/rail_tb.sv`` drives the model as the
+rail bench drives the transistors: supply ramp in 0.1 us, enable at 0.3 us,
+code 16, with plusargs for supply, ramp, enable, code and stop time.
+
+2 Fit
+=====
+
+``model/bench.py`` runs four block decks of ``benches/model/`` at the corner
+through the configuration's header and cell netlist, and ``model/fit.py``
+turns their waveforms into parameters. A deck that stops, a figure that is
+not printed or not finite, and a fit outside its plausible range end the
+bench with a non-zero exit. The table below lists the decks.
+
+==============  ==========================================  ============================================
+Deck            Circuit and stimulus                        Parameters
+==============  ==========================================  ============================================
+pump.sp         clk_driver, phase_driver and pump_core,     Per stage: gain and resistance from the
+                pump_req and en held high, vpump held by a  stage nodes' mean peaks and the output
+                source at 0.8, 1.2, 1.6, 2.0 and 2.3 vdd,   against the current (least-squares lines);
+                0.3 us each, 1.7 us                         bottom-plate ratio from the load-free charge
+                                                            that each phase pushes per period over
+                                                            8.9 pF x vdd; clock edge to transfer start,
+                                                            transfer width, clock edge to comparator
+                                                            clock
+comparator.sp   Comparator with the divider's source        Decision delay (comparator clock to
+                impedance and its load, 10 mV toggles for   pump_req, added to the clock driver's),
+                0.2 us, then a sweep up and down through    offset (mean of both thresholds, read at the
+                vref in 0.35 mV steps, 1.83 us              settled tap) and hysteresis
+divider.sp      Divider, vrail 2.4 V, operating points at   Ratio at code 16, its fall per code, string
+                codes 0, 16 and 31                          resistance
+filter.sp       Filter, one side at a time driven at        Series resistance, reservoir and output
+                100 kHz with the other held                 capacitance
+==============  ==========================================  ============================================
+
+The pump's current is not linear in its output: below about 1.5 vdd it falls
+short of the line through the upper levels, by a quarter at 0.8 vdd. One
+line through all five levels holds over the whole start-up, at the cost of
+a largest residual of 0.19 to 0.25 V at the lowest level, which the bench
+prints as pump_fit_residual_mv (``doc/failures/model_early_settling.rst``).
+
+3 Model bench
+=============
+
+The command bench model of ``signoff/bugle_rail.toml`` fits the blocks,
+runs the model in Icarus for 6.3 us under the rail bench's conditions, and
+runs its own transient of the whole rail (the rail bench's circuit at
+reltol 1e-3) in a libngspice session that stops once the 2% settling time is
+known with 0.6 us to spare. Both settling times come from
+``measure/rail.py``'s settle_time against the mean of the run's tail (1 us
+for the model, 0.4 us for the transistors), from enable. The figure
+settle_error_us is the row model_agreement, at most 0.6 us.
+
+The table below gives the fitted parameters from ``signoff sim
+signoff/bugle_rail.toml model --corner CORNER`` of 2026-12-25 (extracted
+pump core, other blocks schematic).
+
+============================  =========  ==========  =========
+Parameter                     tt         slow_cold   fast_hot
+============================  =========  ==========  =========
+Stage 1 gain                  1.179      1.111       1.141
+Stage 2 gain                  0.917      0.891       0.912
+Output stage gain             -0.049     -0.077      -0.097
+Open-circuit output           3.657 V    3.335 V     3.901 V
+Stage 1 resistance            2127 ohm   2154 ohm    2003 ohm
+Stage 2 resistance            1525 ohm   1524 ohm    1839 ohm
+Output stage resistance       2213 ohm   2875 ohm    2036 ohm
+Stage 1 bottom-plate ratio    0.138      0.136       0.165
+Stage 2 bottom-plate ratio    0.164      0.194       0.178
+Clock edge to transfer        8.73 ns    12.69 ns    5.69 ns
+Transfer width                18.08 ns   15.95 ns    18.74 ns
+Clock edge to pump_req        4.33 ns    5.61 ns     3.07 ns
+Comparator offset at the tap  -0.88 mV   -0.70 mV    -1.58 mV
+Comparator hysteresis         -0.22 mV   +0.13 mV    -0.22 mV
+Divider ratio at code 16      0.33332    0.33331     0.33335
+Divider ratio step per code   0.0014014  0.0013977   0.0014073
+Divider string                850 kOhm   926 kOhm    774 kOhm
+Filter series resistance      1482 ohm   1614 ohm    1350 ohm
+Reservoir                     80.6 pF    72.5 pF     72.6 pF
+Output capacitance            161.1 pF   145.1 pF    145.1 pF
+============================  =========  ==========  =========
+
+The hysteresis is within the sweep's 0.35 mV step at every corner, so the
+comparator shows none that the sweep can resolve. The offsets agree within
+0.2 mV with the balance points of the comparator's block bench.
+
+The table below gives the agreement from the same runs. CPU is user seconds
+of the whole ``signoff sim`` run under ``/usr/bin/time``, and of its parts
+as the bench prints them.
+
+===============================  =========  ==========  =========
+Figure                           tt         slow_cold   fast_hot
+===============================  =========  ==========  =========
+Model settling (settle_us)       2.090 us   2.688 us    1.641 us
+Transistor settling              2.201 us   2.840 us    1.708 us
+settle_error_us (limit 0.6 us)   0.111 us   0.152 us    0.067 us
+Model output, mean of last 1 us  2.4052 V   2.3994 V    2.4040 V
+Transistor output, last 0.4 us   2.3964 V   2.3944 V    2.3987 V
+Transistor run stopped at        3.25 us    4.00 us     2.75 us
+CPU, block decks                 112 s      110 s       110 s
+CPU, Icarus                      0.3 s      0.2 s       0.2 s
+CPU, whole-rail transient        235 s      309 s       186 s
+CPU, whole run                   349 s      420 s       298 s
+===============================  =========  ==========  =========
+
+model_agreement is met at all three corners. The transistors' settling
+times agree within 0.03 us with the rail bench's at reltol 1e-4 (2.22, 2.87
+and 1.72 us in the sign-off run of the README). The model settles 0.07 to
+0.15 us early at every corner: its pump still delivers a little more than
+the transistors' below 1.5 vdd.
+
+4 Records
+=========
+
+4.1 Trim over mismatch
+----------------------
+
+``make model_trim`` fits the blocks at tt and over five fixed-seed mismatch
+samples (``signoff sim benches/model/blocks.toml model_blocks --corner tt
+--samples 5``), takes the sample sigma of the comparator offset and of the
+divider ratio, draws 200 instances from normal laws with seed 20261225, and
+runs the production trim on each in the model: the binary search of five
+measurements at 1.2 V against 2.405 V, then the mean at 1.14 and 1.32 V at
+the code found. Each measurement is a 4 us run from enable with the mean of
+its last 1 us. The model has no temperature of its own, so the crossings are
+over supply at the tt fit only.
+
+RESULTS_TRIM
+
+4.2 Start-up across supply
+--------------------------
+
+``make model_startup`` runs the model with the tt fit and en high while the
+supply ramps from 0 in 1 us, as the startup bench does, at seven supplies
+from 1.14 to 1.32 V, and takes the 2% settling time from the end of the
+ramp against the mean of the last 1 us of a 7 us run.
+
+The table below gives the record of ``make model_startup`` of 2026-12-25
+(2.5 s of CPU for all seven runs).
+
+==========  ==================  ===============
+Supply      Settling from ramp  Output, last 1 us
+==========  ==================  ===============
+1.14 V      1.871 us            2.4004 V
+1.17 V      1.734 us            2.4007 V
+1.20 V      1.617 us            2.4024 V
+1.23 V      1.512 us            2.4029 V
+1.26 V      1.417 us            2.4025 V
+1.29 V      1.334 us            2.4034 V
+1.32 V      1.261 us            2.4059 V
+==========  ==================  ===============
+
+Every supply settles within the specification's 6 us. The record is a
+miss of the model, not of the design: at 1.2 V the startup bench's
+transistors settle in 2.08 us at tt (sign-off run of the README), 0.46 us
+later than the model. The model's pump gives vdd (1 + g1 + g2 + g3) behind
+fixed resistances while the supply ramps, and the transistors' clock and
+phase drivers and switches do little below about half the supply. Start-up
+times from this record are therefore short by about half a microsecond;
+the enable-step agreement of section 3 does not cover a ramped supply.
+
+5 Planted fault
+===============
+
+``tests/faults/divider_bottom_length.patch`` types the length of the lower
+unit of the divider's bottom arm as 216.1 um instead of 261.1 um, two
+digits swapped. Its [[fault]] entry in ``signoff/bugle_rail.toml`` names
+the row divider_setpoint. The catch was shown once on a copy of the project
+with the patch applied, on 2026-12-25. The table below gives the figures.
+
+===================================  ==========  ============  ===============================================
+Figure                               Product     Patched copy  Run
+===================================  ==========  ============  ===============================================
+divider.vset_16 (row 2.395-2.405 V)  2.4001 V    2.5404 V      signoff sim ... divider --corner tt (schematic)
+Fitted DIVIDER_RATIO                 0.33332     0.31491       signoff sim benches/model/blocks.toml
+                                                               model_blocks --corner tt
+Model output, code 16                2.4052 V    2.5419 V      Icarus, tt fit with the copy's divider values
+Model settling                       2.090 us    2.341 us      same
+===================================  ==========  ============  ===============================================
+
+On the copy, divider_setpoint is missed (2.5404 V) and the other divider
+rows are met; the untrimmed output of 2.54 V lies inside the 2.25 to
+2.55 V that the regulate row allows, so that row alone would not catch it.
+The product's divider figure is from the README's sign-off run.
+
+6 Limits
+========
+
+The model leaves out what the settling and trim records do not need: the
+pump lead of the divider, the start-up diodes that charge vpump before
+enable, the dependence of packet size on the halves skipped before it,
+temperature, and noise. Its ripple is not judged against the transistors.
+Every parameter comes from the block decks at the corner; none is tuned to
+the whole-rail transient.
