@@ -356,7 +356,7 @@ def print_parameters(parameters):
 
 # ---------------------------------------------------------------- main
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Model bench of the rail.")
     parser.add_argument("--blocks", action="store_true", help="fit the blocks only")
     options = parser.parse_args()
     env = environment()

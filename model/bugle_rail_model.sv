@@ -6,8 +6,8 @@
 // samples vfb at the edge and shows its decision DECISION_DELAY later; the
 // branch of that half (A after a rising edge, B after a falling one)
 // transfers from PHASE_DELAY after the edge for TRANSFER_WIDTH if the
-// decision and en were high then. The two branches' windows may overlap. A transferring
-// branch is a Thevenin source, Voc = vdd (1 + g1 + g2 + g3), behind the
+// decision and en were high then; the two branches' windows may overlap.
+// A transferring branch is a source of vdd (1 + g1 + g2 + g3) behind the
 // stage resistances scaled by the transfer share of the half, so that both
 // branches firing every half give the pump's continuous characteristic.
 // The pi filter, the load and the divider are integrated between steps.
@@ -72,7 +72,7 @@ module bugle_rail_model #(
     real reservoir, filter_resistance, output_capacitance;
     real load_current, load_capacitance, load_knee, time_step;
 
-    real vfb, isupply, ipump, iload, ifilter;
+    real feedback, supply_current, pump_current, sink_current, filter_current;
     real open_voltage, transfer_resistance;
     real edge_time, now;
     real window_start [2];
@@ -170,21 +170,22 @@ module bugle_rail_model #(
     // ------------------------------------------------------------ pump
     // Per step, the branch charges vpump with the exact exponential of its
     // own time constant: a plain Euler step would ring at small resistance.
-    function automatic real transfer(input real voc, input real v, input real r, input real c,
-                                     input real dt);
-        return (voc - v) * (1.0 - $exp(-dt / (r * c))) * c / dt;
+    function automatic real transfer(input real source, input real level, input real resistance,
+                                     input real capacitance, input real step);
+        return (source - level) * (1.0 - $exp(-step / (resistance * capacitance)))
+               * capacitance / step;
     endfunction
 
     // ------------------------------------------------------------ time loop
     initial begin
-        vrail      = 0.0;
-        vpump      = 0.0;
-        pump_req   = 1'b0;
-        sampled    = 1'b0;
-        decided    = 1'b1;
-        last_clock = 1'b0;
-        edge_time  = -1.0;
-        isupply    = 0.0;
+        vrail          = 0.0;
+        vpump          = 0.0;
+        pump_req       = 1'b0;
+        sampled        = 1'b0;
+        decided        = 1'b1;
+        last_clock     = 1'b0;
+        edge_time      = -1.0;
+        supply_current = 0.0;
         for (int branch = 0; branch < 2; branch++) begin
             window_start[branch] = -1.0;
             firing[branch]       = 1'b0;
@@ -193,14 +194,14 @@ module bugle_rail_model #(
         #0;
         forever begin
             now = $realtime * 1e-9;
-            vfb = vrail * tap_ratio(trim);
+            feedback = vrail * tap_ratio(trim);
 
             // clock edge: sample now, decide later; rising edges start branch A
             if (clk !== last_clock) begin
                 last_clock = clk;
                 edge_time  = now;
-                sampled    = (vfb < reference + offset
-                                     + (pump_req ? 0.5 : -0.5) * hysteresis);
+                sampled    = (feedback < reference + offset
+                                         + (pump_req ? 0.5 : -0.5) * hysteresis);
                 decided    = 1'b0;
                 window_start[clk ? 0 : 1] = now + phase_delay;
                 opened[clk ? 0 : 1]       = 1'b0;
@@ -214,8 +215,8 @@ module bugle_rail_model #(
             open_voltage        = vdd * (1.0 + stage1_gain + stage2_gain + output_gain);
             transfer_resistance = (stage1_resistance + stage2_resistance + output_resistance)
                                   * transfer_width / (0.5 * clock_period);
-            ipump   = 0.0;
-            isupply = driver_current;
+            pump_current   = 0.0;
+            supply_current = driver_current;
             for (int branch = 0; branch < 2; branch++) begin
                 if (window_start[branch] >= 0.0 && now >= window_start[branch]
                         && now < window_start[branch] + transfer_width) begin
@@ -226,21 +227,23 @@ module bugle_rail_model #(
                 end else
                     firing[branch] = 1'b0;
                 if (firing[branch]) begin
-                    ipump   = ipump + transfer(open_voltage, vpump, transfer_resistance,
-                                               reservoir, time_step);
+                    pump_current   = pump_current + transfer(open_voltage, vpump,
+                                                             transfer_resistance, reservoir,
+                                                             time_step);
                     // bottom plates of both stages, charged once a transfer
-                    isupply = isupply + (stage1_bottom + stage2_bottom) * stage_capacitance
-                                        * vdd / transfer_width;
+                    supply_current = supply_current + (stage1_bottom + stage2_bottom)
+                                     * stage_capacitance * vdd / transfer_width;
                 end
             end
             // each of three levels passes the pumped charge
-            isupply = isupply + 3.0 * ipump;
+            supply_current = supply_current + 3.0 * pump_current;
 
-            ifilter = (vpump - vrail) / filter_resistance;
-            iload   = load_current * ((vrail > load_knee) ? 1.0
-                                      : ((vrail > 0.0) ? vrail / load_knee : 0.0));
-            vpump = vpump + time_step * (ipump - ifilter) / reservoir;
-            vrail = vrail + time_step * (ifilter - iload - vrail / divider_resistance)
+            filter_current = (vpump - vrail) / filter_resistance;
+            sink_current   = load_current * ((vrail > load_knee) ? 1.0
+                                             : ((vrail > 0.0) ? vrail / load_knee : 0.0));
+            vpump = vpump + time_step * (pump_current - filter_current) / reservoir;
+            vrail = vrail + time_step
+                            * (filter_current - sink_current - vrail / divider_resistance)
                             / (output_capacitance + load_capacitance);
             #(time_step * 1e9);
         end
