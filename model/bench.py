@@ -48,13 +48,15 @@ STAGE_CAPACITOR = 8.9e-12     # each stage of a branch, at typical MIM
 CLOCK_START     = 0.2e-6      # phase edges read from here on
 
 # ---------------------------------------------------------------- comparator deck
+# A mismatch sample's offset reached -7 mV, so the toggles and the sweep
+# reach well past it.
 TOGGLE_END      = 200e-9
-TOGGLE_OVER     = 10e-3
+TOGGLE_OVER     = 20e-3
 SWEEP_START     = 210e-9      # up, then down: the two thresholds give offset and hysteresis
-SWEEP_TURN      = 1.01e-6
-SWEEP_STOP      = 1.81e-6
-SWEEP_SPAN      = 7e-3        # either side of vref, 0.35 mV a decision
-COMPARE_STOP    = 1.83e-6
+SWEEP_TURN      = 1.49e-6
+SWEEP_STOP      = 2.77e-6
+SWEEP_SPAN      = 16e-3       # either side of vref, 0.5 mV a decision
+COMPARE_STOP    = 2.79e-6
 COMPARE_SETTLE  = 12e-9       # decision read this long after its clock edge
 
 # ---------------------------------------------------------------- divider deck

@@ -10,8 +10,6 @@ model block bench: clock path and pump core at three held outputs
 
 .include "${header}"
 .include "${netlist}"
-* Means and edges alone are read; reltol 1e-3 halves the cost.
-.option reltol=1e-3
 
 * ---------------------------------------------------------------- start near the first level
 * The well supply starts at the higher of vdd and vpump, where the pump holds it.
