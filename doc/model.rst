@@ -64,15 +64,16 @@ Deck            Circuit and stimulus                        Parameters
 pump.sp         clk_driver, phase_driver and pump_core,     Per stage: gain and resistance from the
                 pump_req and en held high, vpump held by a  stage nodes' mean peaks and the output
                 source at 0.8, 1.2, 1.6, 2.0 and 2.3 vdd,   against the current (least-squares lines);
-                0.3 us each, 1.7 us                         bottom-plate ratio from the load-free charge
+                0.3 us each, 1.7 us at reltol 1e-4          bottom-plate ratio from the load-free charge
                                                             that each phase pushes per period over
                                                             8.9 pF x vdd; clock edge to transfer start,
                                                             transfer width, clock edge to comparator
                                                             clock
 comparator.sp   Comparator with the divider's source        Decision delay (comparator clock to
-                impedance and its load, 10 mV toggles for   pump_req, added to the clock driver's),
+                impedance and its load, 20 mV toggles for   pump_req, added to the clock driver's),
                 0.2 us, then a sweep up and down through    offset (mean of both thresholds, read at the
-                vref in 0.35 mV steps, 1.83 us              settled tap) and hysteresis
+                vref over 16 mV either side in 0.5 mV       settled tap) and hysteresis
+                steps, 2.79 us
 divider.sp      Divider, vrail 2.4 V, operating points at   Ratio at code 16, its fall per code, string
                 codes 0, 16 and 31                          resistance
 filter.sp       Filter, one side at a time driven at        Series resistance, reservoir and output
@@ -104,20 +105,21 @@ pump core, other blocks schematic).
 ============================  =========  ==========  =========
 Parameter                     tt         slow_cold   fast_hot
 ============================  =========  ==========  =========
-Stage 1 gain                  1.179      1.111       1.141
-Stage 2 gain                  0.917      0.891       0.912
+Stage 1 gain                  1.178      1.113       1.141
+Stage 2 gain                  0.915      0.887       0.913
 Output stage gain             -0.049     -0.077      -0.097
-Open-circuit output           3.657 V    3.335 V     3.901 V
-Stage 1 resistance            2127 ohm   2154 ohm    2003 ohm
-Stage 2 resistance            1525 ohm   1524 ohm    1839 ohm
-Output stage resistance       2213 ohm   2875 ohm    2036 ohm
-Stage 1 bottom-plate ratio    0.138      0.136       0.165
-Stage 2 bottom-plate ratio    0.164      0.194       0.178
-Clock edge to transfer        8.73 ns    12.69 ns    5.69 ns
-Transfer width                18.08 ns   15.95 ns    18.74 ns
-Clock edge to pump_req        4.33 ns    5.61 ns     3.07 ns
-Comparator offset at the tap  -0.88 mV   -0.70 mV    -1.58 mV
-Comparator hysteresis         -0.22 mV   +0.13 mV    -0.22 mV
+Open-circuit output           3.652 V    3.331 V     3.902 V
+Stage 1 resistance            2130 ohm   2160 ohm    2007 ohm
+Stage 2 resistance            1523 ohm   1522 ohm    1844 ohm
+Output stage resistance       2215 ohm   2878 ohm    2037 ohm
+Largest residual of the line  0.234 V    0.193 V     0.253 V
+Stage 1 bottom-plate ratio    0.139      0.138       0.165
+Stage 2 bottom-plate ratio    0.165      0.196       0.178
+Clock edge to transfer        8.74 ns    12.70 ns    5.70 ns
+Transfer width                18.09 ns   15.95 ns    18.75 ns
+Clock edge to pump_req        4.32 ns    5.57 ns     3.07 ns
+Comparator offset at the tap  -1.00 mV   -0.75 mV    -1.50 mV
+Comparator hysteresis         +0.19 mV   -0.31 mV    +0.19 mV
 Divider ratio at code 16      0.33332    0.33331     0.33335
 Divider ratio step per code   0.0014014  0.0013977   0.0014073
 Divider string                850 kOhm   926 kOhm    774 kOhm
@@ -126,9 +128,10 @@ Reservoir                     80.6 pF    72.5 pF     72.6 pF
 Output capacitance            161.1 pF   145.1 pF    145.1 pF
 ============================  =========  ==========  =========
 
-The hysteresis is within the sweep's 0.35 mV step at every corner, so the
+The hysteresis is within the sweep's 0.5 mV step at every corner, so the
 comparator shows none that the sweep can resolve. The offsets agree within
-0.2 mV with the balance points of the comparator's block bench.
+0.25 mV with the balance points of the comparator's block bench (-0.76,
+-0.58 and -1.37 mV).
 
 The table below gives the agreement from the same runs. CPU is user seconds
 of the whole ``signoff sim`` run under ``/usr/bin/time``, and of its parts
@@ -137,23 +140,24 @@ as the bench prints them.
 ===============================  =========  ==========  =========
 Figure                           tt         slow_cold   fast_hot
 ===============================  =========  ==========  =========
-Model settling (settle_us)       2.090 us   2.688 us    1.641 us
+Model settling (settle_us)       2.093 us   2.700 us    1.642 us
 Transistor settling              2.201 us   2.840 us    1.708 us
-settle_error_us (limit 0.6 us)   0.111 us   0.152 us    0.067 us
-Model output, mean of last 1 us  2.4052 V   2.3994 V    2.4040 V
+settle_error_us (limit 0.6 us)   0.108 us   0.140 us    0.066 us
+Model output, mean of last 1 us  2.4031 V   2.3997 V    2.4025 V
 Transistor output, last 0.4 us   2.3964 V   2.3944 V    2.3987 V
 Transistor run stopped at        3.25 us    4.00 us     2.75 us
-CPU, block decks                 112 s      110 s       110 s
-CPU, Icarus                      0.3 s      0.2 s       0.2 s
-CPU, whole-rail transient        235 s      309 s       186 s
-CPU, whole run                   349 s      420 s       298 s
+CPU, block decks                 189 s      193 s       193 s
+CPU, Icarus                      0.2 s      0.2 s       0.2 s
+CPU, whole-rail transient        221 s      292 s       178 s
+CPU, whole run                   411 s      486 s       372 s
 ===============================  =========  ==========  =========
 
 model_agreement is met at all three corners. The transistors' settling
 times agree within 0.03 us with the rail bench's at reltol 1e-4 (2.22, 2.87
 and 1.72 us in the sign-off run of the README). The model settles 0.07 to
-0.15 us early at every corner: its pump still delivers a little more than
-the transistors' below 1.5 vdd.
+0.14 us early at every corner: its pump still delivers a little more than
+the transistors' below 1.5 vdd. The whole run takes 6.2 to 8.1 CPU-minutes;
+the pump deck at reltol 1e-4 is about 130 s of each.
 
 4 Records
 =========

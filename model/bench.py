@@ -48,7 +48,7 @@ STAGE_CAPACITOR = 8.9e-12     # each stage of a branch, at typical MIM
 CLOCK_START     = 0.2e-6      # phase edges read from here on
 
 # ---------------------------------------------------------------- comparator deck
-# A mismatch sample's offset reached -7 mV, so the toggles and the sweep
+# A mismatch sample's offset reached -11 mV, so the toggles and the sweep
 # reach well past it.
 TOGGLE_END      = 200e-9
 TOGGLE_OVER     = 20e-3
@@ -64,7 +64,6 @@ DIVIDER_CODES   = (0, 16, 31)
 RAIL_TEST       = 2.4
 
 # ---------------------------------------------------------------- transistor settling
-BAND            = 0.02
 FIRST_LOOK      = 2.0e-6
 LOOK_STEP       = 0.25e-6
 TAIL            = 0.4e-6      # final level: mean of the last TAIL

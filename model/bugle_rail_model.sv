@@ -20,25 +20,25 @@ module bugle_rail_model #(
     // ------------------------------------------------------------ pump, per stage
     // Defaults: the tt fit of signoff sim model --corner tt, 2026-12-25;
     // both branches share them. Resistances act with both branches firing.
-    parameter real STAGE1_GAIN        = 1.179,      // volts added per volt of vdd
-    parameter real STAGE2_GAIN        = 0.917,
+    parameter real STAGE1_GAIN        = 1.178,      // volts added per volt of vdd
+    parameter real STAGE2_GAIN        = 0.915,
     parameter real OUTPUT_GAIN        = -0.049,     // PGI output stage: a small loss
-    parameter real STAGE1_RESISTANCE  = 2127.0,     // ohm
-    parameter real STAGE2_RESISTANCE  = 1525.0,
-    parameter real OUTPUT_RESISTANCE  = 2213.0,
-    parameter real STAGE1_BOTTOM      = 0.138,      // bottom-plate to stage capacitance
-    parameter real STAGE2_BOTTOM      = 0.164,
+    parameter real STAGE1_RESISTANCE  = 2130.0,     // ohm
+    parameter real STAGE2_RESISTANCE  = 1523.0,
+    parameter real OUTPUT_RESISTANCE  = 2215.0,
+    parameter real STAGE1_BOTTOM      = 0.139,      // bottom-plate to stage capacitance
+    parameter real STAGE2_BOTTOM      = 0.165,
     parameter real STAGE_CAPACITANCE  = 8.9e-12,    // farad, each stage of a branch
     // ------------------------------------------------------------ clock path
     parameter real CLOCK_PERIOD       = 40e-9,      // bench clock, not fitted
-    parameter real PHASE_DELAY        = 8.73e-9,    // clock edge to transfer start
-    parameter real TRANSFER_WIDTH     = 18.08e-9,
+    parameter real PHASE_DELAY        = 8.74e-9,    // clock edge to transfer start
+    parameter real TRANSFER_WIDTH     = 18.09e-9,
     parameter real DRIVER_CURRENT     = 15e-6,      // drivers and comparator, not fitted
     // ------------------------------------------------------------ comparator
     parameter real REFERENCE          = 0.8,
-    parameter real OFFSET             = -0.88e-3,   // mean threshold at the tap less vref
-    parameter real HYSTERESIS         = -0.22e-3,   // rising less falling threshold
-    parameter real DECISION_DELAY     = 4.33e-9,    // clock edge to pump_req
+    parameter real OFFSET             = -1.00e-3,   // mean threshold at the tap less vref
+    parameter real HYSTERESIS         = 0.19e-3,    // rising less falling threshold
+    parameter real DECISION_DELAY     = 4.32e-9,    // clock edge to pump_req
     // ------------------------------------------------------------ divider
     parameter real DIVIDER_RATIO      = 0.33332,    // vfb / vrail at code 16
     parameter real DIVIDER_STEP       = 1.401e-3,   // ratio fall per code
