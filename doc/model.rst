@@ -186,19 +186,19 @@ from 1.14 to 1.32 V, and takes the 2% settling time from the end of the
 ramp against the mean of the last 1 us of a 7 us run.
 
 The table below gives the record of ``make model_startup`` of 2026-12-25
-(2.5 s of CPU for all seven runs).
+(2.1 s of CPU for all seven runs).
 
-==========  ==================  ===============
+==========  ==================  =================
 Supply      Settling from ramp  Output, last 1 us
-==========  ==================  ===============
-1.14 V      1.871 us            2.4004 V
-1.17 V      1.734 us            2.4007 V
-1.20 V      1.617 us            2.4024 V
-1.23 V      1.512 us            2.4029 V
-1.26 V      1.417 us            2.4025 V
-1.29 V      1.334 us            2.4034 V
-1.32 V      1.261 us            2.4059 V
-==========  ==================  ===============
+==========  ==================  =================
+1.14 V      1.882 us            2.4022 V
+1.17 V      1.744 us            2.4027 V
+1.20 V      1.622 us            2.4019 V
+1.23 V      1.519 us            2.4041 V
+1.26 V      1.427 us            2.4060 V
+1.29 V      1.341 us            2.4049 V
+1.32 V      1.266 us            2.4068 V
+==========  ==================  =================
 
 Every supply settles within the specification's 6 us. The record is a
 miss of the model, not of the design: at 1.2 V the startup bench's
