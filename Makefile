@@ -90,8 +90,11 @@ model:
 $(MODEL_NOMINAL):
 	signoff sim $(MODEL_BLOCKS) model_blocks --corner tt --out $(OUT)/model_blocks
 
+# A sample whose fit fails fails the signoff sim step; the record goes on
+# with the samples that fitted, prints the count and names of those that did
+# not, and stops below three.
 model_trim: $(MODEL_NOMINAL)
-	signoff sim $(MODEL_BLOCKS) model_blocks --corner tt --samples $(SAMPLES) -j $(MODEL_CORES) --out $(OUT)/model_samples
+	-signoff sim $(MODEL_BLOCKS) model_blocks --corner tt --samples $(SAMPLES) -j $(MODEL_CORES) --out $(OUT)/model_samples
 	python3 model/records.py trim --nominal $(MODEL_NOMINAL) --samples $(OUT)/model_samples \
 	    --histogram doc/model_trim_histogram.png --out $(OUT)/model_trim
 

@@ -43,12 +43,17 @@ class RecordError(RuntimeError):
 
 # ---------------------------------------------------------------- mismatch
 def sample_parameters(folder):
-    """Fitted parameters of each mismatch sample under a signoff sim run folder."""
-    paths = sorted(glob.glob(os.path.join(folder, "**", "*sample_*", "model.params"),
-                             recursive=True))
-    if len(paths) < 3:
-        raise RecordError(f"{len(paths)} mismatch samples under {folder}, fewer than 3")
-    return [fit.read_parameters(path) for path in paths]
+    """Fitted parameters of each mismatch sample under a signoff sim run folder.
+
+    Returns them and the names of the sample folders that hold no fit.
+    """
+    folders = sorted(path for path in glob.glob(os.path.join(folder, "**", "*sample_*"),
+                                                recursive=True) if os.path.isdir(path))
+    fitted = [path for path in folders if os.path.isfile(os.path.join(path, "model.params"))]
+    failed = [os.path.basename(path) for path in folders if path not in fitted]
+    if len(fitted) < 3:
+        raise RecordError(f"{len(fitted)} fitted mismatch samples under {folder}, fewer than 3")
+    return [fit.read_parameters(os.path.join(path, "model.params")) for path in fitted], failed
 
 
 def mismatch_sigma(samples):
@@ -118,9 +123,12 @@ def histogram(errors, path, limit):
 
 def trim_record(options):
     nominal = fit.read_parameters(options.nominal)
-    samples = sample_parameters(options.samples)
+    samples, failed = sample_parameters(options.samples)
     sigma = mismatch_sigma(samples)
     print(f"samples = {len(samples)}")
+    print(f"samples_failed = {len(failed)}" + (f"    $ {', '.join(failed)}" if failed else ""))
+    for sample in samples:
+        print(f"sample offset {1e3 * sample['OFFSET']:+.2f} mV, ratio {sample['DIVIDER_RATIO']:.6f}")
     print(f"offset_sigma_mv = {1e3 * sigma['OFFSET']:.4g}")
     print(f"divider_sigma_pct = {100 * sigma['DIVIDER_RATIO']:.4g}")
     folder = os.path.abspath(options.out)

@@ -47,5 +47,7 @@ def test_samples_read(tmp_path):
         folder = tmp_path / "spec" / "model_blocks" / f"tt_sample_{index}"
         folder.mkdir(parents=True)
         fit.write_parameters(folder / "model.params", {"OFFSET": offset, "DIVIDER_RATIO": 0.3333})
-    samples = records.sample_parameters(str(tmp_path))
+    (tmp_path / "spec" / "model_blocks" / "tt_sample_4").mkdir()
+    samples, failed = records.sample_parameters(str(tmp_path))
     assert [sample["OFFSET"] for sample in samples] == [1e-3, 2e-3, 4e-3]
+    assert failed == ["tt_sample_4"]

@@ -27,5 +27,9 @@ sample 3 reads about -7 mV.
 
 The pump deck runs at the header's reltol of 1e-4 (129 s of CPU for sample 2,
 which then fitted). The toggles are 20 mV either side of vref and the sweeps
-span 16 mV either side in 0.5 mV steps. `doc/model.rst`, section 4.1, gives
-the samples' offsets, which are larger than the 3 mV sigma of the budget.
+span 16 mV either side in 0.5 mV steps. In the second ``make model_trim``
+(2026-12-25) four samples fitted; sample 3's pump deck then stopped at its
+operating point ("Transient op failed, timestep too small") at reltol 1e-4,
+and stays open. The record goes on with the four that fitted and names the
+one that did not. `doc/model.rst`, section 4.1, gives the samples' offsets,
+whose sigma of 6.26 mV is twice the 3 mV of the budget.
