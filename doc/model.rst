@@ -180,24 +180,24 @@ sample 3 stopped at its operating point with a time step too small
 (``doc/failures/model_mismatch_samples.rst``), and the sigmas come from the
 other four. The table below gives the samples' fits.
 
-==========  ================  ===================
+==========  =================  ======================
 Sample      Offset at the tap  Divider ratio, code 16
-==========  ================  ===================
-1           -1.00 mV          0.333119
-2           +3.75 mV          0.333503
-3           no fit            no fit
-4           -11.25 mV         0.333245
-5           -2.75 mV          0.333773
-==========  ================  ===================
+==========  =================  ======================
+1           -1.00 mV           0.333119
+2           +3.75 mV           0.333503
+3           no fit             no fit
+4           -11.25 mV          0.333245
+5           -2.75 mV           0.333773
+==========  =================  ======================
 
 The sample sigma of the offset is 6.26 mV, twice the 3 mV of the
 architecture's budget, and that of the divider ratio 0.087%. With four
 samples either sigma is known only to about 40%. The table below gives the
 record over 200 instances (220 s of CPU, Icarus only).
 
-==================================  ==============
+==================================  =================
 Figure                              Model, tt fit
-==================================  ==============
+==================================  =================
 Untrimmed error, 3 sigma            58.4 mV
 Untrimmed error, range              -51.1 to +54.4 mV
 Codes found                         11 to 21
@@ -205,7 +205,7 @@ Worst trimmed error, mean           5.44 mV
 Worst trimmed error, 99th centile   10.5 mV
 Worst trimmed error, largest        10.5 mV
 Yield against 25 mV                 200 of 200
-==================================  ==============
+==================================  =================
 
 The figure ``doc/model_trim_histogram.png`` shows the worst trimmed error of
 each instance over 1.14 and 1.32 V. The error is the trim's half step and
