@@ -168,7 +168,6 @@ def fit_pump_deck(env):
     points, windows = pump_schedule(vdd)
     probes = stage_probes(env)
     deck = write_deck(env, "pump", {
-        "first_level": f"{points[0][1]:.4f}", "well_start": f"{max(points[0][1], vdd):.4f}",
         "levels": pwl(points),
         "stop": f"{windows[-1][2] + PUMP_SPARE:.6e}",
         "probes": " ".join(f"v({name})" for name in probes.values())})

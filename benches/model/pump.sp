@@ -11,18 +11,17 @@ model block bench: clock path and pump core at three held outputs
 .include "${header}"
 .include "${netlist}"
 
-* ---------------------------------------------------------------- start near the first level
-* The well supply starts at the higher of vdd and vpump, where the pump holds it.
-.ic v(vpump_in)=${first_level} v(xpump.vwell)=${well_start} v(xpump.vhigh)=${well_start}
-
 * ---------------------------------------------------------------- supply, clock, enable, request
-vsupply  supply    0         {vdd}
+* Ramp the supply, enable and request from 0 in 50 ns: the operating point
+* is then the unpowered one. With the supply up at the start, one mismatch
+* sample's operating point failed at an isolation box's p-well diode.
+vsupply  supply    0         pwl(0 0 50n {vdd})
 rsupply  supply    vdd       1
 vclock   clock_in  0         pulse(0 {vdd} 10n 1n 1n 19n 40n)
 rclock   clock_in  clk       100
-venable  enable_in 0         {vdd}
+venable  enable_in 0         pwl(0 0 50n {vdd})
 renable  enable_in en        100
-vrequest req_in    0         {vdd - 0.08}
+vrequest req_in    0         pwl(0 0 50n {vdd - 0.08})
 rrequest req_in    pump_req  100
 
 * ---------------------------------------------------------------- clock path
