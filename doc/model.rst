@@ -62,9 +62,10 @@ bench with a non-zero exit. The table below lists the decks.
 Deck            Circuit and stimulus                        Parameters
 ==============  ==========================================  ============================================
 pump.sp         clk_driver, phase_driver and pump_core,     Per stage: gain and resistance from the
-                pump_req and en held high, vpump held by a  stage nodes' mean peaks and the output
-                source at 0.8, 1.2, 1.6, 2.0 and 2.3 vdd,   against the current (least-squares lines);
-                0.3 us each, 1.7 us at reltol 1e-4          bottom-plate ratio from the load-free charge
+                supply, en and pump_req ramped up in 50 ns, stage nodes' mean peaks and the output
+                vpump held by a source at 0.8, 1.2, 1.6,    against the current (least-squares lines);
+                2.0 and 2.3 vdd, 0.3 us each (the first     bottom-plate ratio from the load-free charge
+                0.5 us), 1.7 us at reltol 1e-4
                                                             that each phase pushes per period over
                                                             8.9 pF x vdd; clock edge to transfer start,
                                                             transfer width, clock edge to comparator
@@ -83,8 +84,9 @@ filter.sp       Filter, one side at a time driven at        Series resistance, r
 The pump's current is not linear in its output: below about 1.5 vdd it falls
 short of the line through the upper levels, by a quarter at 0.8 vdd. One
 line through all five levels holds over the whole start-up, at the cost of
-a largest residual of 0.19 to 0.25 V at the lowest level, which the bench
+a largest residual of 0.18 to 0.35 V at the lowest level, which the bench
 prints as pump_fit_residual_mv (``doc/failures/model_early_settling.rst``).
+The decks were run in this form for the figures of sections 3 and 4.
 
 3 Model bench
 =============
@@ -105,19 +107,19 @@ pump core, other blocks schematic).
 ============================  =========  ==========  =========
 Parameter                     tt         slow_cold   fast_hot
 ============================  =========  ==========  =========
-Stage 1 gain                  1.178      1.113       1.141
-Stage 2 gain                  0.915      0.887       0.913
-Output stage gain             -0.049     -0.077      -0.097
-Open-circuit output           3.652 V    3.331 V     3.902 V
-Stage 1 resistance            2130 ohm   2160 ohm    2007 ohm
-Stage 2 resistance            1523 ohm   1522 ohm    1844 ohm
-Output stage resistance       2215 ohm   2878 ohm    2037 ohm
-Largest residual of the line  0.234 V    0.193 V     0.253 V
-Stage 1 bottom-plate ratio    0.139      0.138       0.165
-Stage 2 bottom-plate ratio    0.165      0.196       0.178
+Stage 1 gain                  1.165      1.050       1.138
+Stage 2 gain                  0.905      0.919       0.911
+Output stage gain             -0.051     -0.023      -0.096
+Open-circuit output           3.622 V    3.358 V     3.897 V
+Stage 1 resistance            2016 ohm   1752 ohm    1981 ohm
+Stage 2 resistance            1475 ohm   1804 ohm    1834 ohm
+Output stage resistance       2219 ohm   3323 ohm    2042 ohm
+Largest residual of the line  0.177 V    0.352 V     0.239 V
+Stage 1 bottom-plate ratio    0.144      0.142       0.165
+Stage 2 bottom-plate ratio    0.166      0.200       0.178
 Clock edge to transfer        8.74 ns    12.70 ns    5.70 ns
-Transfer width                18.09 ns   15.95 ns    18.75 ns
-Clock edge to pump_req        4.32 ns    5.57 ns     3.07 ns
+Transfer width                18.09 ns   15.94 ns    18.75 ns
+Clock edge to pump_req        4.32 ns    5.57 ns     3.06 ns
 Comparator offset at the tap  -1.00 mV   -0.75 mV    -1.50 mV
 Comparator hysteresis         +0.19 mV   -0.31 mV    +0.19 mV
 Divider ratio at code 16      0.33332    0.33331     0.33335
@@ -127,6 +129,12 @@ Filter series resistance      1482 ohm   1614 ohm    1350 ohm
 Reservoir                     80.6 pF    72.5 pF     72.6 pF
 Output capacitance            161.1 pF   145.1 pF    145.1 pF
 ============================  =========  ==========  =========
+
+The split between the stages moves with the pump's start: with the supply
+ramped from 0 inside the deck, the first level's stage peaks are still
+rising, so the per-stage figures carry about 0.1 in gain and 500 ohm in
+resistance of uncertainty, while their sums, which set the model's pump,
+moved by 1% at tt against a deck that started from initial conditions.
 
 The hysteresis is within the sweep's 0.5 mV step at every corner, so the
 comparator shows none that the sweep can resolve. The offsets agree within
@@ -140,23 +148,23 @@ as the bench prints them.
 ===============================  =========  ==========  =========
 Figure                           tt         slow_cold   fast_hot
 ===============================  =========  ==========  =========
-Model settling (settle_us)       2.093 us   2.700 us    1.642 us
+Model settling (settle_us)       2.073 us   2.784 us    1.640 us
 Transistor settling              2.201 us   2.840 us    1.708 us
-settle_error_us (limit 0.6 us)   0.108 us   0.140 us    0.066 us
-Model output, mean of last 1 us  2.4031 V   2.3997 V    2.4025 V
+settle_error_us (limit 0.6 us)   0.128 us   0.056 us    0.068 us
+Model output, mean of last 1 us  2.4039 V   2.3987 V    2.4049 V
 Transistor output, last 0.4 us   2.3964 V   2.3944 V    2.3987 V
 Transistor run stopped at        3.25 us    4.00 us     2.75 us
-CPU, block decks                 189 s      193 s       193 s
-CPU, Icarus                      0.2 s      0.2 s       0.2 s
-CPU, whole-rail transient        221 s      292 s       178 s
-CPU, whole run                   411 s      486 s       372 s
+CPU, block decks                 182 s      186 s       184 s
+CPU, Icarus                      0.3 s      0.3 s       0.3 s
+CPU, whole-rail transient        227 s      294 s       181 s
+CPU, whole run                   410 s      482 s       367 s
 ===============================  =========  ==========  =========
 
 model_agreement is met at all three corners. The transistors' settling
 times agree within 0.03 us with the rail bench's at reltol 1e-4 (2.22, 2.87
-and 1.72 us in the sign-off run of the README). The model settles 0.07 to
-0.14 us early at every corner: its pump still delivers a little more than
-the transistors' below 1.5 vdd. The whole run takes 6.2 to 8.1 CPU-minutes;
+and 1.72 us in the sign-off run of the README). The model settles 0.06 to
+0.13 us early at every corner: its pump still delivers a little more than
+the transistors' below 1.5 vdd. The whole run takes 6.1 to 8.0 CPU-minutes;
 the pump deck at reltol 1e-4 is about 130 s of each.
 
 4 Records

@@ -20,14 +20,14 @@ module bugle_rail_model #(
     // ------------------------------------------------------------ pump, per stage
     // Defaults: the tt fit of signoff sim model --corner tt, 2026-12-25;
     // both branches share them. Resistances act with both branches firing.
-    parameter real STAGE1_GAIN        = 1.178,      // volts added per volt of vdd
-    parameter real STAGE2_GAIN        = 0.915,
-    parameter real OUTPUT_GAIN        = -0.049,     // PGI output stage: a small loss
-    parameter real STAGE1_RESISTANCE  = 2130.0,     // ohm
-    parameter real STAGE2_RESISTANCE  = 1523.0,
-    parameter real OUTPUT_RESISTANCE  = 2215.0,
-    parameter real STAGE1_BOTTOM      = 0.139,      // bottom-plate to stage capacitance
-    parameter real STAGE2_BOTTOM      = 0.165,
+    parameter real STAGE1_GAIN        = 1.165,      // volts added per volt of vdd
+    parameter real STAGE2_GAIN        = 0.905,
+    parameter real OUTPUT_GAIN        = -0.051,     // PGI output stage: a small loss
+    parameter real STAGE1_RESISTANCE  = 2016.0,     // ohm
+    parameter real STAGE2_RESISTANCE  = 1475.0,
+    parameter real OUTPUT_RESISTANCE  = 2219.0,
+    parameter real STAGE1_BOTTOM      = 0.144,      // bottom-plate to stage capacitance
+    parameter real STAGE2_BOTTOM      = 0.166,
     parameter real STAGE_CAPACITANCE  = 8.9e-12,    // farad, each stage of a branch
     // ------------------------------------------------------------ clock path
     parameter real CLOCK_PERIOD       = 40e-9,      // bench clock, not fitted

@@ -157,8 +157,8 @@ pump --corner CORNER --schematic` of 2026-12-25; the row at 1.14 V is from
 The model bench fits the real-number model from block decks at each corner
 and compares its 2% settling time after enable with a whole-rail transient
 of its own (`signoff sim signoff/bugle_rail.toml model --corner CORNER`,
-2026-12-25, not yet in a sign-off run): model_agreement reads 0.108, 0.140
-and 0.066 us at tt, slow_cold and fast_hot against the 0.6 us limit
+2026-12-25, not yet in a sign-off run): model_agreement reads 0.128, 0.056
+and 0.068 us at tt, slow_cold and fast_hot against the 0.6 us limit
 (`doc/model.rst`).
 
 Four planted faults run in CI. `tests/faults/swapped_divider_halves.patch`
@@ -188,7 +188,7 @@ before the changes.
 | trim (one case, about 10.8 us) | 1e-3 | 840 to 870 s | 8 | 115 |
 | divider, noise | 1e-4 | 1 to 11 s | 3 each, and 3 for its fault | 1 |
 | pump (pump core) | 1e-4 | 43 to 51 s | 6 | 5 |
-| model (block decks, Icarus, whole rail to settling) | 1e-4 blocks, 1e-3 rail | 372 to 486 s | 3 | 21 |
+| model (block decks, Icarus, whole rail to settling) | 1e-4 blocks, 1e-3 rail | 367 to 482 s | 3 | 21 |
 
 The whole CI run on a clean clone of commit 52bbfcd took 229 CPU-minutes
 (35 minutes of wall time on 8 cores), above the 200 aimed at: the trim cases and
