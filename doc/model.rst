@@ -62,11 +62,10 @@ bench with a non-zero exit. The table below lists the decks.
 Deck            Circuit and stimulus                        Parameters
 ==============  ==========================================  ============================================
 pump.sp         clk_driver, phase_driver and pump_core,     Per stage: gain and resistance from the
-                supply, en and pump_req ramped up in 50 ns, stage nodes' mean peaks and the output
+                supply, en and pump_req up in 50 ns,        stage nodes' mean peaks and the output
                 vpump held by a source at 0.8, 1.2, 1.6,    against the current (least-squares lines);
                 2.0 and 2.3 vdd, 0.3 us each (the first     bottom-plate ratio from the load-free charge
-                0.5 us), 1.7 us at reltol 1e-4
-                                                            that each phase pushes per period over
+                0.5 us), 1.7 us at reltol 1e-4              that each phase pushes per period over
                                                             8.9 pF x vdd; clock edge to transfer start,
                                                             transfer width, clock edge to comparator
                                                             clock
