@@ -235,18 +235,18 @@ The table below gives the record of ``make model_startup`` of 2026-12-25
 ==========  ==================  =================
 Supply      Settling from ramp  Output, last 1 us
 ==========  ==================  =================
-1.14 V      1.882 us            2.4022 V
-1.17 V      1.744 us            2.4027 V
-1.20 V      1.622 us            2.4019 V
-1.23 V      1.519 us            2.4041 V
-1.26 V      1.427 us            2.4060 V
-1.29 V      1.341 us            2.4049 V
-1.32 V      1.266 us            2.4068 V
+1.14 V      1.860 us            2.4017 V
+1.17 V      1.718 us            2.3999 V
+1.20 V      1.602 us            2.4025 V
+1.23 V      1.499 us            2.4047 V
+1.26 V      1.407 us            2.4061 V
+1.29 V      1.317 us            2.4020 V
+1.32 V      1.251 us            2.4097 V
 ==========  ==================  =================
 
 Every supply settles within the specification's 6 us. The record is a
 miss of the model, not of the design: at 1.2 V the startup bench's
-transistors settle in 2.08 us at tt (sign-off run of the README), 0.46 us
+transistors settle in 2.08 us at tt (sign-off run of the README), 0.48 us
 later than the model. The model's pump gives vdd (1 + g1 + g2 + g3) behind
 fixed resistances while the supply ramps, and the transistors' clock and
 phase drivers and switches do little below about half the supply. Start-up

@@ -6,7 +6,7 @@ Model starts early on a ramped supply
 =========
 
 ``make model_startup`` (tt fit, Icarus, 2026-12-25) gave a 2% settling time
-of 1.622 us at 1.2 V after a 1 us supply ramp with en high, where the
+of 1.602 us at 1.2 V after a 1 us supply ramp with en high, where the
 startup bench's transistors take 2.08 us at tt (sign-off run of the README).
 
 2 Cause
