@@ -182,35 +182,34 @@ the code found. Each measurement is a 4 us run from enable with the mean of
 its last 1 us. The model has no temperature of its own, so the crossings are
 over supply at the tt fit only.
 
-The record of 2026-12-25 fitted four of the five samples; the pump deck of
-sample 3 stopped at its operating point with a time step too small
-(``doc/failures/model_mismatch_samples.rst``), and the sigmas come from the
-other four. The table below gives the samples' fits.
+The record of 2026-12-25 (``make model_trim``, 1211 s of CPU in all, of
+which the six block fits take most) fitted all five samples. The table below
+gives their fits.
 
 ==========  =================  ======================
 Sample      Offset at the tap  Divider ratio, code 16
 ==========  =================  ======================
 1           -1.00 mV           0.333119
 2           +3.75 mV           0.333503
-3           no fit             no fit
+3           -6.75 mV           0.333030
 4           -11.25 mV          0.333245
 5           -2.75 mV           0.333773
 ==========  =================  ======================
 
-The sample sigma of the offset is 6.26 mV, twice the 3 mV of the
-architecture's budget, and that of the divider ratio 0.087%. With four
-samples either sigma is known only to about 40%. The table below gives the
-record over 200 instances (220 s of CPU, Icarus only).
+The sample sigma of the offset is 5.7 mV, about twice the 3 mV of the
+architecture's budget, and that of the divider ratio 0.091%. With five
+samples either sigma is known only to about 35%. The table below gives the
+record over 200 instances.
 
 ==================================  =================
 Figure                              Model, tt fit
 ==================================  =================
-Untrimmed error, 3 sigma            58.4 mV
-Untrimmed error, range              -51.1 to +54.4 mV
+Untrimmed error, 3 sigma            53.3 mV
+Untrimmed error, range              -46.8 to +49.1 mV
 Codes found                         11 to 21
-Worst trimmed error, mean           5.44 mV
-Worst trimmed error, 99th centile   10.5 mV
-Worst trimmed error, largest        10.5 mV
+Worst trimmed error, mean           5.71 mV
+Worst trimmed error, median         5.11 mV
+Worst trimmed error, largest        8.77 mV
 Yield against 25 mV                 200 of 200
 ==================================  =================
 

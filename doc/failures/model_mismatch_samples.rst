@@ -27,9 +27,13 @@ sample 3 reads about -7 mV.
 
 The pump deck runs at the header's reltol of 1e-4 (129 s of CPU for sample 2,
 which then fitted). The toggles are 20 mV either side of vref and the sweeps
-span 16 mV either side in 0.5 mV steps. In the second ``make model_trim``
-(2026-12-25) four samples fitted; sample 3's pump deck then stopped at its
-operating point ("Transient op failed, timestep too small") at reltol 1e-4,
-and stays open. The record goes on with the four that fitted and names the
-one that did not. `doc/model.rst`, section 4.1, gives the samples' offsets,
-whose sigma of 6.26 mV is twice the 3 mV of the budget.
+span 16 mV either side in 0.5 mV steps. A second ``make model_trim``
+(2026-12-25) then stopped in sample 3's pump deck at its operating point
+("Transient op failed, timestep too small"), also at reltol 1e-4. The deck
+now ramps the supply, en and pump_req from 0 in 50 ns and sets no initial
+conditions, so its operating point is the unpowered one; sample 3 then ran
+(118 s of CPU), and the third ``make model_trim`` fitted all five samples.
+`doc/model.rst`, section 4.1, gives their offsets, whose sigma of 5.7 mV is
+about twice the 3 mV of the budget. A sample whose fit fails no longer stops
+the record: it goes on with those that fitted, names the others, and stops
+below three.
