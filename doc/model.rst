@@ -267,8 +267,8 @@ Figure                               Product     Patched copy  Run
 divider.vset_16 (row 2.395-2.405 V)  2.4001 V    2.5404 V      signoff sim ... divider --corner tt (schematic)
 Fitted DIVIDER_RATIO                 0.33332     0.31491       signoff sim benches/model/blocks.toml
                                                                model_blocks --corner tt
-Model output, code 16                2.4052 V    2.5419 V      Icarus, tt fit with the copy's divider values
-Model settling                       2.090 us    2.341 us      same
+Model output, code 16                2.4039 V    2.5421 V      Icarus, tt fit with the copy's divider values
+Model settling                       2.073 us    2.328 us      same
 ===================================  ==========  ============  ===============================================
 
 On the copy, divider_setpoint is missed (2.5404 V) and the other divider
