@@ -23,7 +23,7 @@ MODEL   ?= model/bugle_rail_model.sv
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: sim trim test probes signoff layout lvs picture model datasheet supply_sweep clean crossings logic flow cosim
+.PHONY: sim trim test probes signoff layout lvs picture model model_trim model_startup datasheet supply_sweep clean crossings logic flow cosim
 
 # ---------------------------------------------------------------- simulation
 sim: cosim
@@ -104,14 +104,34 @@ logic:
 flow:
 	python3 flow/run_flow.py
 
-# rail_ctrl compiled for ngspice's d_cosim, as benches/rail_ctrl_rail.sp loads it.
+# rail_ctrl compiled for ngspice's d_cosim, as benches/control.inc loads it.
 cosim:
 	@mkdir -p build/cosim
 	iverilog -g2012 -o build/cosim/rail_ctrl.vvp logic/rail_ctrl.sv
 
-# ---------------------------------------------------------------- not built yet
+# ---------------------------------------------------------------- model
+MODEL_BLOCKS  := benches/model/blocks.toml
+MODEL_NOMINAL := $(OUT)/model_blocks/spec/model_blocks/tt/model.params
+MODEL_CORES   ?= 3
+
 model:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+	signoff sim $(CONFIG) model --corner tt --out $(OUT)/model
+
+# Long records outside CI (doc/model.rst): the blocks' fit at tt and over
+# five mismatch samples, then the model alone in Icarus.
+$(MODEL_NOMINAL):
+	signoff sim $(MODEL_BLOCKS) model_blocks --corner tt --out $(OUT)/model_blocks
+
+# A sample whose fit fails fails the signoff sim step; the record goes on
+# with the samples that fitted, prints the count and names of those that did
+# not, and stops below three.
+model_trim: $(MODEL_NOMINAL)
+	-signoff sim $(MODEL_BLOCKS) model_blocks --corner tt --samples $(SAMPLES) -j $(MODEL_CORES) --out $(OUT)/model_samples
+	python3 model/records.py trim --nominal $(MODEL_NOMINAL) --samples $(OUT)/model_samples \
+	    --histogram doc/model_trim_histogram.png --out $(OUT)/model_trim
+
+model_startup: $(MODEL_NOMINAL)
+	python3 model/records.py startup --nominal $(MODEL_NOMINAL) --out $(OUT)/model_startup
 
 clean:
 	rm -rf $(OUT)

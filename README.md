@@ -154,14 +154,24 @@ pump --corner CORNER --schematic` of 2026-12-25; the row at 1.14 V is from
 | LVS, signoff's check | match | cannot read an isolbox | | | open, tool row |
 | LU.b reach (own row) | 20 um | 11.15 um | | | met |
 
-Three planted faults run in CI. `tests/faults/swapped_divider_halves.patch`
+The model bench fits the real-number model from block decks at each corner
+and compares its 2% settling time after enable with a whole-rail transient
+of its own (`signoff sim signoff/bugle_rail.toml model --corner CORNER`,
+2026-12-25, not yet in a sign-off run): model_agreement reads 0.128, 0.056
+and 0.068 us at tt, slow_cold and fast_hot against the 0.6 us limit
+(`doc/model.rst`).
+
+Four planted faults run in CI. `tests/faults/swapped_divider_halves.patch`
 swaps the halves of the tap select, so code 16 takes the top tap, and fails
 divider_setpoint; `tests/faults/swapped_comparator_inputs.patch` swaps the
 comparator's inputs at the top level and fails load_step_recovery (in a
 patched copy at tt, `signoff sim`, 2026-12-25, the recovery read -160 mV
 and the output 2.12 V before the step); `tests/faults/shared_gate_track.patch`
 joins the output-switch gates of both branches in the layout and fails the
-netgen match of the pump core.
+netgen match of the pump core; `tests/faults/divider_bottom_length.patch`
+types one length of the divider's bottom arm with two digits swapped, moves
+the model's fitted divider ratio and its output, and fails divider_setpoint
+(`doc/model.rst`).
 
 The table below gives the CPU time of each bench at one corner, from
 `signoff sim` runs of 2026-12-25 under `/usr/bin/time` (user seconds; the
@@ -178,6 +188,7 @@ before the changes.
 | trim (one case, about 10.8 us) | 1e-3 | 840 to 870 s | 8 | 115 |
 | divider, noise | 1e-4 | 1 to 11 s | 3 each, and 3 for its fault | 1 |
 | pump (pump core) | 1e-4 | 43 to 51 s | 6 | 5 |
+| model (block decks, Icarus, whole rail to settling) | 1e-4 blocks, 1e-3 rail | 367 to 482 s | 3 | 21 |
 
 The whole CI run on a clean clone of commit 52bbfcd took 229 CPU-minutes
 (35 minutes of wall time on 8 cores), above the 200 aimed at: the trim cases and
@@ -206,8 +217,12 @@ core and writes its GDS and extracted netlist under `build/layout`
 lvs` matches that netlist with the schematic in netgen, and `make picture`
 redraws `doc/pump_core_layout.png`. `make crossings` runs each block's
 shortest bench at the corner crossings of `benches/crossings.toml`, outside
-CI (`doc/crossings.rst`). `make model` and `make datasheet` are not built yet
-and say so.
+CI (`doc/crossings.rst`). `make model` fits the real-number model
+`model/bugle_rail_model.sv` from block simulations at tt, runs it in Icarus
+Verilog and compares its settling time with the transistors', as the bench
+model of `signoff/bugle_rail.toml`; `make model_trim` and `make
+model_startup` run the model's long records outside CI (`doc/model.rst`).
+`make datasheet` is not built yet and says so.
 
 The project needs `signoff`, the sign-off command installed on this machine,
 ngspice 45 with libngspice, KLayout 0.30 (with its Python module), Magic and
@@ -238,9 +253,7 @@ its own rows at the crossings outside the sign-off corners
 block bench misses the least non-overlap gap and the first-edge sg13_lv
 stress at the fast corners (`doc/failures/clk_driver_quiescent.rst`,
 section 5).
-The model, the control logic rail_ctrl (with the reload of the trim code from
-the chip's non-volatile store at every reset), the datasheet, the model and
-logic faults and the negative companion rail are not built yet. signoff's
+The negative companion rail is not built yet. signoff's
 own LVS check cannot read an isolation box, so its item for the pump core
 stands on the list as a tool fault, with the own netgen row in its place.
 
@@ -251,7 +264,8 @@ The design review's findings and their coverage are in
 Each design failure met so far has a short note in `doc/failures/`. The
 block benches' results are in `doc/pump_core_bench.rst`,
 `doc/divider_bench.rst` and `doc/crossings.rst`; the ripple runs in
-`doc/ripple_runs.rst`, the trim runs in `doc/trim.rst`, the cost of the
+`doc/ripple_runs.rst`, the trim runs in `doc/trim.rst`, the model, its fit
+and its records in `doc/model.rst`, the cost of the
 benches in `doc/bench_cost.rst`, and the pump core's floorplan, extraction
 and layout results in `doc/pump_core_layout.rst`. The design follows High
 Efficiency MOS Charge Pumps Based on Exponential-Gain Structure With Pumping
