@@ -4,13 +4,11 @@ model bench: whole rail from enable until settled
 * ============================================================================
 * model/bench.py fills in the dollar fields (Python string.Template) and
 * runs the transient in steps, stopping once the settling time is known.
-* The circuit is the rail bench's. The looser reltol halves the cost; the
-* start-up bench runs at it from an unpowered rail at every corner.
+* The circuit is the rail bench's, with the header's simulator options.
 
 .include "${header}"
 .include "${netlist}"
 .include "${root}/spice/bugle_rail.spice"
-.option reltol=1e-3
 
 * ---------------------------------------------------------------- supply and inputs
 vsupply  supply    0         pwl(0 0 0.1u {vdd})
