@@ -88,11 +88,12 @@ the reason for none) and the run that covers it.
      - The trim code is lost at the first reset after test, so a part with
        2 sigma of comparator offset ships 34 mV off.
      - serious
-     - Not built yet: rail_ctrl must load the code from a 5-bit input of the
-       chip's non-volatile store at every reset, before enable, and keep
-       serial loading for the test search; its bench checks a reset after
-       trim.
-     - listed as not built in the pending list.
+     - rail_ctrl loads the code from the 5-bit store input nv_code at every
+       reset when nv_valid is high (16 when it is low), and only then lets
+       the pump be enabled; serial loading stays for the test search.
+     - logic bench (logic_bench): reload after a reset with a stored code
+       other than 16, 16 from an unprogrammed store, pump_en held until the
+       reload; the fault skip_reload fails it.
    * - R2
      - The output switch's gate node was pulled to the last pump node in the
        same half period in which it had to be precharged, leaving 0.2 V of

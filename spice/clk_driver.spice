@@ -16,11 +16,11 @@
 + a1_drive a2_drive b1_drive b2_drive cmp_clk vlogic
 
 * ---------------------------------------------------------------- local supply
-* The bleeder holds vlogic about 6 mV below vdd before the clock runs; the
+* The bleeder holds vlogic about 12 mV below vdd before the clock runs; the
 * logic's own current adds 20 to 60 mV over corners and load. The clock's
 * input stage, an sg13_hv inverter, needs no more headroom than that.
 xr_logic  vdd      vlogic   vss     rppd     w=1u   l=10u  b=0      $ 2.6 kOhm
-xr_bleed  vlogic   vss      vss     rppd     w=0.5u l=960u b=0     $ 500 kOhm, 2.4 uA
+xr_bleed  vlogic   vss      vss     rppd     w=0.5u l=480u b=0     $ 250 kOhm, 4.8 uA
 xc_logic  vlogic   vss      cap_cmim w=60u l=60u                   $ 5.6 pF
 
 * ---------------------------------------------------------------- clock and enable
