@@ -45,8 +45,9 @@ two 100 fF kick capacitors take about 5.5 uA of the 17.8 (2 x 100 fF x
 ==========
 
 The table below gives every attempt, each run with ``signoff sim`` on
-2026-12-25: idle at tt (reltol 1e-3, the deck's own), rail at fast_hot
-(reltol 1e-4). Attempts 2 to 4 each add one change to the one before. The
+2026-12-25: idle at tt (reltol 1e-3, the deck's own until attempt 5), rail
+at fast_hot (reltol 1e-4). Attempts 2 to 5 each add one change to the one
+before. The
 sg13_lv figure is the whole rail's worst pair; the clock driver's own worst
 pair follows it where it differs.
 
@@ -75,6 +76,11 @@ and xcp out; bleeder 100 kOhm              1.2991 V (xm21 drain to bulk), sg13_h
                                            2.251 us), sg13_hv 2.377 V,
                                            efficiency 35.31%, ripple 7.11 mV,
                                            settling 1.717 us, 644 s
+5: as 4, bleeder 250 kOhm (rail_ctrl in    idle tt: 35.30 uA, sg13_lv 1.2040 V,
+the benches, reltol 1e-4 everywhere)       629 s. rail fast_hot: sg13_lv 1.3120 V
+                                           (xclk.xm27 drain to source), sg13_hv
+                                           2.372 V, efficiency 34.50%, ripple
+                                           6.00 mV, 713 s (section 4)
 =========================================  ==========================================
 
 In attempt 3 vlogic rose by 24 mV, to a mean of 1.231 V at fast_hot, and
@@ -90,35 +96,34 @@ attempt 3 and the idle run of attempt 4, step 3 in the rail run of attempt
 4 Fix
 =====
 
-Attempt 4 is the fix: the clock input is one sg13_hv inverter on vlogic
-(xmc3, xmc5 in phase_driver), the bleeder is 500 kOhm and request_n carries
-a 25 fF MIM. With the divider's step 3 as well, the runs in the table below
-were made with ``signoff sim`` on 2026-12-25 (idle and startup at their
-decks' reltol 1e-3, rail at 1e-4).
+Attempt 4 met both rows but left 1.2 mV of sg13_lv margin at fast_hot,
+because the 500 kOhm bleeder lets vlogic sit about 25 mV higher than the
+100 kOhm one did. Attempt 5 takes the bleeder to 250 kOhm, which lowers
+vlogic by about 6 mV and costs about 2.4 uA, and is the fix. The table below
+gives its runs, made with ``signoff sim`` on 2026-12-25 at reltol 1e-4, with
+rail_ctrl in d_cosim driving en and the code, and the extracted pump core.
+The same two fast_hot runs with the 500 kOhm bleeder and the same decks read
+1.3188 V in both.
 
 =================  ================  ================  ================  ================
-Figure             idle tt           startup fast_hot  rail tt           rail slow_cold
+Figure             idle tt           rail tt           rail fast_hot     startup fast_hot
 =================  ================  ================  ================  ================
-supply current     32.83 uA          266.8 uA          254.3 uA          268.3 uA
-vout               2.4061 V          2.4044 V          2.4030 V          2.4005 V
-ripple             -                 6.07 mV           4.55 mV           3.74 mV
-settling           -                 1.454 us          2.213 us          2.828 us
-efficiency         -                 34.18 %           39.42 %           39.28 %
-sg13_lv pair       1.2100 V, xm61    1.3183 V, xm27    1.2099 V, xm61    1.1598 V, comparator
-sg13_hv pair       2.700 V           2.372 V           2.311 V           2.163 V
-CPU                308 s             256 s             668 s             774 s
+supply current     35.30 uA          258.7 uA          264.4 uA          257.8 uA
+vout               2.4061 V          2.4030 V          2.4046 V          2.4042 V
+ripple             -                 4.54 mV           6.00 mV           7.17 mV
+settling           -                 2.324 us          1.831 us          1.891 us
+efficiency         -                 38.75 %           34.50 %           35.38 %
+sg13_lv pair       1.2040 V, xm61    1.2037 V, xm61    1.3120 V, xm27    1.3120 V, xm27
+sg13_hv pair       2.700 V           2.314 V           2.372 V           2.390 V
+CPU                629 s             781 s             713 s             537 s
 =================  ================  ================  ================  ================
 
-The rail at fast_hot is attempt 4's row in section 3. clk_n rises from 10
-to 90% in 2.2 ns at tt, 1.3 ns at fast_hot and 4.0 ns at slow_cold (4.5 ns
-at most), against 1.5 ns at fast_hot with the ratioed shifter; its fall takes
-1.35 ns or less, against 2.6 ns.
-
-The ripple at fast_hot rose from 6.1 to 7.1 mV in attempt 4, inside its
-10 mV limit. The clock driver's worst sg13_lv pair at fast_hot is now
-1.3188 V, 1.2 mV inside the limit, at a stacked node of branch A's window
-gate (xm27, drain to source), since vlogic sits 25 mV higher than with the
-100 kOhm bleeder.
+Settling is counted from en_in, so it holds rail_ctrl's 0.11 us of
+synchronisation. clk_n rises from 10 to 90% in 2.2 ns at tt, 1.3 ns at
+fast_hot and 4.0 ns at slow_cold (attempt 4, 4.5 ns at most), against
+1.5 ns at fast_hot with the ratioed shifter; its fall takes 1.35 ns or less,
+against 2.6 ns. The ripple at fast_hot rose from 6.1 mV with the ratioed
+shifter to 6.0 to 7.2 mV, inside its 10 mV limit.
 
 5 Open on the block bench
 =========================
