@@ -95,15 +95,16 @@ It finds the model at ``model/bugle_rail_model.sv``, which ``make logic
 MODEL=PATH`` or ``--model PATH`` replaces. The bench logic of
 ``signoff/bugle_rail.toml`` runs it with no corners.
 
-The model is not in the project yet, so the bench logic cannot run in the
-sign-off and fails there. The table below gives the runs of 2026-12-25 with
-a stand-in model outside the project, which steps the rail by fixed packets
-on each clock edge. These runs exercise the logic's sequences, not the
-model's settling.
+The table below gives the runs of 2026-12-25. The first row runs the bench
+around the project's real-number model ``model/bugle_rail_model.sv`` at its
+typical defaults; the other rows ran before the model was merged, with a
+stand-in outside the project that steps the rail by fixed packets on each
+clock edge, and exercise the logic's sequences, not the model's settling.
 
 ======================================  ============  ========  =============================================
 Run                                     failures      unknowns  Source
 ======================================  ============  ========  =============================================
+RTL, project's model                    0 (76 checks) 0         ``signoff sim`` of bench logic
 RTL, stand-in model                     0 (76 checks) 0         ``signoff sim`` of bench logic, 1.0 s of CPU
 RTL with the planted fault              4             0         ``signoff sim`` of bench logic on a patched copy
 Routed netlist, stand-in model          0             0         Icarus on the flow's ``6_final.v``, no delays
@@ -149,23 +150,25 @@ maximum and minimum RC of a timing sign-off.
 6 Co-simulation with the rail
 =============================
 
-``benches/rail_ctrl_rail.sp`` is the rail bench with rail_ctrl in place of
-the enable and trim sources. ``make cosim`` compiles rail_ctrl with Icarus,
-and ngspice's d_cosim runs it in the transient. clk and pump_req reach the
-logic through ADC bridges at half the supply. pump_en and trim[4:0] leave it
-through DAC bridges with 1 ns edges, scaled to the supply's ramp, and then
-through the bench's 100 ohm. Reset is released at 0.15 us with the store
-holding code 16, and en_in rises at 0.3 us, so pump_en reaches the pins at
-0.413 us. The deck is not part of the sign-off configuration.
+The rail, startup and idle benches run rail_ctrl in the transient:
+``benches/control.inc`` holds it, ``make cosim`` compiles it with Icarus,
+and ngspice's d_cosim runs it. clk and pump_req reach the logic through ADC
+bridges at half the supply. pump_en and trim[4:0] leave it through DAC
+bridges with 1 ns edges, scaled to the supply's ramp, and then through the
+bench's 100 ohm. The store holds code 16, marked valid. In the rail bench
+reset is released at 0.15 us and en_in rises at 0.3 us, so pump_en reaches
+the pins at 0.413 us; settling is counted from en_in. The startup bench
+holds reset until its supply ramp ends at 1 us, with en_in high from the
+start. The trim bench still drives the code and en from its own sources,
+because its search alters them inside one ngspice session.
 
-The table below sets the run of ``signoff sim`` at tt of 2026-12-25 beside
-the rail bench at tt in the sign-off run of commit 52bbfcd, both with the
-extracted pump core. The run went through a configuration outside the
-project, with the rail bench's measurements and settling counted from
-0.41 us.
+The table below sets the first run of the rail bench under rail_ctrl
+(``signoff sim`` at tt, 2026-12-25, before the clock driver's quiescent fix,
+settling counted from pump_en) beside the rail bench at tt in the sign-off
+run of commit 52bbfcd, both with the extracted pump core.
 
 =======================  ===================  ================
-Figure                   rail_ctrl_rail, tt   rail, tt
+Figure                   under rail_ctrl, tt  rail, tt
 =======================  ===================  ================
 Output                   2.4026 V             2.4026 V
 Ripple                   5.01 mV              5.00 mV
@@ -175,6 +178,3 @@ sg13_lv pair             1.2026 V             1.2023 V
 Accepted, rejected       152,274, 58,179      not recorded
 CPU time                 856 s user           826 to 984 s
 =======================  ===================  ================
-
-The rail regulates at 2.40 V under rail_ctrl. Only this one corner was run.
-
