@@ -92,8 +92,9 @@ The decks were run in this form for the figures of sections 3 and 4.
 
 The command bench model of ``signoff/bugle_rail.toml`` fits the blocks,
 runs the model in Icarus for 6.3 us under the rail bench's conditions, and
-runs its own transient of the whole rail (the rail bench's circuit at
-reltol 1e-3) in a libngspice session that stops once the 2% settling time is
+runs its own transient of the whole rail (the rail bench's circuit with
+en and the code from bench sources, at the header's reltol 1e-4) in a
+libngspice session that stops once the 2% settling time is
 known with 0.6 us to spare. Both settling times come from
 ``measure/rail.py``'s settle_time against the mean of the run's tail (1 us
 for the model, 0.4 us for the transistors), from enable. The figure
