@@ -222,20 +222,31 @@ CI (`doc/crossings.rst`). `make model` fits the real-number model
 Verilog and compares its settling time with the transistors', as the bench
 model of `signoff/bugle_rail.toml`; `make model_trim` and `make
 model_startup` run the model's long records outside CI (`doc/model.rst`).
-`make datasheet` is not built yet and says so.
+`make logic` runs rail_ctrl's self-checking bench and its reset test in
+Icarus Verilog around the model, `make flow` takes rail_ctrl through the kit's
+stock OpenROAD flow at the slow and fast libraries (`doc/logic.rst`), and
+`make cosim` compiles rail_ctrl for ngspice's d_cosim, in which the rail,
+startup and idle benches run it. `make supply_sweep` runs the rail bench at
+four supplies at tt and records its figures in
+`doc/records/supply_sweep.csv`, and `make datasheet` builds
+`doc/datasheet.md` and its curves from the last sign-off run in
+`build/signoff` and that record.
 
 The project needs `signoff`, the sign-off command installed on this machine,
-ngspice 45 with libngspice, KLayout 0.30 (with its Python module), Magic and
-netgen, all of which come with the machine, and the IHP SG13G2 kit under
-`$PDK_ROOT`. `signoff run signoff/bugle_rail.toml` runs every bench at every
+ngspice 45 with libngspice and d_cosim, KLayout 0.30 (with its Python
+module), Magic, netgen, Icarus Verilog 13, Yosys, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, all of which come with the
+machine, and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy,
+pytest, klayout and matplotlib (`requirements.txt`). `signoff run
+signoff/bugle_rail.toml` runs every bench at every
 corner and judges each figure against the specification's limits in
 `signoff/bugle_rail.limits.toml`; `signoff run signoff/pump_core.toml` does
 the same for the drawn pump core, with DRC, LVS and extraction. The last
 line of its output is the verdict, and only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failing item is on the pending list
 `signoff/pending`, which CI prints. `.ci/run` installs what it uses, runs
-`make test`, builds the layout with `make layout` and runs `signoff run` on
-every configuration in `signoff/`.
+`make test`, builds the layout with `make layout` and the logic image with
+`make cosim`, and runs `signoff run` on every configuration in `signoff/`.
 
 ## 5 Open items
 
@@ -265,7 +276,8 @@ Each design failure met so far has a short note in `doc/failures/`. The
 block benches' results are in `doc/pump_core_bench.rst`,
 `doc/divider_bench.rst` and `doc/crossings.rst`; the ripple runs in
 `doc/ripple_runs.rst`, the trim runs in `doc/trim.rst`, the model, its fit
-and its records in `doc/model.rst`, the cost of the
+and its records in `doc/model.rst`, rail_ctrl, its benches and its flow in
+`doc/logic.rst`, the datasheet in `doc/datasheet.md`, the cost of the
 benches in `doc/bench_cost.rst`, and the pump core's floorplan, extraction
 and layout results in `doc/pump_core_layout.rst`. The design follows High
 Efficiency MOS Charge Pumps Based on Exponential-Gain Structure With Pumping
