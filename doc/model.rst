@@ -167,6 +167,51 @@ and 1.72 us in the sign-off run of the README). The model settles 0.06 to
 the transistors' below 1.5 vdd. The whole run takes 6.1 to 8.0 CPU-minutes;
 the pump deck at reltol 1e-4 is about 130 s of each.
 
+
+3.1 In the sign-off run
+-----------------------
+
+The tables above come from runs made before the clock driver's quiescent
+fix, with the transient at reltol 1e-3. The table below gives the figures
+that the bench printed in the sign-off run of CI on a clean clone of commit
+daee6d1 (2026-12-25), with the transient at reltol 1e-4; the bench prints
+the clock path's delays under the names given.
+
+==============================  ===========  ===========  ===========
+Figure                          tt           slow_cold    fast_hot
+==============================  ===========  ===========  ===========
+Stage 1 gain                    1.188        1.108        1.140
+Stage 2 gain                    0.885        0.859        0.903
+Output stage gain               -0.051       -0.021       -0.093
+Stage 1 resistance              2010 ohm     1862 ohm     1918 ohm
+Stage 2 resistance              1482 ohm     1600 ohm     1859 ohm
+Output stage resistance         2212 ohm     3247 ohm     2074 ohm
+Largest residual of the line    178 mV       281 mV       244 mV
+Stage 1 bottom-plate ratio      0.145        0.141        0.167
+Stage 2 bottom-plate ratio      0.166        0.201        0.178
+phase_delay_ns                  6.56 ns      10.23 ns     4.12 ns
+transfer_width_ns               17.88 ns     17.41 ns     18.48 ns
+decision_delay_ns               2.84 ns      4.36 ns      1.82 ns
+Comparator offset at the tap    -1.00 mV     -0.75 mV     -1.50 mV
+Comparator hysteresis           +0.19 mV     -0.31 mV     +0.19 mV
+Divider ratio at code 16        0.33332      0.33331      0.33335
+Divider string                  850 kOhm     926 kOhm     774 kOhm
+Filter series resistance        1482 ohm     1614 ohm     1350 ohm
+Reservoir                       80.6 pF      72.5 pF      72.6 pF
+Output capacitance              161.1 pF     145.1 pF     145.1 pF
+Model settling (settle_us)      2.093 us     2.699 us     1.638 us
+Transistor settling             2.204 us     2.829 us     1.711 us
+settle_error_us (limit 0.6 us)  0.111 us     0.130 us     0.073 us
+Model output                    2.4014 V     2.3993 V     2.4050 V
+Transistor output               2.3974 V     2.3986 V     2.3993 V
+Transistor run stopped at       3.25 us      3.75 us      2.75 us
+CPU, block decks                175 s        184 s        193 s
+CPU, Icarus                     0.3 s        0.3 s        0.2 s
+CPU, whole-rail transient       420 s        558 s        339 s
+==============================  ===========  ===========  ===========
+
+model_agreement is met at all three corners in that run.
+
 4 Records
 =========
 

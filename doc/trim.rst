@@ -136,22 +136,26 @@ and enables 10 ns later, settles 1.8 us before its first mean, leaves the
 well supply to the ramp (``doc/failures/trim_ramped_start.rst``). It ran at
 reltol 1e-3 until one case stopped in CI, and now runs at the configuration's
 reltol 1e-4 (bench cost record, section 7). The table below gives its eight
-cases from the sign-off run of CI on a clean clone of commit 52bbfcd
-(2026-12-25); CPU is the bench's own figure for each case.
+cases from the sign-off run of CI on a clean clone of commit daee6d1
+(2026-12-25), after the clock driver's quiescent fix; CPU is the bench's own
+figure for each case.
 
 ==============  =====  =========  =============  =============  ============  ============  ========  ======
 Case            Code   Untrimmed  1.14 V, -40 C  1.32 V, -40 C  1.14 V, 85 C  1.32 V, 85 C  error_mv  CPU
 ==============  =====  =========  =============  =============  ============  ============  ========  ======
-tt              16     +2.0 mV    1.0 mV         3.5 mV         1.4 mV        2.8 mV        3.5 mV    ~860 s
-slow_cold       16     +2.6 mV    2.9 mV         2.3 mV         0.3 mV        2.3 mV        2.9 mV    ~860 s
-fast_hot        16     +1.6 mV    0.1 mV         4.1 mV         0.0 mV        3.3 mV        4.1 mV    ~860 s
-tt, sample 1    17     -13.6 mV   4.9 mV         3.2 mV         9.1 mV        0.1 mV        9.1 mV    ~860 s
-tt, sample 2    15     +8.4 mV    3.5 mV         2.8 mV         0.4 mV        0.3 mV        3.5 mV    ~860 s
-tt, sample 3    17     -10.6 mV   0.1 mV         3.0 mV         3.6 mV        0.2 mV        3.6 mV    ~860 s
-tt, sample 4    15     +6.6 mV    7.3 mV         3.0 mV         7.3 mV        2.2 mV        7.3 mV    ~860 s
-tt, sample 5    16     -4.0 mV    5.4 mV         2.6 mV         4.8 mV        3.2 mV        5.4 mV    ~860 s
+tt              16     +2.5 mV    2.1 mV         4.3 mV         2.8 mV        4.2 mV        4.3 mV    1211 s
+slow_cold       16     +3.0 mV    2.3 mV         3.6 mV         2.3 mV        3.1 mV        3.6 mV    1253 s
+fast_hot        16     +2.8 mV    0.1 mV         3.6 mV         0.5 mV        4.0 mV        4.0 mV    1203 s
+tt, sample 1    14     +20.5 mV   1.4 mV         2.6 mV         6.1 mV        0.3 mV        6.1 mV    1215 s
+tt, sample 2    15     +12.8 mV   1.1 mV         0.4 mV         5.5 mV        0.7 mV        5.5 mV    1199 s
+tt, sample 3    19     -31.0 mV   1.6 mV         3.8 mV         2.0 mV        4.1 mV        4.1 mV    1239 s
+tt, sample 4    17     -17.4 mV   9.5 mV         0.8 mV         15.1 mV       2.4 mV        15.1 mV   1243 s
+tt, sample 5    18     -20.9 mV   2.9 mV         3.9 mV         4.5 mV        2.5 mV        4.5 mV    1229 s
 ==============  =====  =========  =============  =============  ============  ============  ========  ======
 
 Every case meets the 25 mV of trim_accuracy and trim_accuracy_mismatch. A
-case costs 840 to 870 s of CPU in the first sign-off run of that day (commit
-4cae1e2, same bench), over the 12 minutes budgeted.
+case costs 1199 to 1253 s of CPU at reltol 1e-4, against 840 to 870 s at
+1e-3 in the sign-off run of commit 52bbfcd, over the 12 minutes budgeted.
+The circuit changes since that run added devices, so each mismatch sample
+draws other values; the untrimmed errors now span -31.0 to +20.5 mV against
+-13.6 to +8.4 mV then.

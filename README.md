@@ -40,6 +40,8 @@ The blocks are listed in the table below.
 | comparator | sg13_lv, rppd, cap_cmim | StrongARM with buffered set and clear into an output latch, on a local supply below vdd; reference input balanced to the divider's impedance |
 | divider | rppd, cap_cmim, sg13_lv, sg13_hv | Ratio 3 at code 16, 32 taps from 2.25 to 2.56 V in 10 mV steps, a MIM across each arm, PMOS tap select on a filtered local supply, and a lead from vpump so that the comparator sees each packet as it lands |
 | filter | rppd, cap_cmim | 80 pF reservoir, 1.5 kOhm series arm, 160 pF at the pin |
+| rail_ctrl | SystemVerilog on the kit's standard cells | Two-flop en synchroniser, trim register loaded serially at test and reloaded from the chip's non-volatile store at every reset, pump enable after the reload, ready once the rail first regulates (`logic/rail_ctrl.sv`, `doc/logic.rst`) |
+| model | real-number SystemVerilog | The whole rail for Icarus, its parameters fitted from block simulations at each corner (`model/bugle_rail_model.sv`, `doc/model.rst`) |
 
 ## 2 Ports
 
@@ -62,27 +64,40 @@ netlist with the other blocks as schematics, with the kit's models at the
 three corners of the specification: tt (1.20 V, 27 C), slow_cold (ss,
 1.14 V, -40 C, rppd wcs, MIM bcs) and fast_hot (ff, 1.32 V, 85 C, rppd and
 MIM bcs). They come from the sign-off run of CI on a clean clone of commit
-52bbfcd on 2026-12-25 (`signoff run signoff/bugle_rail.toml`), unless a
-table names another run. The rail bench runs 6.3 us with enable at 0.3 us,
-code 16 and 50 uA, and measures over a window that runs back from its end
+daee6d1 on 2026-12-25 (`signoff run signoff/bugle_rail.toml`, verdict
+SIGNOFF PASS, 26 of 26 rows and 4 of 4 faults), unless a table names another
+run. The rail, startup and idle benches run rail_ctrl in ngspice's d_cosim,
+which reloads code 16 from the store and drives en and the code. The rail
+bench runs 6.3 us with en_in rising at 0.3 us and 50 uA of load, counts
+settling from en_in, and measures over a window that runs back from its end
 until it holds 30 fired halves. The table below gives its figures.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Output, untrimmed (regulate, regulate_typical) | 2.25 to 2.55 V | 2.4026 V | 2.3997 V | 2.4039 V | met |
-| Ripple at the pin, peak to peak | 10 mV (stretch 5 mV) | 5.00 mV | 4.48 mV | 6.19 mV | met; stretch missed at fast_hot |
-| Window, its drift | none | 2.27 us, +0.09 mV | 1.57 us, +0.20 mV | 2.83 us, -0.20 mV | printed |
-| Longest burst, fired share | none | 1, 0.265 | 1, 0.385 | 1, 0.213 | printed |
-| Settling to 2% after enable | 6 us | 2.22 us | 2.87 us | 1.72 us | met |
-| sg13_hv terminal pair | 3.3 V | 2.304 V | 2.160 V | 2.360 V | met |
-| sg13_lv terminal pair | 1.32 V | 1.2023 V | 1.1600 V | 1.3210 V | unmet at fast_hot, pending |
-| Isolation-well forward bias (own row) | 0.3 V | 0.241 V | 0.190 V | 0.263 V | met |
-| Efficiency at 50 uA | 30% (stretch 50% at tt) | 36.3% | 36.7% | 32.4% | met, stretch missed |
-| Supply current at 50 uA | none | 276 uA | 287 uA | 281 uA | printed |
+| Output, untrimmed (regulate, regulate_typical) | 2.25 to 2.55 V | 2.4030 V | 2.4002 V | 2.4046 V | met |
+| Ripple at the pin, peak to peak | 10 mV (stretch 5 mV) | 4.54 mV | 3.83 mV | 6.00 mV | met; stretch missed at fast_hot |
+| Window, its drift | none | 2.27 us, +0.03 mV | 1.59 us, -0.33 mV | 2.79 us, +0.07 mV | printed |
+| Longest burst, fired share | none | 1, 0.265 | 1, 0.380 | 1, 0.216 | printed |
+| Settling to 2% after en_in | 6 us | 2.32 us | 2.95 us | 1.83 us | met |
+| sg13_hv terminal pair | 3.3 V | 2.314 V | 2.162 V | 2.372 V | met |
+| sg13_lv terminal pair | 1.32 V | 1.2037 V | 1.1596 V | 1.3120 V | met |
+| Isolation-well forward bias (own row) | 0.3 V | 0.240 V | 0.191 V | 0.263 V | met |
+| Efficiency at 50 uA | 30% (stretch 50% at tt) | 38.8% | 38.6% | 34.5% | met, stretch missed |
+| Supply current at 50 uA | none | 259 uA | 273 uA | 264 uA | printed |
 
-The rail bench of the same design with every block as a schematic (`signoff
-sim signoff/bugle_rail.toml rail --corner CORNER --schematic`, 2026-12-25)
-is set beside the extracted pump core in the table below.
+The sg13_lv pair at fast_hot is set by the clock driver's window gate
+(xclk.xm27, drain to source) with 8 mV of margin; the divider's code
+inverters, which set 1.321 V before, moved to sg13_hv on a filtered code
+supply (`doc/failures/divider_code_stress.rst`), and the clock input became
+one sg13_hv inverter with a 250 kOhm bleeder on the logic supply
+(`doc/failures/clk_driver_quiescent.rst`).
+
+The rail bench of an earlier design with every block as a schematic
+(`signoff sim signoff/bugle_rail.toml rail --corner CORNER --schematic`,
+2026-12-25, before rail_ctrl and the quiescent fix) was set beside the
+extracted pump core of the same design, in the sign-off run of commit
+52bbfcd, in the table below. The extracted core has not been set beside
+the schematic again since.
 
 | Figure | tt, schematic | tt, extracted | slow_cold, schematic | slow_cold, extracted | fast_hot, schematic | fast_hot, extracted |
 |---|---|---|---|---|---|---|
@@ -93,29 +108,28 @@ is set beside the extracted pump core in the table below.
 | Settling | 2.20 us | 2.22 us | 2.77 us | 2.87 us | 1.72 us | 1.72 us |
 | sg13_lv pair | 1.2024 V | 1.2023 V | 1.1599 V | 1.1600 V | 1.3210 V | 1.3210 V |
 
-The schematic run at tt drifted -1.13 mV over its window, just over the
-1 mV that marks a settled window; the others are within it.
-
-The table below gives the other benches of the same sign-off run. Startup
-ramps the supply in 1 us with en high; idle runs 7 us at no load from charged
+The table below gives the other benches of the sign-off run of daee6d1.
+Startup ramps the supply in 1 us with en_in high and rail_ctrl held in
+reset until the ramp ends; idle runs 7 us at no load from charged
 capacitors and takes its figures over its last three fires; step starts from
 charged capacitors, settles 1.8 us at 50 uA, drops the photocurrent to 5 uA
 for 0.3 us and measures the output 0.3 to 0.7 us after it returns.
 
 | Bench | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| startup | settle_power_up | 6 us | 2.08 us | 2.79 us | 1.49 us | met |
-| startup | stress_hv_power_up | 3.3 V | 2.309 V | 2.158 V | 2.361 V | met |
-| startup | stress_lv_power_up | 1.32 V | 1.2007 V | 1.1555 V | 1.3210 V | unmet at fast_hot, pending |
-| startup | well_forward_power_up (own row) | 0.3 V | 0.123 V | 0.106 V | 0.158 V | met |
-| idle | quiescent | 40 uA | 54.2 uA | - | - | unmet, pending |
-| idle | pin step per fire, fire interval | none | 13.7 mV, 1.52 us | - | - | printed |
-| step | load_step_recovery (own row) | -5 to 5 mV | +4.01 mV | +2.52 mV | +1.48 mV | met |
-| step | rise at 5 uA, dip on return | none | 25.5, 13.5 mV | 24.3, 16.9 mV | 20.4, 11.9 mV | printed |
+| startup | settle_power_up, from the end of the ramp | 6 us | 2.38 us | 2.99 us | 1.89 us | met |
+| startup | stress_hv_power_up | 3.3 V | 2.314 V | 2.159 V | 2.390 V | met |
+| startup | stress_lv_power_up | 1.32 V | 1.2037 V | 1.1595 V | 1.3120 V | met |
+| startup | well_forward_power_up (own row) | 0.3 V | 0.108 V | 0.096 V | 0.145 V | met |
+| idle | quiescent | 40 uA | 35.3 uA | - | - | met |
+| idle | pin step per fire, fire interval | none | 13.4 mV, 1.48 us | - | - | printed |
+| step | load_step_recovery (own row) | -5 to 5 mV | +2.94 mV | +4.05 mV | +1.20 mV | met |
+| step | rise at 5 uA, dip on return | none | 13.0, 17.4 mV | 20.4, 16.1 mV | 19.9, 15.8 mV | printed |
 | noise (.noise, estimate) | noise_estimate | none | 5.07 uV | 4.72 uV | 5.82 uV | printed |
 | divider | divider_setpoint (own row) | 2.395 to 2.405 V | 2.4001 V | 2.4002 V | 2.3999 V | met |
-| divider | divider_step_down, divider_step_up (own rows) | 8 to 12 mV | 10.05, 10.14 mV | 10.02, 10.11 mV | 10.11, 10.16 mV | met |
+| divider | divider_step_down, divider_step_up (own rows) | 8 to 12 mV | 10.05, 10.14 mV | 10.02, 10.11 mV | 10.10, 10.17 mV | met |
 | divider | divider_span (own row) | 300 mV | 312.8 mV | 312.0 mV | 314.1 mV | met |
+| model | model_agreement (2% settling, model against transistors) | 0.6 us | 0.111 us | 0.130 us | 0.073 us | met |
 
 The trim bench runs the production trim on the whole rail: the search at
 27 C and 1.2 V from charged capacitors with the code stepped inside one run,
@@ -125,24 +139,31 @@ run; error_mv is the worst of the four crossings.
 
 | Case | Code | Untrimmed | 1.14 V, -40 C | 1.32 V, -40 C | 1.14 V, 85 C | 1.32 V, 85 C | error_mv (limit 25 mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 16 | +2.0 mV | 1.0 mV | 3.5 mV | 1.4 mV | 2.8 mV | 3.5 mV |
-| slow_cold | 16 | +2.6 mV | 2.9 mV | 2.3 mV | 0.3 mV | 2.3 mV | 2.9 mV |
-| fast_hot | 16 | +1.6 mV | 0.1 mV | 4.1 mV | 0.0 mV | 3.3 mV | 4.1 mV |
-| tt, sample 1 | 17 | -13.6 mV | 4.9 mV | 3.2 mV | 9.1 mV | 0.1 mV | 9.1 mV |
-| tt, sample 2 | 15 | +8.4 mV | 3.5 mV | 2.8 mV | 0.4 mV | 0.3 mV | 3.5 mV |
-| tt, sample 3 | 17 | -10.6 mV | 0.1 mV | 3.0 mV | 3.6 mV | 0.2 mV | 3.6 mV |
-| tt, sample 4 | 15 | +6.6 mV | 7.3 mV | 3.0 mV | 7.3 mV | 2.2 mV | 7.3 mV |
-| tt, sample 5 | 16 | -4.0 mV | 5.4 mV | 2.6 mV | 4.8 mV | 3.2 mV | 5.4 mV |
+| tt | 16 | +2.5 mV | 2.1 mV | 4.3 mV | 2.8 mV | 4.2 mV | 4.3 mV |
+| slow_cold | 16 | +3.0 mV | 2.3 mV | 3.6 mV | 2.3 mV | 3.1 mV | 3.6 mV |
+| fast_hot | 16 | +2.8 mV | 0.1 mV | 3.6 mV | 0.5 mV | 4.0 mV | 4.0 mV |
+| tt, sample 1 | 14 | +20.5 mV | 1.4 mV | 2.6 mV | 6.1 mV | 0.3 mV | 6.1 mV |
+| tt, sample 2 | 15 | +12.8 mV | 1.1 mV | 0.4 mV | 5.5 mV | 0.7 mV | 5.5 mV |
+| tt, sample 3 | 19 | -31.0 mV | 1.6 mV | 3.8 mV | 2.0 mV | 4.1 mV | 4.1 mV |
+| tt, sample 4 | 17 | -17.4 mV | 9.5 mV | 0.8 mV | 15.1 mV | 2.4 mV | 15.1 mV |
+| tt, sample 5 | 18 | -20.9 mV | 2.9 mV | 3.9 mV | 4.5 mV | 2.5 mV | 4.5 mV |
 
 All eight cases meet trim_accuracy and trim_accuracy_mismatch. The untrimmed
 spread over the five samples, three sigma about their mean, is printed by
-the stretch row untrimmed_spread: 29.8 mV (samples from -13.6 to +8.4 mV).
+the stretch row untrimmed_spread: 67.5 mV (samples from -31.0 to +20.5 mV),
+against 29.8 mV in the run of 52bbfcd. The circuit changes added devices, so
+each sample now draws other mismatch values. The samples' 22 mV sigma at the
+output is near the 17 mV that the comparator's input offset sigma of 5.7 mV
+in the model's block fits gives through the divider's ratio of 3
+(`doc/model.rst`). Sample 4 keeps 10 mV of margin at 1.14 V and 85 C.
 
 The pump core is signed off on its own in `signoff/pump_core.toml`
 (`doc/pump_core_layout.rst`). The table below gives its figures from
 `signoff run signoff/pump_core.toml` and `signoff sim signoff/pump_core.toml
 pump --corner CORNER --schematic` of 2026-12-25; the row at 1.14 V is from
-`signoff run signoff/pump_core.toml --only spec` the same day.
+`signoff run signoff/pump_core.toml --only spec` the same day. The pump
+core's sign-off run in CI on daee6d1 gave the same worst extracted figures
+(2.890 V, and 2.837 V at 1.14 V).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -154,46 +175,50 @@ pump --corner CORNER --schematic` of 2026-12-25; the row at 1.14 V is from
 | LVS, signoff's check | match | cannot read an isolbox | | | open, tool row |
 | LU.b reach (own row) | 20 um | 11.15 um | | | met |
 
-The model bench fits the real-number model from block decks at each corner
-and compares its 2% settling time after enable with a whole-rail transient
-of its own (`signoff sim signoff/bugle_rail.toml model --corner CORNER`,
-2026-12-25, not yet in a sign-off run): model_agreement reads 0.128, 0.056
-and 0.068 us at tt, slow_cold and fast_hot against the 0.6 us limit
-(`doc/model.rst`).
+The model bench fits the real-number model from block decks at each corner,
+runs it in Icarus, and compares its 2% settling time after enable with a
+whole-rail transient of its own (`doc/model.rst`); the table above gives
+model_agreement. rail_ctrl's logic bench and reset test around the model
+read 0 failures (76 checks) and 0 unknowns, and its flow through the kit's
+stock OpenROAD flow reads 0 violations, 0.329 ns of worst slack at the slow
+corner and 0.109 ns at the fast corner, both set by hold, with a 5% derate
+(`doc/logic.rst`).
 
-Four planted faults run in CI. `tests/faults/swapped_divider_halves.patch`
+Five planted faults run in CI. `tests/faults/swapped_divider_halves.patch`
 swaps the halves of the tap select, so code 16 takes the top tap, and fails
 divider_setpoint; `tests/faults/swapped_comparator_inputs.patch` swaps the
-comparator's inputs at the top level and fails load_step_recovery (in a
-patched copy at tt, `signoff sim`, 2026-12-25, the recovery read -160 mV
-and the output 2.12 V before the step); `tests/faults/shared_gate_track.patch`
-joins the output-switch gates of both branches in the layout and fails the
-netgen match of the pump core; `tests/faults/divider_bottom_length.patch`
-types one length of the divider's bottom arm with two digits swapped, moves
-the model's fitted divider ratio and its output, and fails divider_setpoint
-(`doc/model.rst`).
+comparator's inputs at the top level and fails load_step_recovery;
+`tests/faults/divider_bottom_length.patch` types one length of the divider's
+bottom arm with two digits swapped, moves the model's fitted divider ratio
+and its output, and fails divider_setpoint (`doc/model.rst`);
+`tests/faults/skip_reload.patch` leaves out rail_ctrl's reload from the store
+and fails logic_bench; `tests/faults/shared_gate_track.patch` joins the
+output-switch gates of both branches in the layout and fails the netgen
+match of the pump core. Each was caught in the CI run of daee6d1.
 
-The table below gives the CPU time of each bench at one corner, from
-`signoff sim` runs of 2026-12-25 under `/usr/bin/time` (user seconds; the
-trim cases from the bench's own log in CI), and the runs that one CI run
-makes. `doc/bench_cost.rst` gives the accepted time points and the runs
-before the changes.
+The table below gives the CPU time of each bench at one corner, from the CI
+run of daee6d1 (ngspice's analysis time for the decks, the bench's own
+figure for the command benches), and the runs that one CI run makes.
+`doc/bench_cost.rst` gives the accepted time points and the runs before the
+changes.
 
 | Bench | Reltol | CPU a run | Runs in CI | CPU-minutes in CI |
 |---|---|---|---|---|
-| rail (6.3 us) | 1e-4 | 826 to 984 s (was 1191 to 1279 s) | 3 | 45 |
-| startup (5 us) | 1e-3 | 381 s at tt (was 701 s at 1e-4) | 3 | 20 |
-| idle (7 us) | 1e-3 | 399 s (was 713 s at 1e-4) | 1 | 7 |
-| step (3.2 us) | 1e-4 | not run alone; 348 to 468 s for its 2.6 us form | 3, and 3 for its fault | about 54 |
-| trim (one case, about 10.8 us) | 1e-3 | 840 to 870 s | 8 | 115 |
-| divider, noise | 1e-4 | 1 to 11 s | 3 each, and 3 for its fault | 1 |
+| rail (6.3 us) | 1e-4 | 643 to 849 s | 3 | 37 |
+| startup (5 us) | 1e-4 | 494 to 624 s | 3 | 28 |
+| idle (7 us) | 1e-4 | 582 s | 1 | 10 |
+| step (3.2 us) | 1e-4 | not printed | 3, and 3 for its fault | about 30, the rest of the run |
+| trim (one case, about 10.8 us) | 1e-4 | 1199 to 1253 s | 8 | 163 |
+| model (block decks, Icarus, whole rail to settling) | 1e-4 | 532 to 742 s | 3 | 31 |
+| divider, noise, logic, flow | 1e-4 | 1 to 45 s | 3 each, 1 for logic and flow, and 5 for faults | 2 |
 | pump (pump core) | 1e-4 | 43 to 51 s | 6 | 5 |
-| model (block decks, Icarus, whole rail to settling) | 1e-4 blocks, 1e-3 rail | 367 to 482 s | 3 | 21 |
 
-The whole CI run on a clean clone of commit 52bbfcd took 229 CPU-minutes
-(35 minutes of wall time on 8 cores), above the 200 aimed at: the trim cases and
-the rail bench miss their budgets of 12 and 6 CPU-minutes, and the step
-bench had to return to reltol 1e-4. In the CI run on commit 52bbfcd, on 8 cores, the specification check of `signoff/bugle_rail.toml` took 1721 s of wall time.
+The whole CI run on a clean clone of commit daee6d1, with an empty HOME,
+took 306 CPU-minutes (18,350 s of user time) and 51.6 minutes of wall time
+on 8 cores, exit 0. It is above the 200 CPU-minutes aimed at, and would not
+finish within 120 minutes on 2 cores: every whole-rail bench runs at reltol
+1e-4 since a trim case at 1e-3 stopped on the CI machine (bench cost record,
+section 7), and the trim cases alone take 163 CPU-minutes.
 
 ## 4 Use
 
@@ -250,23 +275,22 @@ SIGNOFF OPEN means that every failing item is on the pending list
 
 ## 5 Open items
 
-Every failing item of the sign-off stands on the pending list
-`signoff/pending`, which CI prints, so that the check ends OPEN. The unmet
-rows were the sg13_lv stress at fast_hot, where a code inverter of the
-divider across the 1.32 V supply read 1 mV past it, and the quiescent
-current, which the reworked clock driver raised from about 20 to 54 uA.
-Single-bench runs of 2026-12-25 meet both now (1.3188 V at fast_hot,
-32.8 uA at tt; `doc/failures/divider_code_stress.rst`,
-`doc/failures/clk_driver_quiescent.rst`); a whole sign-off run has not
-been made with them. The clock driver also misses
-its own rows at the crossings outside the sign-off corners
-(`doc/failures/clk_driver_crossings.rst`), and since the quiescent fix its
-block bench misses the least non-overlap gap and the first-edge sg13_lv
-stress at the fast corners (`doc/failures/clk_driver_quiescent.rst`,
-section 5).
-The negative companion rail is not built yet. signoff's
-own LVS check cannot read an isolation box, so its item for the pump core
-stands on the list as a tool fault, with the own netgen row in its place.
+Every row of the specification is met in the sign-off run of daee6d1, and
+`signoff/bugle_rail.toml` ends SIGNOFF PASS; the stretch rows for ripple
+(6.00 mV against 5 mV at fast_hot) and efficiency (38.8% against 50% at tt)
+are missed. `signoff/pump_core.toml` ends SIGNOFF OPEN on one tool row:
+signoff's own LVS check cannot read an isolation box, so the own netgen row
+stands in its place. The pending list `signoff/pending`, which CI prints,
+also holds the parts not built and the misses of the project's own runs
+outside CI, each with its reason: the trim bench still drives the code from
+its own sources rather than through rail_ctrl's serial load, the model's
+start-up from a ramped supply is 0.5 us faster than the transistors'
+(`doc/failures/model_ramped_startup.rst`), the clock driver misses its own
+block-bench rows at the fast corners and the crossings
+(`doc/failures/clk_driver_crossings.rst`,
+`doc/failures/clk_driver_quiescent.rst` section 5), and the negative
+companion rail is not built yet. A CI run costs 306 CPU-minutes, above the
+200 aimed at.
 
 ## 6 Documents
 
