@@ -1,19 +1,17 @@
 * ============================================================================
 * control.inc -- rail_ctrl in d_cosim, with its bridges to the pins
 * ============================================================================
-* The including deck drives reset_level and enable_level (0 and 1 V) and
-* defines supply; the store holds code 16, marked valid.
-
-* ---------------------------------------------------------------- store and test inputs
-vzero    zero_level   0      0
-vone     one_level    0      1
+* The including deck defines supply and drives, at 0 and 1 V, reset_level,
+* enable_level, the serial load (load_level, data_level) and the store
+* (store4_level to store0_level, valid_level); benches/control_fixed.inc
+* holds the load idle and the store at code 16.
 
 * ---------------------------------------------------------------- bridges in
 .model to_logic    adc_bridge (in_low = 0.5 in_high = 0.5)
 .model from_pins   adc_bridge (in_low = {vdd/2} in_high = {vdd/2})
-acontrol [reset_level enable_level zero_level zero_level]
+acontrol [reset_level enable_level load_level data_level]
 +        [rst_n en_in trim_load trim_data] to_logic
-astore   [one_level zero_level zero_level zero_level zero_level one_level]
+astore   [store4_level store3_level store2_level store1_level store0_level valid_level]
 +        [nv_code4 nv_code3 nv_code2 nv_code1 nv_code0 nv_valid] to_logic
 apins    [clk pump_req] [clk_logic pump_req_logic] from_pins
 

@@ -23,6 +23,7 @@ rref     ref_in    vref      100
 * after en_in.
 vreset   reset_level  0      pwl(0 1 20n 1 21n 0 0.15u 0 0.151u 1)
 venable  enable_level 0      pwl(0 0 0.3u 0 0.301u 1)
+.include benches/control_fixed.inc
 .include benches/control.inc
 
 * ---------------------------------------------------------------- device under test

@@ -22,6 +22,7 @@ rref     ref_in    vref      100
 * rst_n starts high to give its fall an edge.
 vreset   reset_level  0      pwl(0 1 20n 1 21n 0 1u 0 1.001u 1)
 venable  enable_level 0      1
+.include benches/control_fixed.inc
 .include benches/control.inc
 
 * ---------------------------------------------------------------- device under test

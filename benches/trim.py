@@ -2,6 +2,8 @@
 # trim.py -- production trim search and crossing runs of the rail
 # ============================================================================
 
+import math
+import multiprocessing
 import os
 import resource
 import shutil
@@ -16,6 +18,8 @@ from measure.rail import MeasureError
 from measure.shared_ngspice import Session, SimulationError
 
 TEMPLATE = os.path.join(ROOT, "benches", "trim_rail.sp")
+CONTROL  = os.path.join(ROOT, "benches", "control.inc")
+IMAGE    = os.path.join(ROOT, "build", "cosim", "rail_ctrl.vvp")
 
 # ---------------------------------------------------------------- conditions
 TRIM_SUPPLY  = 1.20
@@ -26,25 +30,28 @@ EXTREMES     = (("m40", -40), ("85", 85))
 
 # ---------------------------------------------------------------- timing
 # The window holds 20 halves, whole fire patterns at one fire every 4 or 5
-# halves. A step down falls at the load's rate, about 10 mV in 50 ns, so a
-# step lasts STEP plus SLEW for each code of the change; the divider then
-# settles with its 0.13 to 0.16 us time constant before the window opens.
-# The supply step dips the rail by about 20 mV for 0.4 us, so the window at
-# the high supply opens 0.6 us after it.
+# halves. Each search step shifts its code into rail_ctrl, which takes it 5.5
+# clock periods after the first falling edge. A step down falls at the load's
+# rate, about 10 mV in 50 ns, so a step lasts STEP plus SLEW for each code of
+# the change from there; the divider then settles with its 0.13 to 0.16 us
+# time constant before the window opens. The supply step dips the rail by
+# about 20 mV for 0.4 us, so the window at the high supply opens 0.6 us after it.
 PERIOD       = 40e-9
 POWER_UP     = 0.1e-6     # supply ramp from 0, so the operating point is unpowered
-ENABLE       = POWER_UP + 10e-9
 SETTLED      = 1.8e-6     # end of the first settling interval
 STEP         = 0.6e-6     # search step, from the code change, before SLEW
 SLEW         = 50e-9      # added per code of the change
+LOAD         = 7 * PERIOD # longest wait from a decision to its code
 WINDOW       = 10 * PERIOD
 DRIFT_SHIFT  = 0.1e-6     # drift: last window against the one this much earlier
 RAMP         = 0.1e-6     # supply step of the crossing runs
 HOLD         = 1.0e-6     # high supply, from the end of the step
-MAX_STEP     = 100e-12
+MAX_STEP     = 250e-12
 CLOCK_DELAY  = 10e-9
+CLOCK_FALL   = CLOCK_DELAY + 20e-9    # first falling clock edge
 EDGE         = 1e-9
-SAVED        = "v(vrail) v(supply)"
+PINS         = [f"trim{bit}" for bit in range(4, -1, -1)]
+SAVED        = "v(vrail) v(supply) " + " ".join(f"v({pin})" for pin in PINS)
 
 # ---------------------------------------------------------------- start
 BELOW        = 0.05       # vfb exactly at vref stalls the comparator
@@ -92,14 +99,14 @@ def environment():
     return found
 
 
-def open_session(folder):
+def open_session(folder, name):
     """A session working in folder, with the kit's OSDI models loaded."""
     # libngspice reads .spiceinit from the working folder only, not from SPICE_USERINIT_DIR
     os.chdir(folder)
     init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
     if os.path.isfile(init) and not os.path.exists(".spiceinit"):
         shutil.copyfile(init, ".spiceinit")
-    session = Session("ngspice.log")
+    session = Session(f"{name}.log")
     session.command("set filetype=binary")
     return session
 
@@ -107,6 +114,23 @@ def open_session(folder):
 # ---------------------------------------------------------------- decks
 def level_pwl(points):
     return "pwl(" + " ".join(f"{when:.6e} {volts:.6g}" for when, volts in points) + ")"
+
+
+def control_include(folder):
+    """rail_ctrl's include, naming a copy of the logic image in folder."""
+    # ngspice lowers the case of a model's strings, so name the image by a lower-case path
+    if not os.path.isfile(IMAGE):
+        raise BenchError(f"no logic image {IMAGE}; make cosim builds it")
+    with open(CONTROL) as stream:
+        text = stream.read()
+    named = "$ROOT/" + os.path.relpath(IMAGE, ROOT)
+    if named not in text:
+        raise BenchError(f"{CONTROL} does not name the logic image {named}")
+    shutil.copyfile(IMAGE, os.path.join(folder, "rail_ctrl.vvp"))
+    path = os.path.join(folder, "control.inc")
+    with open(path, "w") as stream:
+        stream.write(text.replace(named, "./rail_ctrl.vvp"))
+    return path
 
 
 def write_deck(folder, name, fields):
@@ -118,48 +142,54 @@ def write_deck(folder, name, fields):
     return path
 
 
-def common_fields(env, temperature, stop, initial):
-    return {"header": env["HEADER"], "netlist": env["NETLIST"], "root": ROOT,
-            "temperature": temperature, "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:.3e}",
-            "vrail_start": f"{initial:.4f}", "vpump_start": f"{initial + FILTER_DROP:.4f}"}
+def common_fields(env, temperature, stop, initial, stored):
+    """Fields of both decks; stored is the store's code, or None for an unprogrammed part."""
+    fields = {"header": env["HEADER"], "netlist": env["NETLIST"], "root": ROOT,
+              "control": control_include(env["DIR"]), "temperature": temperature,
+              "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:.3e}",
+              "vrail_start": f"{initial:.4f}", "vpump_start": f"{initial + FILTER_DROP:.4f}",
+              "valid": 0 if stored is None else 1}
+    for bit, level in zip(range(4, -1, -1), trim.code_bits(stored or 0)):
+        fields[f"store{bit}"] = level
+    return fields
 
 
-def search_deck(env, code, stop):
-    """Whole rail at 1.2 V and 27 C, trim sources at the code."""
-    fields = common_fields(env, TRIM_TEMP, stop, trim.TARGET - BELOW)
+def search_deck(env, stop):
+    """Whole rail at 1.2 V and 27 C from an unprogrammed store, so at code 16."""
+    fields = common_fields(env, TRIM_TEMP, stop, trim.TARGET - BELOW, None)
     fields |= {"supply": level_pwl([(0, 0), (POWER_UP, TRIM_SUPPLY)]),
-               "clock_high": TRIM_SUPPLY, "clock_step": "dc 0",
-               "enable": level_pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, TRIM_SUPPLY)])}
-    for bit, level in zip(range(4, -1, -1), trim.code_bits(code)):
-        fields[f"trim{bit}"] = level_pwl([(0, level * TRIM_SUPPLY), (1, level * TRIM_SUPPLY)])
+               "clock_high": TRIM_SUPPLY, "clock_step": "dc 0"}
     return write_deck(env["DIR"], "search", fields)
 
 
 def crossing_deck(env, name, temperature, code, initial):
-    """Whole rail at the code, supply stepped from low to high after settling."""
+    """Whole rail with code in the store, supply stepped from low to high after settling."""
     stop = SETTLED + RAMP + HOLD
     supply = [(0, 0), (POWER_UP, LOW_SUPPLY), (SETTLED, LOW_SUPPLY),
               (SETTLED + RAMP, HIGH_SUPPLY)]
     # the clock's high level steps at the first clock period past the supply ramp
     periods = int((SETTLED + RAMP - CLOCK_DELAY) / PERIOD) + 1
-    fields = common_fields(env, temperature, stop, initial)
+    fields = common_fields(env, temperature, stop, initial, code)
     fields |= {"supply": level_pwl(supply), "clock_high": LOW_SUPPLY,
                "clock_step": (f"pulse(0 {HIGH_SUPPLY - LOW_SUPPLY:.6g} "
-                              f"{CLOCK_DELAY + periods * PERIOD:.6e} 1n 1n 19n 40n)"),
-               "enable": level_pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, LOW_SUPPLY)] + supply[2:])}
-    for bit, level in zip(range(4, -1, -1), trim.code_bits(code)):
-        fields[f"trim{bit}"] = level_pwl([(when, level * volts) for when, volts in supply])
+                              f"{CLOCK_DELAY + periods * PERIOD:.6e} 1n 1n 19n 40n)")}
     return write_deck(env["DIR"], name, fields), stop
 
 
 def step_length(old, new):
-    """Length of a search step from code old to code new."""
+    """Length of a search step from the code change, old to new."""
     return STEP + abs(new - old) * SLEW
 
 
 def search_length():
     """Settling plus the four search steps, which change the code by 8, 4, 2 and 1."""
-    return SETTLED + 4 * STEP + 15 * SLEW
+    return SETTLED + 4 * (LOAD + STEP) + 15 * SLEW
+
+
+def next_fall(now):
+    """First falling clock edge at least one edge past now."""
+    periods = max(0, math.ceil((now + EDGE - CLOCK_FALL) / PERIOD))
+    return CLOCK_FALL + periods * PERIOD
 
 
 # ---------------------------------------------------------------- simulation
@@ -218,13 +248,24 @@ class Rail:
         """Change of the mean over the last DRIFT_SHIFT; a check of settling."""
         return 1e3 * (self.mean(stop) - self.mean(stop - DRIFT_SHIFT))
 
-    def set_code(self, old, new):
-        """Move each changed trim source to its new level in 1 ns from now."""
-        for bit, before, after in zip(range(4, -1, -1), trim.code_bits(old), trim.code_bits(new)):
-            if before != after:
-                self.session.command(
-                    f"alter @vtrim{bit}[pwl] = [ 0 {before * TRIM_SUPPLY} {self.now:.9e} "
-                    f"{before * TRIM_SUPPLY} {self.now + EDGE:.9e} {after * TRIM_SUPPLY} ]")
+    def pins(self):
+        """Code on the trim pins at the last time point."""
+        levels = [self.session.vector(pin)[-1] for pin in PINS]
+        return trim.pin_code(levels, self.session.vector("supply")[-1])
+
+    def expect_code(self, code):
+        found = self.pins()
+        if found != code:
+            raise BenchError(f"the trim pins read code {found} at {self.now * 1e6:.3f} us, "
+                             f"not code {code}")
+
+    def load_code(self, code):
+        """Shift code into rail_ctrl from the next falling clock edge; returns when it lands."""
+        load, data, taken = trim.serial_load(code, next_fall(self.now), PERIOD, EDGE)
+        for source, points in (("vload_level", load), ("vdata_level", data)):
+            levels = " ".join(f"{when:.9e} {volts:g}" for when, volts in points)
+            self.session.command(f"alter @{source}[pwl] = [ {levels} ]")
+        return taken + EDGE
 
     def close(self):
         """Keep the waveform beside the deck, and free the circuit."""
@@ -233,14 +274,16 @@ class Rail:
         self.session.command("remcirc")
 
 
-def run_search(session, env):
-    """Settle at code 16, then search; returns the untrimmed mean, the code and the steps."""
+def run_search(env):
+    """Settle at code 16, then search; returns the code and the steps' codes and means."""
+    session = open_session(env["DIR"], "search")
     # each step runs to the first time point past its end, so the run needs slack
     stop = search_length() + 0.1e-6
-    rail = Rail(session, search_deck(env, 16, stop))
+    rail = Rail(session, search_deck(env, stop))
     state = {"code": 16, "mean": None}
     start = cpu_seconds()
     rail.advance(SETTLED)
+    rail.expect_code(16)
     state["mean"] = rail.mean(rail.now)
     state["cpu"] = cpu_seconds()
     log(f"search: code 16 settled at {rail.now * 1e6:.3f} us, mean {state['mean']:.5f} V, "
@@ -249,38 +292,80 @@ def run_search(session, env):
     def measure(code):
         # the first trial is code 16, already settled: its mean is the one just taken
         if code != state["code"]:
-            rail.set_code(state["code"], code)
-            length = step_length(state["code"], code)
+            taken = rail.load_code(code)
+            rail.advance(taken + step_length(state["code"], code))
+            rail.expect_code(code)
             state["code"] = code
-            rail.advance(rail.now + length)
             state["mean"] = rail.mean(rail.now)
             now = cpu_seconds()
             used, state["cpu"] = now - state["cpu"], now
-            log(f"search: code {code:2d} to {rail.now * 1e6:.3f} us, mean {state['mean']:.5f} V, "
-                f"drift {rail.drift_mv(rail.now):+.2f} mV, {used:.0f} s of CPU")
+            log(f"search: code {code:2d} loaded at {taken * 1e6:.3f} us, to {rail.now * 1e6:.3f} us, "
+                f"mean {state['mean']:.5f} V, drift {rail.drift_mv(rail.now):+.2f} mV, "
+                f"{used:.0f} s of CPU")
         return state["mean"]
 
     code, steps = trim.search(measure)
     rail.close()
-    return steps[0][1], code, steps
+    session.close()
+    return code, steps
 
 
-def run_crossing(session, env, name, temperature, code, initial):
+def run_crossing(env, name, temperature, code, initial):
     """Low and high supply means at one temperature; returns them by crossing name."""
+    session = open_session(env["DIR"], f"crossing_{name}")
     deck, stop = crossing_deck(env, f"crossing_{name}", temperature, code, initial)
     rail = Rail(session, deck)
     start = cpu_seconds()
     rail.advance(SETTLED)
+    rail.expect_code(code)
     low, low_drift = rail.mean(SETTLED), rail.drift_mv(SETTLED)
     low_cpu = cpu_seconds() - start
     # the last time point can fall a rounding short of stop
     end = rail.finish(stop)
+    rail.expect_code(code)
     high, high_drift = rail.mean(end), rail.drift_mv(end)
     rail.close()
+    session.close()
     log(f"crossing {name}: {temperature} C, mean {low:.5f} V at {LOW_SUPPLY} V "
         f"(drift {low_drift:+.2f} mV, {low_cpu:.0f} s of CPU), {high:.5f} V at {HIGH_SUPPLY} V "
         f"(drift {high_drift:+.2f} mV, {cpu_seconds() - start - low_cpu:.0f} s of CPU)")
     return {f"1v14_{name}": low, f"1v32_{name}": high}
+
+
+# ---------------------------------------------------------------- own process
+# The Icarus image in d_cosim cannot be started twice in one process, so each
+# transient runs in a forked child with its own libngspice.
+def _child(sender, work, arguments):
+    try:
+        outcome = ("result", work(*arguments))
+    except (BenchError, MeasureError, SimulationError, OSError) as problem:
+        outcome = ("error", f"{work.__name__}: {problem}")
+    sender.send(outcome)
+    sender.close()
+
+
+def in_child(work, *arguments):
+    """work(*arguments) in a forked process; a crash or an error there fails here."""
+    context = multiprocessing.get_context("fork")
+    receiver, sender = context.Pipe(duplex=False)
+    process = context.Process(target=_child, args=(sender, work, arguments))
+    process.start()
+    sender.close()
+    try:
+        kind, value = receiver.recv()
+    except EOFError:
+        kind, value = "error", f"{work.__name__} ended with no result"
+    process.join()
+    if kind == "error":
+        raise SimulationError(f"{value} (exit code {process.exitcode})")
+    if process.exitcode != 0:
+        raise SimulationError(f"{work.__name__} ended with exit code {process.exitcode}")
+    return value
+
+
+def cpu_with_children():
+    own = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    return own + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 # ---------------------------------------------------------------- main
@@ -289,25 +374,21 @@ def main():
     log(f"trim: corner {env['CORNER']} ({env['VDD']} V, {env['TEMP']} C), "
         f"sample {env['SEED'] or 'none'}; search at {TRIM_SUPPLY} V and {TRIM_TEMP} C")
     log(f"trim: header {header_options(env['HEADER'])}")
-    start = cpu_seconds()
-    session = open_session(env["DIR"])
-    try:
-        untrimmed, code, steps = run_search(session, env)
-        # start each crossing run below the mean that the search measured at the code found
-        initial = dict(steps).get(code, trim.TARGET) - BELOW
-        means = {}
-        for name, temperature in EXTREMES:
-            means |= run_crossing(session, env, name, temperature, code, initial)
-    finally:
-        session.close()
+    start = cpu_with_children()
+    code, steps = in_child(run_search, env)
+    # start each crossing run below the mean that the search measured at the code found
+    initial = dict(steps).get(code, trim.TARGET) - BELOW
+    means = {}
+    for name, temperature in EXTREMES:
+        means |= in_child(run_crossing, env, name, temperature, code, initial)
     errors = trim.crossing_errors(means)
     _, error = trim.worst(errors)
     figure("code", code)
-    figure("untrimmed_mv", trim.untrimmed_mv(untrimmed))
+    figure("untrimmed_mv", trim.untrimmed_mv(steps[0][1]))
     for name, value in errors.items():
         figure(name, value)
     figure("error_mv", error)
-    log(f"trim: case took {cpu_seconds() - start:.0f} s of CPU")
+    log(f"trim: case took {cpu_with_children() - start:.0f} s of CPU")
 
 
 if __name__ == "__main__":

@@ -12,14 +12,25 @@ mismatch sample. It is the command bench trim of
 ``signoff/bugle_rail.toml`` and gives the figures of the rows trim_accuracy,
 trim_accuracy_mismatch and untrimmed_spread. ``make trim`` runs it at tt.
 
-One case is three transients. The search runs at 27 C and 1.2 V from charged
-filter capacitors in one ngspice session, which pauses at the end of each
-step, changes the code and resumes. It measures code 16 and then sets each
-bit from the top, keeping a bit while the step's mean stays at or below
-2.405 V, so five measurements give the code. Then one run at -40 C and one
-at 85 C hold that code with the supply at 1.14 V and step it to 1.32 V inside
-the run. The simulator options come from the configuration's header, and the
-decks carry none of their own.
+One case is three transients, each in its own process, because the Icarus
+image that d_cosim loads cannot be started twice in one process. rail_ctrl
+runs in every transient, in d_cosim, with the bridges of the whole-rail
+benches (``benches/control.inc``).
+
+The search runs at 27 C and 1.2 V from charged filter capacitors in one
+ngspice session, which pauses at the end of each step and resumes. The part
+starts unprogrammed (nv_valid low), so rail_ctrl takes code 16 at reset.
+The search measures code 16 and then sets each bit from the top, keeping a
+bit while the step's mean stays at or below 2.405 V, so five measurements
+give the code. Each new code is shifted in on trim_load and trim_data, MSB
+first, from the next falling clock edge; rail_ctrl applies it on the rising
+edge after trim_load falls, 5.5 clock periods after the first bit. The bench
+reads the five trim pins after every step and fails if they do not hold the
+code that it loaded. Then one run at -40 C and one at 85 C hold the code
+found in the store with nv_valid high, so rail_ctrl reloads it at reset as a
+trimmed part does at power-up, with the supply at 1.14 V and stepped to
+1.32 V inside the run. The simulator options come from the configuration's
+header, and the decks carry none of their own.
 
 The table below gives the bench's timing. Each mean is taken over a window of
 20 half periods, which holds whole fire patterns at one fire every 4 or 5
@@ -28,12 +39,16 @@ halves.
 ========================================  ==========================
 Interval                                  Length
 ========================================  ==========================
-First settling, each run                  1.1 us
-Search step of n codes                    0.6 us + n x 50 ns
+Supply ramp from 0, each run              0.1 us
+rail_ctrl's reset, reload and enable      en at about 0.17 us
+First settling, each run                  1.8 us from the start
+Serial load, decision to new code         at most 7 clock periods
+Search step of n codes, from new code     0.6 us + n x 50 ns
 Supply step, crossing runs                0.1 us
 High supply, from the end of the step     1.0 us
 Window of each mean                       0.4 us (20 halves)
 Drift: window against one 0.1 us earlier  logged for every mean
+Largest time step                         250 ps
 ========================================  ==========================
 
 The bench prints the code found, untrimmed_mv (the signed error of code 16

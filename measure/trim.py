@@ -37,6 +37,48 @@ def code_bits(code, bits=5):
     return [(code >> bit) & 1 for bit in reversed(range(bits))]
 
 
+def serial_load(code, start, period, edge, high=1.0, bits=5):
+    """Levels of trim_load and trim_data that shift code in, most significant bit first.
+
+    start is a falling clock edge past time 0. Each bit is held from one falling edge to
+    the next, so the rising edge between them samples it; trim_load falls after the last
+    bit, and the register takes the code at the rising edge that follows. Returns the load
+    and data levels as (time, volts) lists from time 0, and the time of that edge.
+    """
+    levels = code_bits(code, bits)
+    if not start > 0 or not period > edge > 0:
+        raise MeasureError(f"serial load at {start} s with period {period} s and edge {edge} s")
+    end = start + bits * period
+    load = [(0.0, 0.0), (start, 0.0), (start + edge, high), (end, high), (end + edge, 0.0)]
+    data = [(0.0, 0.0)]
+    level = 0.0
+    for index, bit in enumerate(levels):
+        when = start + index * period
+        data += [(when, level), (when + edge, bit * high)]
+        level = bit * high
+    data += [(end, level), (end + edge, 0.0)]
+    return load, data, end + period / 2
+
+
+def pin_code(levels, supply, bits=5):
+    """Code on the trim pins, most significant first, read against half the supply.
+
+    A pin between a fifth and four fifths of the supply has no defined level, and fails.
+    """
+    if len(levels) != bits:
+        raise MeasureError(f"{len(levels)} trim pins read, {bits} expected")
+    supply = _volts(supply, "supply")
+    if supply <= 0:
+        raise MeasureError(f"supply {supply} V is not positive")
+    code = 0
+    for index, level in enumerate(levels):
+        share = _volts(level, f"trim pin {bits - 1 - index}") / supply
+        if 0.2 < share < 0.8:
+            raise MeasureError(f"trim pin {bits - 1 - index} at {share:.2f} of the supply")
+        code = (code << 1) | (share >= 0.8)
+    return code
+
+
 def search(measure, bits=5, threshold=THRESHOLD):
     """Set each bit from the top; keep it while the measured rail stays at or below threshold.
 

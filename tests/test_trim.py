@@ -10,8 +10,8 @@ import pytest
 
 from measure.rail import MeasureError
 from measure.raw import read_raw
-from measure.trim import (CROSSINGS, code_bits, crossing_errors, search, settled_mean,
-                          untrimmed_mv, worst)
+from measure.trim import (CROSSINGS, code_bits, crossing_errors, pin_code, search, serial_load,
+                          settled_mean, untrimmed_mv, worst)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -151,18 +151,35 @@ def bench_environment(folder):
     return {"DIR": str(folder), "HEADER": "header.spice", "NETLIST": "cells.spice"}
 
 
-def test_search_deck_sets_code_16(bench, tmp_path):
-    with open(bench.search_deck(bench_environment(tmp_path), 16, 7.6e-6)) as stream:
+@pytest.fixture
+def image(bench, tmp_path, monkeypatch):
+    """A stand-in logic image, so that the decks can be written without make cosim."""
+    path = tmp_path / "image" / "rail_ctrl.vvp"
+    path.parent.mkdir()
+    path.write_text("#! vvp image\n")
+    monkeypatch.setattr(bench, "IMAGE", str(path))
+    monkeypatch.setattr(bench, "ROOT", str(tmp_path))
+    control = tmp_path / "control.inc"
+    control.write_text('.model logic d_cosim simulation = "ivlng"\n'
+                       '+ sim_args = ["$ROOT/image/rail_ctrl.vvp"]\n')
+    monkeypatch.setattr(bench, "CONTROL", str(control))
+    return path
+
+
+def test_search_deck_starts_unprogrammed(bench, image, tmp_path):
+    with open(bench.search_deck(bench_environment(tmp_path), 7.6e-6)) as stream:
         deck = stream.read()
     assert "$" not in deck
-    assert "vtrim4      trim4_in  0          pwl(0.000000e+00 1.2 " in deck
-    for bit in range(4):
-        assert f"vtrim{bit}      trim{bit}_in  0          pwl(0.000000e+00 0 " in deck
+    assert "vvalid      valid_level  0       0" in deck
+    assert "vload_level load_level   0       pwl(0 0 1 0)" in deck
     assert ".temp 27" in deck
     assert "vsupply     supply    0          pwl(0.000000e+00 0 1.000000e-07 1.2)" in deck
+    with open(tmp_path / "control.inc") as stream:
+        assert 'sim_args = ["./rail_ctrl.vvp"]' in stream.read()
+    assert (tmp_path / "rail_ctrl.vvp").read_text() == image.read_text()
 
 
-def test_crossing_deck_steps_supply_and_levels(bench, tmp_path, monkeypatch):
+def test_crossing_deck_stores_the_code_and_steps_supply(bench, image, tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "SETTLED", 0.8e-6)
     monkeypatch.setattr(bench, "HOLD", 1.0e-6)
     path, stop = bench.crossing_deck(bench_environment(tmp_path), "crossing_m40", -40, 19, 2.35)
@@ -172,17 +189,134 @@ def test_crossing_deck_steps_supply_and_levels(bench, tmp_path, monkeypatch):
     assert "$" not in deck
     assert ".temp -40" in deck
     assert "pwl(0.000000e+00 0 1.000000e-07 1.14 8.000000e-07 1.14 9.000000e-07 1.32)" in deck
-    assert "vtrim3      trim3_in  0          pwl(0.000000e+00 0 1.000000e-07 0 " in deck
-    assert "vtrim0      trim0_in  0          pwl(0.000000e+00 0 1.000000e-07 1.14 " in deck
+    stored = [line.split()[-1] for line in deck.splitlines() if line.startswith("vstore")]
+    assert stored == ["1", "0", "0", "1", "1"]
+    assert "vvalid      valid_level  0       1" in deck
     assert "pulse(0 0.18 9.300000e-07 1n 1n 19n 40n)" in deck
 
 
-def test_decks_take_the_header_options_alone(bench, tmp_path):
-    with open(bench.search_deck(bench_environment(tmp_path), 16, 4e-6)) as stream:
+def test_deck_without_logic_image_fails(bench, image, tmp_path):
+    image.unlink()
+    with pytest.raises(bench.BenchError):
+        bench.search_deck(bench_environment(tmp_path), 7.6e-6)
+
+
+def test_control_without_image_path_fails(bench, image, tmp_path, monkeypatch):
+    control = tmp_path / "other.inc"
+    control.write_text('.model logic d_cosim simulation = "ivlng" sim_args = ["logic.vvp"]\n')
+    monkeypatch.setattr(bench, "CONTROL", str(control))
+    with pytest.raises(bench.BenchError):
+        bench.search_deck(bench_environment(tmp_path), 7.6e-6)
+
+
+def test_decks_take_the_header_options_alone(bench, image, tmp_path):
+    with open(bench.search_deck(bench_environment(tmp_path), 4e-6)) as stream:
         deck = stream.read().lower()
     options = [line for line in deck.splitlines() if line.startswith(".option")]
     assert options == []
     assert '.include "header.spice"' in deck
+
+
+# ---------------------------------------------------------------- serial load
+def level_at(points, when):
+    times, levels = zip(*points)
+    assert list(times) == sorted(times) and len(set(times)) == len(times)
+    return numpy.interp(when, times, levels)
+
+
+def sampled_code(load, data, start, period, edges=12):
+    """The register's code as rail_ctrl forms it: shift while load is high, take it as load falls."""
+    shift, loading, code = 0, False, None
+    for index in range(edges):
+        rising = start + (index + 0.5) * period
+        if loading and level_at(load, rising) < 0.5:
+            code = shift
+        loading = level_at(load, rising) > 0.5
+        if loading:
+            shift = ((shift << 1) | int(level_at(data, rising) > 0.5)) & 31
+    return code
+
+
+@pytest.mark.parametrize("code", [0, 1, 16, 24, 17, 31, 10])
+def test_serial_load_lands_each_code(code):
+    load, data, taken = serial_load(code, 30e-9, 40e-9, 1e-9)
+    assert sampled_code(load, data, 30e-9, 40e-9) == code
+    assert taken == pytest.approx(30e-9 + 5.5 * 40e-9)
+
+
+def test_serial_load_sends_the_top_bit_first():
+    load, data, _ = serial_load(16, 1.03e-6, 40e-9, 1e-9)
+    assert level_at(data, 1.05e-6) == 1.0
+    assert [level_at(data, 1.05e-6 + bit * 40e-9) for bit in range(1, 5)] == [0.0] * 4
+    assert level_at(load, 1.02e-6) == 0.0 and level_at(load, 1.25e-6) == 0.0
+
+
+def test_serial_load_follows_the_period():
+    _, data, taken = serial_load(8, 30e-9, 80e-9, 1e-9)
+    assert level_at(data, 30e-9 + 1.5 * 80e-9) == 1.0
+    assert level_at(data, 30e-9 + 0.5 * 80e-9) == 0.0
+    assert taken == pytest.approx(30e-9 + 5.5 * 80e-9)
+
+
+@pytest.mark.parametrize("code, start, period", [(32, 30e-9, 40e-9), (-1, 30e-9, 40e-9),
+                                                 (5, 0.0, 40e-9), (5, 30e-9, 0.5e-9)])
+def test_serial_load_out_of_range_fails(code, start, period):
+    with pytest.raises(MeasureError):
+        serial_load(code, start, period, 1e-9)
+
+
+# ---------------------------------------------------------------- trim pins
+def test_pin_code_reads_the_top_pin_first():
+    assert pin_code([1.2, 0.0, 0.0, 0.0, 0.01], 1.2) == 16
+    assert pin_code([0.0, 0.0, 0.0, 0.01, 1.19], 1.2) == 1
+    assert pin_code([1.14, 1.14, 0, 0, 1.1], 1.14) == 25
+
+
+def test_pin_code_scales_with_the_supply():
+    assert pin_code([1.0, 1.0, 0, 0, 0], 1.2) == 24
+    assert pin_code([1.0, 1.0, 0, 0, 0], 6.0) == 0
+
+
+@pytest.mark.parametrize("levels, supply", [([0.6, 0, 0, 0, 0], 1.2), ([0, 0, 0, 0], 1.2),
+                                            ([0, 0, 0, 0, math.nan], 1.2),
+                                            ([0, 0, 0, 0, 0], 0.0), ([0, 0, 0, 0, 0], "x")])
+def test_pin_code_undefined_fails(levels, supply):
+    with pytest.raises(MeasureError):
+        pin_code(levels, supply)
+
+
+# ---------------------------------------------------------------- own process
+def passes(value):
+    return value * 2
+
+
+def raises(value):
+    raise MeasureError(f"garbled {value}")
+
+
+def aborts(value):
+    os._exit(3)
+
+
+def test_child_returns_its_result(bench):
+    assert bench.in_child(passes, 21) == 42
+
+
+def test_child_error_fails_here(bench):
+    with pytest.raises(bench.SimulationError, match="garbled 7"):
+        bench.in_child(raises, 7)
+
+
+def test_child_crash_fails_here(bench):
+    with pytest.raises(bench.SimulationError, match="no result"):
+        bench.in_child(aborts, 7)
+
+
+def test_next_fall_is_a_falling_edge_past_now(bench):
+    assert bench.next_fall(0.0) == pytest.approx(30e-9)
+    assert bench.next_fall(30e-9) == pytest.approx(70e-9)
+    assert bench.next_fall(1.8003e-6) == pytest.approx(1.83e-6)
+    assert bench.next_fall(1.83e-6 - 2e-9) == pytest.approx(1.83e-6)
 
 
 # ---------------------------------------------------------------- header
@@ -219,8 +353,16 @@ def test_step_grows_with_the_code_change(bench, monkeypatch):
 def test_search_fits_its_run(bench, offset):
     _, steps = search(rail(offset))
     codes = [code for code, _ in steps]
-    used = bench.SETTLED + sum(bench.step_length(old, new) for old, new in zip(codes, codes[1:]))
+    used = bench.SETTLED + sum(bench.LOAD + bench.step_length(old, new)
+                               for old, new in zip(codes, codes[1:]))
     assert used == pytest.approx(bench.search_length())
+
+
+def test_load_waits_for_the_latest_code(bench):
+    now = bench.CLOCK_FALL + 3 * bench.PERIOD - bench.EDGE + 1e-12
+    latest = bench.next_fall(now) - now + 5.5 * bench.PERIOD + bench.EDGE
+    assert latest > 6.5 * bench.PERIOD
+    assert bench.LOAD >= latest
 
 
 def test_window_spans_whole_fire_patterns(bench):

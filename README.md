@@ -67,7 +67,8 @@ MIM bcs). They come from the sign-off run of CI on a clean clone of commit
 daee6d1 on 2026-12-25 (`signoff run signoff/bugle_rail.toml`, verdict
 SIGNOFF PASS, 26 of 26 rows and 4 of 4 faults), unless a table names another
 run. The rail, startup and idle benches run rail_ctrl in ngspice's d_cosim,
-which reloads code 16 from the store and drives en and the code. The rail
+which reloads code 16 from the store and drives en and the code; the trim
+bench runs it too and shifts each code of its search in serially. The rail
 bench runs 6.3 us with en_in rising at 0.3 us and 50 uA of load, counts
 settling from en_in, and measures over a window that runs back from its end
 until it holds 30 fired halves. The table below gives its figures.
@@ -132,9 +133,10 @@ for 0.3 us and measures the output 0.3 to 0.7 us after it returns.
 | model | model_agreement (2% settling, model against transistors) | 0.6 us | 0.111 us | 0.130 us | 0.073 us | met |
 
 The trim bench runs the production trim on the whole rail: the search at
-27 C and 1.2 V from charged capacitors with the code stepped inside one run,
-then one run at -40 C and one at 85 C with the supply stepped from 1.14 to
-1.32 V inside each. The table below gives its cases from the same sign-off
+27 C and 1.2 V from charged capacitors, each code shifted into rail_ctrl
+inside one run, then one run at -40 C and one at 85 C with the code found
+reloaded from the store and the supply stepped from 1.14 to 1.32 V inside
+each. The table below gives its cases from the same sign-off
 run; error_mv is the worst of the four crossings.
 
 | Case | Code | Untrimmed | 1.14 V, -40 C | 1.32 V, -40 C | 1.14 V, 85 C | 1.32 V, 85 C | error_mv (limit 25 mV) |
@@ -251,7 +253,7 @@ model_startup` run the model's long records outside CI (`doc/model.rst`).
 Icarus Verilog around the model, `make flow` takes rail_ctrl through the kit's
 stock OpenROAD flow at the slow and fast libraries (`doc/logic.rst`), and
 `make cosim` compiles rail_ctrl for ngspice's d_cosim, in which the rail,
-startup and idle benches run it. `make supply_sweep` runs the rail bench at
+startup, idle and trim benches run it. `make supply_sweep` runs the rail bench at
 four supplies at tt and records its figures in
 `doc/records/supply_sweep.csv`, and `make datasheet` builds
 `doc/datasheet.md` and its curves from the last sign-off run in
@@ -282,8 +284,7 @@ are missed. `signoff/pump_core.toml` ends SIGNOFF OPEN on one tool row:
 signoff's own LVS check cannot read an isolation box, so the own netgen row
 stands in its place. The pending list `signoff/pending`, which CI prints,
 also holds the parts not built and the misses of the project's own runs
-outside CI, each with its reason: the trim bench still drives the code from
-its own sources rather than through rail_ctrl's serial load, the model's
+outside CI, each with its reason: the model's
 start-up from a ramped supply is 0.5 us faster than the transistors'
 (`doc/failures/model_ramped_startup.rst`), the clock driver misses its own
 block-bench rows at the fast corners and the crossings
