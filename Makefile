@@ -29,7 +29,7 @@ export KLAYOUT_PATH
 sim: cosim
 	signoff sim $(CONFIG) rail --corner $(corner) $(mismatch) --out $(OUT)/sim_$(CORNER)
 
-trim:
+trim: cosim
 	signoff sim $(CONFIG) trim --corner tt $(mismatch) --out $(OUT)/trim
 
 # ---------------------------------------------------------------- checks
