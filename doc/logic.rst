@@ -150,17 +150,25 @@ maximum and minimum RC of a timing sign-off.
 6 Co-simulation with the rail
 =============================
 
-The rail, startup and idle benches run rail_ctrl in the transient:
+The rail, startup, idle and trim benches run rail_ctrl in the transient:
 ``benches/control.inc`` holds it, ``make cosim`` compiles it with Icarus,
 and ngspice's d_cosim runs it. clk and pump_req reach the logic through ADC
 bridges at half the supply. pump_en and trim[4:0] leave it through DAC
 bridges with 1 ns edges, scaled to the supply's ramp, and then through the
-bench's 100 ohm. The store holds code 16, marked valid. In the rail bench
-reset is released at 0.15 us and en_in rises at 0.3 us, so pump_en reaches
-the pins at 0.413 us; settling is counted from en_in. The startup bench
-holds reset until its supply ramp ends at 1 us, with en_in high from the
-start. The trim bench still drives the code and en from its own sources,
-because its search alters them inside one ngspice session.
+bench's 100 ohm. In the rail, startup and idle benches the serial load is
+idle and the store holds code 16, marked valid
+(``benches/control_fixed.inc``). In the rail bench reset is released at
+0.15 us and en_in rises at 0.3 us, so pump_en reaches the pins at 0.413 us;
+settling is counted from en_in. The startup bench holds reset until its
+supply ramp ends at 1 us, with en_in high from the start.
+
+The trim bench starts its search from an unprogrammed store, so rail_ctrl
+takes code 16, and shifts each further code in on trim_load and trim_data
+from a falling clock edge; the code reaches the pins 5.5 periods after the
+first bit, and the bench fails if the pins then hold another code. Its
+crossing runs put the code found in the store, marked valid, and rail_ctrl
+reloads it at reset. Icarus cannot be started twice in one process, so each
+of its transients runs in a process of its own (``doc/trim.rst``).
 
 The table below sets the first run of the rail bench under rail_ctrl
 (``signoff sim`` at tt, 2026-12-25, before the clock driver's quiescent fix,

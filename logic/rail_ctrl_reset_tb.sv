@@ -6,53 +6,20 @@
 
 module rail_ctrl_reset_tb;
 
-  localparam real PERIOD = 40.0;
   localparam int  SEED   = 25;
 
-  logic       clk = 1'b0;
   logic       rst_n;
   logic       en_in;
   logic       trim_load;
   logic       trim_data;
   logic [4:0] nv_code;
   logic       nv_valid;
-  logic       pump_req;
-  logic [4:0] trim;
-  logic       pump_en;
-  logic       ready;
-  real        vdd = 1.2;
-  real        vrail;
-  real        vpump;
+
+  `include "rail_ctrl_harness.svh"
 
   int         unknowns = 0;
   int         points   = 0;
   int         seed     = SEED;
-
-  always #(PERIOD / 2) clk = ~clk;
-
-  rail_ctrl dut (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .en_in     (en_in),
-    .trim_load (trim_load),
-    .trim_data (trim_data),
-    .nv_code   (nv_code),
-    .nv_valid  (nv_valid),
-    .pump_req  (pump_req),
-    .trim      (trim),
-    .pump_en   (pump_en),
-    .ready     (ready)
-  );
-
-  bugle_rail_model model (
-    .vdd      (vdd),
-    .clk      (clk),
-    .en       (pump_en),
-    .trim     (trim),
-    .vrail    (vrail),
-    .vpump    (vpump),
-    .pump_req (pump_req)
-  );
 
   // ---------------------------------------------------------------- checks
   // Reduce with xor: Icarus 13 gives $isunknown of a concatenation as 1.

@@ -6,23 +6,16 @@
 
 module rail_ctrl_tb;
 
-  localparam real PERIOD      = 40.0;
   localparam int  WAIT_CYCLES = 1000;
 
-  logic       clk       = 1'b0;
   logic       rst_n;
   logic       en_in     = 1'b0;
   logic       trim_load = 1'b0;
   logic       trim_data = 1'b0;
   logic [4:0] nv_code   = 5'd0;
   logic       nv_valid  = 1'b0;
-  logic       pump_req;
-  logic [4:0] trim;
-  logic       pump_en;
-  logic       ready;
-  real        vdd       = 1.2;
-  real        vrail;
-  real        vpump;
+
+  `include "rail_ctrl_harness.svh"
 
   int         failures  = 0;
   int         checks    = 0;
@@ -30,32 +23,7 @@ module rail_ctrl_tb;
   int         cycle     = 0;
   int         request_low_at = -1;
 
-  always #(PERIOD / 2) clk = ~clk;
   always @(posedge clk) cycle <= cycle + 1;
-
-  rail_ctrl dut (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .en_in     (en_in),
-    .trim_load (trim_load),
-    .trim_data (trim_data),
-    .nv_code   (nv_code),
-    .nv_valid  (nv_valid),
-    .pump_req  (pump_req),
-    .trim      (trim),
-    .pump_en   (pump_en),
-    .ready     (ready)
-  );
-
-  bugle_rail_model model (
-    .vdd      (vdd),
-    .clk      (clk),
-    .en       (pump_en),
-    .trim     (trim),
-    .vrail    (vrail),
-    .vpump    (vpump),
-    .pump_req (pump_req)
-  );
 
   // ---------------------------------------------------------------- checks
   task automatic check(input logic condition, input string what);

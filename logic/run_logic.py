@@ -39,7 +39,7 @@ def run(command, log):
 
 def bench(top, source, model, out):
     image = os.path.join(out, f"{top}.vvp")
-    run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", image, DESIGN, source, model],
+    run(["iverilog", "-g2012", "-Wall", "-I", "logic", "-s", top, "-o", image, DESIGN, source, model],
         os.path.join(out, f"{top}_compile.log"))
     return run(["vvp", "-n", image], os.path.join(out, f"{top}.log"))
 

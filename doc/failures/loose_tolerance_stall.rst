@@ -47,3 +47,18 @@ of sample 2 at tt stopped at 2.33 us on the CI machine; a change of the
 arithmetic's path alone moves the transient (bench cost record, section 7).
 Every whole-rail bench now runs at reltol 1e-4.
 
+
+5 Attempt: defined p-wells
+==========================
+
+A p-well that floats between the edges of its well switches leaves the
+isolation-box diode's node to femtoampere currents, which would explain the
+stall. A copy of the schematic pump core with 1 MOhm from each p-well to the
+lower channel terminal of its switch (pw1 to vdd, pw2 to n1, pw3 and pw4 to
+n2; ideal resistors, as an experiment outside the product) was run in the
+rail bench at fast_hot and slow_cold with the bench's own options, reltol
+1e-4 and trtol 1 (``signoff sim``, 2026-12-25). Both runs stopped with
+timestep too small at node en, at 0.089 us (fast_hot) and 0.162 us
+(slow_cold), inside the supply ramp, where the same bench without the
+resistors runs through. The resistors were not kept, and no cure in the
+circuit has been found.
