@@ -23,14 +23,23 @@ from model import fit
 from model.fit import FitError
 
 DECKS   = os.path.join(ROOT, "benches", "model")
-SOURCES = [os.path.join(ROOT, "model", "bugle_rail_model.sv"),
-           os.path.join(ROOT, "model", "rail_tb.sv")]
+MODEL   = os.path.join(ROOT, "model", "bugle_rail_model.sv")
+BENCHES = {"rail_tb":    [os.path.join(ROOT, "model", "rail_tb.sv")],
+           "startup_tb": [os.path.join(ROOT, "model", "startup_tb.sv"),
+                          os.path.join(ROOT, "logic", "rail_ctrl.sv")]}
 
 # ---------------------------------------------------------------- rail conditions
 PERIOD          = 40e-9
 ENABLE          = 0.3e-6
 MODEL_STOP      = 6.3e-6
 REFERENCE       = 0.8
+
+# ---------------------------------------------------------------- startup conditions
+# The startup bench's: supply ramp, then rail_ctrl enables the pump once
+# the power-on reset lets go at the ramp's end. Settling from the ramp's end.
+STARTUP_RAMP    = 1.0e-6
+STARTUP_STOP    = 7.0e-6
+STARTUP_TAIL    = 1.0e-6
 
 # ---------------------------------------------------------------- pump deck
 # vpump held at each fraction of vdd in turn; the first hold also primes
@@ -260,17 +269,17 @@ def fit_blocks(env):
 
 
 # ---------------------------------------------------------------- model in Icarus
-def compile_model(folder):
-    program = os.path.join(folder, "rail_tb.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-o", program] + SOURCES,
-                            capture_output=True, text=True)
+def compile_model(folder, top="rail_tb"):
+    program = os.path.join(folder, f"{top}.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", program, MODEL]
+                            + BENCHES[top], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog: {result.stderr.strip()}")
     return program
 
 
 def run_model(program, folder, name, parameters, **settings):
-    """One Icarus run; returns time, vrail, vpump and pump_req samples."""
+    """One Icarus run; returns time, vrail, vpump and pump_req (pump_en) samples."""
     params = os.path.join(folder, f"{name}.params")
     out = os.path.join(folder, f"{name}.samples")
     fit.write_parameters(params, parameters)
@@ -284,6 +293,14 @@ def run_model(program, folder, name, parameters, **settings):
     if data.shape[0] < 100 or data.shape[1] != 4:
         raise BenchError(f"model run {name} wrote {data.shape[0]} samples")
     return data.T
+
+
+def model_startup(program, folder, name, parameters, vdd):
+    """Settling in us from the ramp's end, final level, and pump enable in us from it."""
+    time, vrail, _, enable = run_model(program, folder, name, parameters, vdd=vdd,
+                                       ramp=STARTUP_RAMP, stop=STARTUP_STOP)
+    settle, final = fit.settle_us(time, vrail, STARTUP_RAMP, STARTUP_TAIL)
+    return settle, final, 1e6 * (fit.first_high(time, enable) - STARTUP_RAMP)
 
 
 # ---------------------------------------------------------------- transistor settling
@@ -377,8 +394,13 @@ def main():
     time, vrail, _, _ = run_model(program, env["DIR"], "model", parameters, vdd=env["VDD"],
                                   enable=ENABLE, stop=MODEL_STOP, code=16)
     model_settle, model_final = fit.settle_us(time, vrail, ENABLE, 1e-6)
+    startup = compile_model(env["DIR"], "startup_tb")
+    startup_settle, _, startup_enable = model_startup(startup, env["DIR"], "model_startup",
+                                                      parameters, env["VDD"])
     model_cpu = cpu(resource.RUSAGE_CHILDREN) - start
     figure("model_vout_v", model_final)
+    figure("startup_enable_us", startup_enable, "model, pump_en from the ramp's end")
+    figure("startup_settle_us", startup_settle, "model, from the ramp's end")
     figure("model_cpu_s", model_cpu)
 
     start = cpu(resource.RUSAGE_SELF)

@@ -248,6 +248,19 @@ def fit_filter(figures):
 
 
 # ---------------------------------------------------------------- settling
+def first_high(time, flag):
+    """Time of the first sample at which a 0/1 flag is 1."""
+    flag = numpy.asarray(flag)
+    if len(time) != flag.size or flag.size == 0:
+        raise FitError("time and flag differ in length or are empty")
+    if not numpy.all((flag == 0) | (flag == 1)):
+        raise FitError("the flag holds values other than 0 and 1")
+    high = numpy.nonzero(flag == 1)[0]
+    if high.size == 0:
+        raise FitError("the flag never rises")
+    return float(time[high[0]])
+
+
 def settle_us(time, value, enable, tail):
     """2% settling from enable against the mean of the last tail seconds."""
     final = rail.mean(time, value, time[-1] - tail, time[-1])

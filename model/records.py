@@ -28,13 +28,11 @@ TRIM_WINDOW   = 1.0e-6
 LIMIT_MV      = 25.0
 
 # ---------------------------------------------------------------- start-up record
+# The startup bench's conditions, from model/bench.py.
 SUPPLIES      = (1.14, 1.17, 1.20, 1.23, 1.26, 1.29, 1.32)
-STARTUP_RAMP  = 1.0e-6
-STARTUP_STOP  = 7.0e-6
-STARTUP_TAIL  = 1.0e-6
 SETTLE_LIMIT  = 6.0
 
-WORKERS       = 3
+WORKERS       = 2
 
 
 class RecordError(RuntimeError):
@@ -159,22 +157,20 @@ def startup_record(options):
     parameters = fit.read_parameters(options.nominal)
     folder = os.path.abspath(options.out)
     os.makedirs(folder, exist_ok=True)
-    program = bench.compile_model(folder)
+    program = bench.compile_model(folder, "startup_tb")
     failures = 0
-    print("supply_v  settle_us  vout_v")
+    print("supply_v  enable_us  settle_us  vout_v")
     for supply in SUPPLIES:
         name = f"startup_{supply:.2f}".replace(".", "v")
-        time, vrail, _, _ = bench.run_model(program, folder, name, parameters, vdd=supply,
-                                            ramp=STARTUP_RAMP, enable=0, stop=STARTUP_STOP)
         try:
-            settle, final = fit.settle_us(time, vrail, STARTUP_RAMP, STARTUP_TAIL)
-        except MeasureError as problem:
+            settle, final, enable = bench.model_startup(program, folder, name, parameters, supply)
+        except (MeasureError, FitError) as problem:
             print(f"{supply:.2f}  fails: {problem}")
             failures += 1
             continue
         verdict = "" if settle <= SETTLE_LIMIT else "  over 6 us"
         failures += bool(verdict)
-        print(f"{supply:.2f}  {settle:.3f}  {final:.4f}{verdict}")
+        print(f"{supply:.2f}  {enable:.3f}  {settle:.3f}  {final:.4f}{verdict}")
     print(f"failures = {failures}")
 
 

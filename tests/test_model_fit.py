@@ -250,3 +250,21 @@ def test_settle_us_fails_when_unsettled():
     value = 1e6 * time
     with pytest.raises(MeasureError):
         fit.settle_us(time, value, 0.3e-6, 0.4e-6)
+
+
+def test_first_high_takes_the_first_rise():
+    time = numpy.arange(10) * 1e-9
+    flag = numpy.array([0, 0, 0, 1, 1, 0, 1, 1, 1, 1])
+    assert fit.first_high(time, flag) == pytest.approx(3e-9)
+    assert fit.first_high(time, flag[::-1]) == pytest.approx(0.0)
+
+
+def test_first_high_fails_when_never_high():
+    with pytest.raises(FitError, match="never"):
+        fit.first_high(numpy.arange(4) * 1e-9, numpy.zeros(4))
+
+
+@pytest.mark.parametrize("flag", [[0, 0.5, 1], [0, numpy.nan, 1], [0, 1], []])
+def test_first_high_fails_on_garbled_flag(flag):
+    with pytest.raises(FitError):
+        fit.first_high(numpy.arange(3) * 1e-9, numpy.array(flag, dtype=float))

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from model import bench
+from model import bench, fit
 
 BASE = {"OFFSET": 0.0, "DIVIDER_RATIO": 1 / 3, "DIVIDER_STEP": 1.4e-3}
 
@@ -57,4 +57,43 @@ def test_garbled_parameter_file_fails(program, tmp_path):
     garbled.write_text("OFFSET one two\n")
     result = subprocess.run(["vvp", "-n", path, f"+params={garbled}", f"+out={tmp_path / 'x'}"],
                             capture_output=True, text=True)
+    assert "FATAL" in (result.stdout + result.stderr) or result.returncode != 0
+
+
+# ---------------------------------------------------------------- start-up under rail_ctrl
+@pytest.fixture(scope="module")
+def startup(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("startup")
+    return str(folder), bench.compile_model(str(folder), "startup_tb")
+
+
+@pytest.mark.parametrize("ramp, enable", [(1e-6, 0.171e-6), (0.5e-6, 0.1905e-6)])
+def test_startup_enables_on_the_fifth_rise_after_reset(startup, ramp, enable):
+    # reset lets go 0.5 ns after the ramp; two rises release rail_ctrl's
+    # reset, two pass en_in, one sets pump_en; first rise at 10.5 ns
+    folder, path = startup
+    time, vrail, _, pump_en = bench.run_model(path, folder, "ramp", BASE, ramp=ramp,
+                                              stop=ramp + 0.4e-6)
+    assert fit.first_high(time, pump_en) - ramp == pytest.approx(enable, abs=1.5e-9)
+    assert vrail[time < ramp + enable].max() < 1e-3
+    assert vrail[-1] > 0.05
+
+
+def test_startup_settles_from_the_ramp(startup, program):
+    # the pump starts only with pump_en, at full supply: an enable step
+    # at full supply settles in the same time less the enable delay
+    folder, path = startup
+    settle, final, enable = bench.model_startup(path, folder, "settle", BASE, 1.2)
+    assert final == pytest.approx(2.40, abs=0.02)
+    assert enable == pytest.approx(0.171, abs=0.002)
+    folder, path = program
+    time, vrail, _, _ = bench.run_model(path, folder, "step", BASE, enable=1.171e-6, stop=7e-6)
+    step, _ = fit.settle_us(time, vrail, 1.171e-6, 1e-6)
+    assert 1.5 < step < 3.0
+    assert settle - enable == pytest.approx(step, abs=0.02)
+
+
+def test_startup_without_output_fails(startup):
+    _, path = startup
+    result = subprocess.run(["vvp", "-n", path], capture_output=True, text=True)
     assert "FATAL" in (result.stdout + result.stderr) or result.returncode != 0
