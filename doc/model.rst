@@ -48,6 +48,10 @@ section 3. ``+params=FILE`` overrides any of them from a file of
 unreadable line stops the run. ``model/rail_tb.sv`` drives the model as the
 rail bench drives the transistors: supply ramp in 0.1 us, enable at 0.3 us,
 code 16, with plusargs for supply, ramp, enable, code and stop time.
+``model/startup_tb.sv`` drives it as the startup bench does, through
+rail_ctrl (``logic/rail_ctrl.sv``): supply ramp from 0 in 1 us, en_in tied
+high, the store at code 16 marked valid, and rst_n low until the ramp's
+end, so that rail_ctrl raises the model's en 0.171 us after the ramp.
 
 2 Fit
 =====
@@ -98,7 +102,11 @@ libngspice session that stops once the 2% settling time is
 known with 0.6 us to spare. Both settling times come from
 ``measure/rail.py``'s settle_time against the mean of the run's tail (1 us
 for the model, 0.4 us for the transistors), from enable. The figure
-settle_error_us is the row model_agreement, at most 0.6 us.
+settle_error_us is the row model_agreement, at most 0.6 us. The bench also
+runs the model under the startup bench's conditions for 7 us and prints
+the time from the ramp's end to pump_en (startup_enable_us) and the 2%
+settling time from the ramp's end against the mean of the last 1 us
+(startup_settle_us); no row judges them.
 
 The table below gives the fitted parameters from ``signoff sim
 signoff/bugle_rail.toml model --corner CORNER`` of 2026-12-25 (extracted
@@ -212,6 +220,36 @@ CPU, whole-rail transient       420 s        558 s        339 s
 
 model_agreement is met at all three corners in that run.
 
+3.2 With the start-up run
+-------------------------
+
+The table below gives the figures of ``signoff sim signoff/bugle_rail.toml
+model --corner CORNER`` of 2026-12-25 with the bench's start-up run
+(section 1), beside the startup bench's startup.settle_us from the sign-off
+run of section 3.1. Their fits agree with that run's to the printed digits.
+CPU is user seconds of the whole ``signoff sim`` run under
+``/usr/bin/time``, and of its parts as the bench prints them.
+
+=================================  ===========  ===========  ===========
+Figure                             tt           slow_cold    fast_hot
+=================================  ===========  ===========  ===========
+Model settling (settle_us)         2.093 us     2.699 us     1.636 us
+Transistor settling                2.204 us     2.829 us     1.711 us
+settle_error_us (limit 0.6 us)     0.111 us     0.130 us     0.075 us
+Model pump_en from the ramp's end  0.171 us     0.171 us     0.171 us
+Model start-up, from the ramp      2.254 us     2.879 us     1.795 us
+startup.settle_us, sign-off run    2.384 us     2.994 us     1.891 us
+Model less transistors             -0.130 us    -0.115 us    -0.096 us
+CPU, block decks                   186 s        182 s        184 s
+CPU, Icarus, both runs             0.5 s        0.5 s        0.5 s
+CPU, whole-rail transient          432 s        519 s        305 s
+CPU, whole run                     619 s        702 s        490 s
+=================================  ===========  ===========  ===========
+
+model_agreement is met at all three corners, and the model's start-up
+under the startup bench's conditions is within 0.13 us of the transistors'
+at each. The start-up run adds about 0.2 s of CPU.
+
 4 Records
 =========
 
@@ -269,34 +307,34 @@ and clock path, which it leaves at the nominal fit.
 4.2 Start-up across supply
 --------------------------
 
-``make model_startup`` runs the model with the tt fit and en high while the
-supply ramps from 0 in 1 us, as the startup bench does, at seven supplies
+``make model_startup`` runs the model with the tt fit under the startup
+bench's conditions (``model/startup_tb.sv``, section 1) at seven supplies
 from 1.14 to 1.32 V, and takes the 2% settling time from the end of the
-ramp against the mean of the last 1 us of a 7 us run.
+1 us ramp against the mean of the last 1 us of a 7 us run.
 
 The table below gives the record of ``make model_startup`` of 2026-12-25
-(2.1 s of CPU for all seven runs).
+(tt fit of ``signoff sim benches/model/blocks.toml model_blocks --corner
+tt`` of the same day; 2.2 s of CPU for all seven runs).
 
-==========  ==================  =================
-Supply      Settling from ramp  Output, last 1 us
-==========  ==================  =================
-1.14 V      1.860 us            2.4017 V
-1.17 V      1.718 us            2.3999 V
-1.20 V      1.602 us            2.4025 V
-1.23 V      1.499 us            2.4047 V
-1.26 V      1.407 us            2.4061 V
-1.29 V      1.317 us            2.4020 V
-1.32 V      1.251 us            2.4097 V
-==========  ==================  =================
+==========  ===================  ==================  =================
+Supply      pump_en, from ramp   Settling from ramp  Output, last 1 us
+==========  ===================  ==================  =================
+1.14 V      0.171 us             2.515 us            2.4011 V
+1.17 V      0.171 us             2.376 us            2.4019 V
+1.20 V      0.171 us             2.254 us            2.4018 V
+1.23 V      0.171 us             2.151 us            2.4043 V
+1.26 V      0.171 us             2.055 us            2.4043 V
+1.29 V      0.171 us             1.970 us            2.4043 V
+1.32 V      0.171 us             1.894 us            2.4047 V
+==========  ===================  ==================  =================
 
-Every supply settles within the specification's 6 us. The record is a
-miss of the model, not of the design: at 1.2 V the startup bench's
-transistors settle in 2.08 us at tt (sign-off run of the README), 0.48 us
-later than the model. The model's pump gives vdd (1 + g1 + g2 + g3) behind
-fixed resistances while the supply ramps, and the transistors' clock and
-phase drivers and switches do little below about half the supply. Start-up
-times from this record are therefore short by about half a microsecond;
-the enable-step agreement of section 3 does not cover a ramped supply.
+Every supply settles within the specification's 6 us. At 1.2 V the startup
+bench's transistors settle in 2.384 us at tt (sign-off run of section 3.1),
+0.130 us later than the model; section 3.2 gives the other corners, each
+at its own fit and supply. An earlier form of this record held en high
+through the ramp and gave 1.602 us at 1.2 V; in the transistors rail_ctrl
+holds the pump off until the power-on reset lets go
+(``doc/failures/model_ramped_startup.rst``).
 
 5 Planted fault
 ===============
@@ -328,6 +366,9 @@ The product's divider figure is from the README's sign-off run.
 The model leaves out what the settling and trim records do not need: the
 pump lead of the divider, the start-up diodes that charge vpump before
 enable, the dependence of packet size on the halves skipped before it,
-temperature, and noise. Its ripple is not judged against the transistors.
+temperature, and noise. Its pump is fitted at the corner's full supply and
+scales with vdd: the drivers' and switches' loss of drive at a low supply
+is not in it, so it does not hold for en high while the supply ramps,
+which rail_ctrl does not allow. Its ripple is not judged against the transistors.
 Every parameter comes from the block decks at the corner; none is tuned to
 the whole-rail transient.
