@@ -266,14 +266,16 @@ the code found. Each measurement is a 4 us run from enable with the mean of
 its last 1 us. The model has no temperature of its own, so the crossings are
 over supply at the tt fit only.
 
-The record of 2026-12-25 (``make model_trim``, 1211 s of CPU in all, of
-which the six block fits take most) fitted all five samples. The table below
+The record of 2026-12-25 (``make model_trim MODEL_CORES=1``, after the
+start-up fix, 1067 s of CPU in all, of which the five sample fits take
+most; the tt fit came from the same day's model_blocks run) fitted all five
+samples. The table below
 gives their fits.
 
 ==========  =================  ======================
 Sample      Offset at the tap  Divider ratio, code 16
 ==========  =================  ======================
-1           -1.00 mV           0.333119
+1           -1.00 mV           0.333118
 2           +3.75 mV           0.333503
 3           -6.75 mV           0.333030
 4           -11.25 mV          0.333245
@@ -288,19 +290,22 @@ record over 200 instances.
 ==================================  =================
 Figure                              Model, tt fit
 ==================================  =================
-Untrimmed error, 3 sigma            53.3 mV
-Untrimmed error, range              -46.8 to +49.1 mV
+Untrimmed error, 3 sigma            53.2 mV
+Untrimmed error, range              -47.2 to +47.6 mV
 Codes found                         11 to 21
-Worst trimmed error, mean           5.71 mV
-Worst trimmed error, median         5.11 mV
-Worst trimmed error, largest        8.77 mV
+Worst trimmed error, mean           4.64 mV
+Worst trimmed error, median         4.57 mV
+Worst trimmed error, largest        8.62 mV
 Yield against 25 mV                 200 of 200
 ==================================  =================
 
 The figure ``doc/model_trim_histogram.png`` shows the worst trimmed error of
 each instance over 1.14 and 1.32 V. The error is the trim's half step and
 the shift of the mean with supply; every instance is trimmed within the
-limit, and no instance needs a code outside 0 to 31. The record does not
+limit, and no instance needs a code outside 0 to 31. The trimmed errors
+are about 1 mV lower than in the previous record (mean 5.71 mV, largest
+8.77 mV), whose fits were made before the clock driver's last change; the
+start-up fix does not touch the trim's runs. The record does not
 cover temperature, which the model does not have, or mismatch of the pump
 and clock path, which it leaves at the nominal fit.
 
@@ -335,6 +340,25 @@ at its own fit and supply. An earlier form of this record held en high
 through the ramp and gave 1.602 us at 1.2 V; in the transistors rail_ctrl
 holds the pump off until the power-on reset lets go
 (``doc/failures/model_ramped_startup.rst``).
+
+The record's tt fit is taken at 1.2 V, and the model's pump scales with
+vdd at that fit. The block decks at 1.14 and 1.32 V (``signoff sim
+benches/model/blocks.toml model_blocks --corner tt --at
+vdd=1.14,1.32``, 2026-12-25, 356 s of CPU) show that the pump moves little
+with supply over the record's span. The table below gives the figures.
+
+=================================  =========  =========  =========
+Figure at tt                       1.14 V     1.20 V     1.32 V
+=================================  =========  =========  =========
+Sum of the stage resistances       5779 ohm   5704 ohm   5524 ohm
+Open-circuit output over vdd       3.011      3.023      3.015
+Clock edge to transfer             7.53 ns    6.56 ns    5.22 ns
+Start-up, the supply's own fit     2.578 us   2.254 us   1.830 us
+Start-up, the 1.2 V fit            2.515 us   2.254 us   1.894 us
+=================================  =========  =========  =========
+
+With each supply's own fit the start-up moves by 0.06 us at either end of
+the span, so the record's 1.2 V fit is kept.
 
 5 Planted fault
 ===============
