@@ -345,7 +345,9 @@ The record's tt fit is taken at 1.2 V, and the model's pump scales with
 vdd at that fit. The block decks at 1.14 and 1.32 V (``signoff sim
 benches/model/blocks.toml model_blocks --corner tt --at
 vdd=1.14,1.32``, 2026-12-25, 356 s of CPU) show that the pump moves little
-with supply over the record's span. The table below gives the figures.
+with supply over the record's span. The table below gives the figures;
+its start-up rows are Icarus runs of ``model/startup_tb.sv`` with each fit,
+as ``make model_startup`` runs it.
 
 =================================  =========  =========  =========
 Figure at tt                       1.14 V     1.20 V     1.32 V

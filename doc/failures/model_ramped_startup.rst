@@ -48,8 +48,9 @@ prints the model's figures as startup_enable_us and startup_settle_us. The
 model's equations and fit are unchanged: no supply threshold or
 supply-dependent switch resistance was added, since the pump never runs
 below full supply in this bench. Over the supply span of 1.14 to 1.32 V the
-block decks at tt give stage resistances within 3% of the 1.2 V fit, and a
-fit at each supply moves the model's start-up by 0.06 us at either end
+block decks at tt give a sum of the stage resistances within 3.2% of the
+1.2 V fit, and a fit at each supply moves the model's start-up by 0.06 us
+at either end
 (``doc/model.rst`` section 4.2).
 
 4 Runs
