@@ -28,11 +28,11 @@ TRIM_WINDOW   = 1.0e-6
 LIMIT_MV      = 25.0
 
 # ---------------------------------------------------------------- start-up record
-# The startup bench's conditions, from model/bench.py.
+# Ramp, run and tail as the startup bench's, in model/bench.py.
 SUPPLIES      = (1.14, 1.17, 1.20, 1.23, 1.26, 1.29, 1.32)
 SETTLE_LIMIT  = 6.0
 
-WORKERS       = 2
+WORKERS       = 2             # Icarus runs at once
 
 
 class RecordError(RuntimeError):
