@@ -74,4 +74,10 @@ The model settles within 0.6 us of the transistors at every corner. It is
 ``doc/model.rst`` section 3): its pump gives a little more than the
 transistors' below 1.5 vdd. ``make model_startup`` at 1.2 V gives 2.254 us
 with the tt fit of ``signoff sim benches/model/blocks.toml model_blocks
---corner tt`` of the same day. The startup bench itself was not rerun.
+--corner tt`` of the same day.
+
+The startup bench was rerun on this design after the model's fix
+(``signoff sim signoff/bugle_rail.toml startup --corner CORNER``,
+2026-12-25). It gave the sign-off run's settling times to the nanosecond,
+2.384, 2.994 and 1.891 us, with en up at 1.173 us at each corner, in 592,
+666 and 480 s of CPU.
