@@ -248,7 +248,10 @@ CPU, whole run                     619 s        702 s        490 s
 
 model_agreement is met at all three corners, and the model's start-up
 under the startup bench's conditions is within 0.13 us of the transistors'
-at each. The start-up run adds about 0.2 s of CPU.
+at each. The startup bench, rerun on this design at the three corners,
+gave the sign-off run's figures to the nanosecond
+(``doc/failures/model_ramped_startup.rst``). The start-up run adds about
+0.2 s of CPU.
 
 4 Records
 =========
@@ -269,8 +272,7 @@ over supply at the tt fit only.
 The record of 2026-12-25 (``make model_trim MODEL_CORES=1``, after the
 start-up fix, 1067 s of CPU in all, of which the five sample fits take
 most; the tt fit came from the same day's model_blocks run) fitted all five
-samples. The table below
-gives their fits.
+samples. The table below gives their fits.
 
 ==========  =================  ======================
 Sample      Offset at the tap  Divider ratio, code 16
