@@ -1,18 +1,6 @@
 // ============================================================================
 // startup_tb.sv -- power-up of the rail model under rail_ctrl
 // ============================================================================
-//
-// Drives the model as the startup bench drives the transistors: the supply
-// ramps from 0, en_in is tied high, the store holds code 16 marked valid,
-// and the power-on reset holds rst_n low until the ramp's end. The pump's
-// en and the code come from rail_ctrl.
-//
-// Plusargs, all optional but out:
-//   +out=FILE          samples: time, vrail, vpump, pump_en
-//   +vdd=V +ramp=S     supply ramp from 0 to vdd (1 us)
-//   +stop=S            end of the run (7 us)
-//   +sample=S          sample interval (1 ns)
-//   +params=FILE       read by the model
 
 `timescale 1ns / 1ps
 
