@@ -200,3 +200,42 @@ CPU-minutes for startup and idle and about 50 for the eight trim cases in
 each CI run; the whole run rises above the 200 CPU-minutes aimed at, as the
 CPU table of the README gives.
 
+
+8 Trim through rail_ctrl
+========================
+
+Since rail_ctrl drives the trim bench's code, each search step first waits
+for its serial load, at most 7 clock periods (0.28 us), and d_cosim runs in
+every transient, so a case now simulates 11.8 us in place of 10.85 us. Two
+changes were meant to repay this. The trim decks now take the 250 ps largest
+time step of the other whole-rail benches in place of 100 ps: in the tt
+case of the sign-off run of daee6d1, 26% of the time points of its
+-40 C run between 1.0 and 1.8 us lay between the clock edges, spaced at
+exactly 100 ps. The other change, a shorter first settling, was not made
+(below).
+
+The table below gives the runs made to weigh the changes, each plain ngspice
+on the search deck at tt (1.0 us, one thread, 2026-12-25); each pair ran at
+the same time on the same machine, so that its load was shared.
+
+=====  ======================================  ========  ========  ========
+Pair   Deck                                    CPU       Accepted  Rejected
+=====  ======================================  ========  ========  ========
+1      Own code sources                        131.8 s   21,636    8,317
+1      rail_ctrl in d_cosim                    142.3 s   21,721    8,346
+2      Own code sources, itl4 10 (default)     173.9 s   21,631    8,282
+2      Own code sources, itl4 40               176.6 s   21,631    8,282
+=====  ======================================  ========  ========  ========
+
+d_cosim adds about 8% to the time of a point. A higher Newton limit (itl4
+40 in place of 10) gives the same points and the same 94,753 iterations, so
+no point is rejected for want of convergence; every rejected point is a
+truncation-error reject, and only the tolerances, which section 7 holds at
+reltol 1e-4 and trtol 1, would move them.
+
+The first settling of each run (1.8 us from the start) was read back from
+the six tt cases of section 6 of the trim record: the mean over 0.4 us still
+moves by up to 2.5 mV between windows ending at 1.7 and 1.8 us, and by up to
+5.3 mV between 1.6 and 1.8 us, because the start from charged capacitors
+rings for about 1.5 us. A shorter settling would move the means that the
+rows judge, so it was not taken.
