@@ -271,8 +271,9 @@ def fit_blocks(env):
 # ---------------------------------------------------------------- model in Icarus
 def compile_model(folder, top="rail_tb"):
     program = os.path.join(folder, f"{top}.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", program, MODEL]
-                            + BENCHES[top], capture_output=True, text=True)
+    command = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-s", top,
+               "-o", program, MODEL]
+    result = subprocess.run(command + BENCHES[top], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog: {result.stderr.strip()}")
     return program
