@@ -155,3 +155,30 @@ it read 1.301 V, while the least gap stayed at 0.73 ns, so the shorter gap
 comes from the faster clk_n edges of the single inverter. The rail and
 startup benches, which ramp the supply before the clock's first edge, meet
 their rows (sections 3 and 4).
+
+The block bench was run again with the 250 kOhm bleeder (``make crossings
+CROSSING_BENCHES=clk_driver_tb``, schematic, 2026-12-26, 50 to 60 s of CPU
+a corner, beside a sign-off run on the same machine). The table below gives
+the rows that it misses somewhere, at every corner.
+
+===============  ============  ==========  ==========  ==========  ============
+Corner           clock_stress  gap, least  gap, most   edge delay  wrong halves
+===============  ============  ==========  ==========  ==========  ============
+tt               1.205 V       1.35 ns     2.02 ns     6.48 ns     0
+slow_cold        1.152 V       2.46 ns     3.77 ns     9.67 ns     0
+fast_hot         1.321 V       0.67 ns     1.08 ns     4.20 ns     0
+ss_cold_low      1.151 V       2.46 ns     3.63 ns     10.10 ns    0
+ff_hot_low       1.144 V       0.89 ns     1.47 ns     5.59 ns     0
+ff_passives_wcs  1.320 V       0.76 ns     1.20 ns     4.65 ns     0
+ss_passives_bcs  1.153 V       2.36 ns     3.46 ns     9.43 ns     0
+ss_hot_low       1.147 V       1.69 ns     3.34 ns     19.45 ns    2
+ff_cold_high     1.324 V       0.86 ns     1.25 ns     3.79 ns     0
+===============  ============  ==========  ==========  ==========  ============
+
+The limits are 1.32 V, at least 1 ns, at most 3 ns, at most 5 ns and no
+wrong half.
+The first-edge sg13_lv pair fell by 7 mV with the lower bleeder, and
+still misses by 1.4 and 4.0 mV at fast_hot and ff_cold_high. The greatest gap
+misses at the four ss corners (3.34 to 3.77 ns), as it did with the ratioed
+shifter (section 1 of the failure note Clock driver at the corner
+crossings).
