@@ -239,3 +239,10 @@ moves by up to 2.5 mV between windows ending at 1.7 and 1.8 us, and by up to
 5.3 mV between 1.6 and 1.8 us, because the start from charged capacitors
 rings for about 1.5 us. A shorter settling would move the means that the
 rows judge, so it was not taken.
+
+In the sign-off run of CI on a clean clone of commit 71a6c0a (2026-12-26) a
+trim case took 1243 to 1369 s of CPU, against 1199 to 1253 s with the bench's
+own code sources and the 100 ps step in the run of daee6d1: the loads and
+d_cosim cost about what the larger step saved. The whole run took 312
+CPU-minutes (18,712 s of user time, 51.8 minutes on 8 cores), against 306 for
+daee6d1, and still misses the 200 CPU-minutes aimed at.

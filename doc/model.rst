@@ -218,7 +218,13 @@ CPU, Icarus                     0.3 s        0.3 s        0.2 s
 CPU, whole-rail transient       420 s        558 s        339 s
 ==============================  ===========  ===========  ===========
 
-model_agreement is met at all three corners in that run.
+model_agreement is met at all three corners in that run. In the sign-off
+run of CI on a clean clone of commit 71a6c0a (2026-12-26), with the model's
+start-up under rail_ctrl added to the bench, settle_error_us read 0.111,
+0.130 and 0.075 us (fast_hot: model 1.636 us against 1.711 us), and the
+bench printed the model's start-up from the ramp's end as 2.254, 2.879 and
+1.795 us; its block decks took 171 to 179 s and its whole-rail transient
+309 to 506 s of CPU.
 
 3.2 With the start-up run
 -------------------------

@@ -180,26 +180,33 @@ draws other values; the untrimmed errors now span -31.0 to +20.5 mV against
 
 Since rail_ctrl runs in the bench, every code of the search reaches the
 divider through its serial load, and the crossing runs take the code from
-the store (section 1). The table below gives the tt case and its five
-mismatch samples from ``signoff sim signoff/bugle_rail.toml trim --corner
-tt`` on 2026-12-25 (six cases at once beside eight other simulations on 8
-cores, so the CPU figures carry the machine's load).
+the store (section 1). The table below gives the eight cases of the sign-off
+run of CI on a clean clone of commit 71a6c0a (2026-12-26); CPU is the bench's
+own figure for each case, its three processes together.
 
 ==============  =====  =========  =============  =============  ============  ============  ========  ======
 Case            Code   Untrimmed  1.14 V, -40 C  1.32 V, -40 C  1.14 V, 85 C  1.32 V, 85 C  error_mv  CPU
 ==============  =====  =========  =============  =============  ============  ============  ========  ======
-tt              16     +2.7 mV    2.2 mV         3.7 mV         2.5 mV        3.8 mV        3.8 mV    1329 s
-tt, sample 1    14     +20.7 mV   1.7 mV         3.2 mV         6.1 mV        0.3 mV        6.1 mV    1343 s
+tt              16     +2.7 mV    2.2 mV         3.7 mV         2.5 mV        3.8 mV        3.8 mV    1298 s
+slow_cold       16     +2.5 mV    2.0 mV         3.9 mV         1.0 mV        2.3 mV        3.9 mV    1369 s
+fast_hot        16     +2.0 mV    0.2 mV         3.9 mV         0.2 mV        3.4 mV        3.9 mV    1287 s
+tt, sample 1    14     +20.7 mV   1.7 mV         3.2 mV         6.1 mV        0.3 mV        6.1 mV    1311 s
 tt, sample 2    15     +12.6 mV   1.2 mV         0.1 mV         4.2 mV        0.8 mV        4.2 mV    1333 s
-tt, sample 3    19     -30.0 mV   1.4 mV         3.9 mV         2.8 mV        3.3 mV        3.9 mV    1327 s
-tt, sample 4    17     -17.5 mV   9.7 mV         0.6 mV         15.3 mV       2.5 mV        15.3 mV   1326 s
-tt, sample 5    18     -21.9 mV   1.8 mV         3.3 mV         3.4 mV        1.9 mV        3.4 mV    1318 s
+tt, sample 3    19     -30.0 mV   2.0 mV         4.0 mV         2.8 mV        3.3 mV        4.0 mV    1252 s
+tt, sample 4    17     -17.5 mV   10.0 mV        0.8 mV         15.0 mV       2.3 mV        15.0 mV   1243 s
+tt, sample 5    18     -21.9 mV   1.8 mV         3.3 mV         3.4 mV        1.9 mV        3.4 mV    1253 s
 ==============  =====  =========  =============  =============  ============  ============  ========  ======
 
 Each case finds the code that the bench found with its own code sources in
 the sign-off run of commit daee6d1 (section 5), and every figure lies within
 1.3 mV of that run's, about the wander of a 0.4 us window at a fixed code
-(section 3). The pins held the loaded code after every step. Each
-load adds up to 0.29 us to a search step, 1.0 us a case in all, which the
-larger time step of 250 ps in place of 100 ps was meant to repay (bench cost
+(section 3). The pins held the loaded code after every step. Each load adds
+up to 0.28 us to a search step, 1.0 us a case in all. The larger time step
+of 250 ps in place of 100 ps was meant to repay it, but a case took 1243 to
+1369 s of CPU against 1199 to 1253 s in the run of daee6d1 (bench cost
 record, section 8).
+
+The same bench at tt with its five samples, run with ``signoff sim
+signoff/bugle_rail.toml trim --corner tt`` on 2026-12-25 before the load's
+wait was lengthened from 6.5 to 7 clock periods, found the same codes with
+every figure within 0.6 mV of the table above.

@@ -64,7 +64,7 @@ netlist with the other blocks as schematics, with the kit's models at the
 three corners of the specification: tt (1.20 V, 27 C), slow_cold (ss,
 1.14 V, -40 C, rppd wcs, MIM bcs) and fast_hot (ff, 1.32 V, 85 C, rppd and
 MIM bcs). They come from the sign-off run of CI on a clean clone of commit
-daee6d1 on 2026-12-25 (`signoff run signoff/bugle_rail.toml`, verdict
+71a6c0a on 2026-12-26 (`signoff run signoff/bugle_rail.toml`, verdict
 SIGNOFF PASS, 26 of 26 rows and 4 of 4 faults), unless a table names another
 run. The rail, startup and idle benches run rail_ctrl in ngspice's d_cosim,
 which reloads code 16 from the store and drives en and the code; the trim
@@ -81,7 +81,7 @@ until it holds 30 fired halves. The table below gives its figures.
 | Longest burst, fired share | none | 1, 0.265 | 1, 0.380 | 1, 0.216 | printed |
 | Settling to 2% after en_in | 6 us | 2.32 us | 2.95 us | 1.83 us | met |
 | sg13_hv terminal pair | 3.3 V | 2.314 V | 2.162 V | 2.372 V | met |
-| sg13_lv terminal pair | 1.32 V | 1.2037 V | 1.1596 V | 1.3120 V | met |
+| sg13_lv terminal pair | 1.32 V | 1.2037 V | 1.1595 V | 1.3120 V | met |
 | Isolation-well forward bias (own row) | 0.3 V | 0.240 V | 0.191 V | 0.263 V | met |
 | Efficiency at 50 uA | 30% (stretch 50% at tt) | 38.8% | 38.6% | 34.5% | met, stretch missed |
 | Supply current at 50 uA | none | 259 uA | 273 uA | 264 uA | printed |
@@ -109,7 +109,7 @@ the schematic again since.
 | Settling | 2.20 us | 2.22 us | 2.77 us | 2.87 us | 1.72 us | 1.72 us |
 | sg13_lv pair | 1.2024 V | 1.2023 V | 1.1599 V | 1.1600 V | 1.3210 V | 1.3210 V |
 
-The table below gives the other benches of the sign-off run of daee6d1.
+The table below gives the other benches of the sign-off run of 71a6c0a.
 Startup ramps the supply in 1 us with en_in high and rail_ctrl held in
 reset until the ramp ends; idle runs 7 us at no load from charged
 capacitors and takes its figures over its last three fires; step starts from
@@ -120,17 +120,17 @@ for 0.3 us and measures the output 0.3 to 0.7 us after it returns.
 |---|---|---|---|---|---|---|
 | startup | settle_power_up, from the end of the ramp | 6 us | 2.38 us | 2.99 us | 1.89 us | met |
 | startup | stress_hv_power_up | 3.3 V | 2.314 V | 2.159 V | 2.390 V | met |
-| startup | stress_lv_power_up | 1.32 V | 1.2037 V | 1.1595 V | 1.3120 V | met |
+| startup | stress_lv_power_up | 1.32 V | 1.2037 V | 1.1597 V | 1.3120 V | met |
 | startup | well_forward_power_up (own row) | 0.3 V | 0.108 V | 0.096 V | 0.145 V | met |
 | idle | quiescent | 40 uA | 35.3 uA | - | - | met |
 | idle | pin step per fire, fire interval | none | 13.4 mV, 1.48 us | - | - | printed |
-| step | load_step_recovery (own row) | -5 to 5 mV | +2.94 mV | +4.05 mV | +1.20 mV | met |
+| step | load_step_recovery (own row) | -5 to 5 mV | +2.95 mV | +4.04 mV | +1.20 mV | met |
 | step | rise at 5 uA, dip on return | none | 13.0, 17.4 mV | 20.4, 16.1 mV | 19.9, 15.8 mV | printed |
 | noise (.noise, estimate) | noise_estimate | none | 5.07 uV | 4.72 uV | 5.82 uV | printed |
 | divider | divider_setpoint (own row) | 2.395 to 2.405 V | 2.4001 V | 2.4002 V | 2.3999 V | met |
 | divider | divider_step_down, divider_step_up (own rows) | 8 to 12 mV | 10.05, 10.14 mV | 10.02, 10.11 mV | 10.10, 10.17 mV | met |
 | divider | divider_span (own row) | 300 mV | 312.8 mV | 312.0 mV | 314.1 mV | met |
-| model | model_agreement (2% settling, model against transistors) | 0.6 us | 0.111 us | 0.130 us | 0.073 us | met |
+| model | model_agreement (2% settling, model against transistors) | 0.6 us | 0.111 us | 0.130 us | 0.075 us | met |
 
 The trim bench runs the production trim on the whole rail: the search at
 27 C and 1.2 V from charged capacitors, each code shifted into rail_ctrl
@@ -141,18 +141,18 @@ run; error_mv is the worst of the four crossings.
 
 | Case | Code | Untrimmed | 1.14 V, -40 C | 1.32 V, -40 C | 1.14 V, 85 C | 1.32 V, 85 C | error_mv (limit 25 mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 16 | +2.5 mV | 2.1 mV | 4.3 mV | 2.8 mV | 4.2 mV | 4.3 mV |
-| slow_cold | 16 | +3.0 mV | 2.3 mV | 3.6 mV | 2.3 mV | 3.1 mV | 3.6 mV |
-| fast_hot | 16 | +2.8 mV | 0.1 mV | 3.6 mV | 0.5 mV | 4.0 mV | 4.0 mV |
-| tt, sample 1 | 14 | +20.5 mV | 1.4 mV | 2.6 mV | 6.1 mV | 0.3 mV | 6.1 mV |
-| tt, sample 2 | 15 | +12.8 mV | 1.1 mV | 0.4 mV | 5.5 mV | 0.7 mV | 5.5 mV |
-| tt, sample 3 | 19 | -31.0 mV | 1.6 mV | 3.8 mV | 2.0 mV | 4.1 mV | 4.1 mV |
-| tt, sample 4 | 17 | -17.4 mV | 9.5 mV | 0.8 mV | 15.1 mV | 2.4 mV | 15.1 mV |
-| tt, sample 5 | 18 | -20.9 mV | 2.9 mV | 3.9 mV | 4.5 mV | 2.5 mV | 4.5 mV |
+| tt | 16 | +2.7 mV | 2.2 mV | 3.7 mV | 2.5 mV | 3.8 mV | 3.8 mV |
+| slow_cold | 16 | +2.5 mV | 2.0 mV | 3.9 mV | 1.0 mV | 2.3 mV | 3.9 mV |
+| fast_hot | 16 | +2.0 mV | 0.2 mV | 3.9 mV | 0.2 mV | 3.4 mV | 3.9 mV |
+| tt, sample 1 | 14 | +20.7 mV | 1.7 mV | 3.2 mV | 6.1 mV | 0.3 mV | 6.1 mV |
+| tt, sample 2 | 15 | +12.6 mV | 1.2 mV | 0.1 mV | 4.2 mV | 0.8 mV | 4.2 mV |
+| tt, sample 3 | 19 | -30.0 mV | 2.0 mV | 4.0 mV | 2.8 mV | 3.3 mV | 4.0 mV |
+| tt, sample 4 | 17 | -17.5 mV | 10.0 mV | 0.8 mV | 15.0 mV | 2.3 mV | 15.0 mV |
+| tt, sample 5 | 18 | -21.9 mV | 1.8 mV | 3.3 mV | 3.4 mV | 1.9 mV | 3.4 mV |
 
 All eight cases meet trim_accuracy and trim_accuracy_mismatch. The untrimmed
 spread over the five samples, three sigma about their mean, is printed by
-the stretch row untrimmed_spread: 67.5 mV (samples from -31.0 to +20.5 mV),
+the stretch row untrimmed_spread: 67.3 mV (samples from -30.0 to +20.7 mV),
 against 29.8 mV in the run of 52bbfcd. The circuit changes added devices, so
 each sample now draws other mismatch values. The samples' 22 mV sigma at the
 output is near the 17 mV that the comparator's input offset sigma of 5.7 mV
@@ -164,7 +164,7 @@ The pump core is signed off on its own in `signoff/pump_core.toml`
 `signoff run signoff/pump_core.toml` and `signoff sim signoff/pump_core.toml
 pump --corner CORNER --schematic` of 2026-12-25; the row at 1.14 V is from
 `signoff run signoff/pump_core.toml --only spec` the same day. The pump
-core's sign-off run in CI on daee6d1 gave the same worst extracted figures
+core's sign-off run in CI on 71a6c0a gave the same worst extracted figures
 (2.890 V, and 2.837 V at 1.14 V).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
@@ -199,31 +199,33 @@ and its output, and fails divider_setpoint (`doc/model.rst`);
 `tests/faults/skip_reload.patch` leaves out rail_ctrl's reload from the store
 and fails logic_bench; `tests/faults/shared_gate_track.patch` joins the
 output-switch gates of both branches in the layout and fails the netgen
-match of the pump core. Each was caught in the CI run of daee6d1.
+match of the pump core. Each was caught in the CI run of 71a6c0a.
 
 The table below gives the CPU time of each bench at one corner, from the CI
-run of daee6d1 (ngspice's analysis time for the decks, the bench's own
+run of 71a6c0a (ngspice's analysis time for the decks, the bench's own
 figure for the command benches), and the runs that one CI run makes.
 `doc/bench_cost.rst` gives the accepted time points and the runs before the
 changes.
 
 | Bench | Reltol | CPU a run | Runs in CI | CPU-minutes in CI |
 |---|---|---|---|---|
-| rail (6.3 us) | 1e-4 | 643 to 849 s | 3 | 37 |
-| startup (5 us) | 1e-4 | 494 to 624 s | 3 | 28 |
-| idle (7 us) | 1e-4 | 582 s | 1 | 10 |
+| rail (6.3 us) | 1e-4 | 772 to 980 s | 3 | 43 |
+| startup (5 us) | 1e-4 | 475 to 621 s | 3 | 27 |
+| idle (7 us) | 1e-4 | 565 s | 1 | 9 |
 | step (3.2 us) | 1e-4 | not printed | 3, and 3 for its fault | about 30, the rest of the run |
-| trim (one case, about 10.8 us) | 1e-4 | 1199 to 1253 s | 8 | 163 |
-| model (block decks, Icarus, whole rail to settling) | 1e-4 | 532 to 742 s | 3 | 31 |
+| trim (one case, 11.8 us, rail_ctrl in d_cosim) | 1e-4 | 1243 to 1369 s | 8 | 172 |
+| model (block decks, Icarus, whole rail to settling) | 1e-4 | 488 to 684 s | 3 | 29 |
 | divider, noise, logic, flow | 1e-4 | 1 to 45 s | 3 each, 1 for logic and flow, and 5 for faults | 2 |
 | pump (pump core) | 1e-4 | 43 to 51 s | 6 | 5 |
 
-The whole CI run on a clean clone of commit daee6d1, with an empty HOME,
-took 306 CPU-minutes (18,350 s of user time) and 51.6 minutes of wall time
+The whole CI run on a clean clone of commit 71a6c0a, with an empty HOME,
+took 312 CPU-minutes (18,712 s of user time) and 51.8 minutes of wall time
 on 8 cores, exit 0. It is above the 200 CPU-minutes aimed at, and would not
 finish within 120 minutes on 2 cores: every whole-rail bench runs at reltol
 1e-4 since a trim case at 1e-3 stopped on the CI machine (bench cost record,
-section 7), and the trim cases alone take 163 CPU-minutes.
+section 7), and the trim cases alone take 172 CPU-minutes. The trim bench's
+serial loads and d_cosim cost about as much as its larger time step saved
+(bench cost record, section 8).
 
 ## 4 Use
 
@@ -280,7 +282,7 @@ SIGNOFF OPEN means that every failing item is on the pending list
 
 ## 5 Open items
 
-Every row of the specification is met in the sign-off run of daee6d1, and
+Every row of the specification is met in the sign-off run of 71a6c0a, and
 `signoff/bugle_rail.toml` ends SIGNOFF PASS; the stretch rows for ripple
 (6.00 mV against 5 mV at fast_hot) and efficiency (38.8% against 50% at tt)
 are missed. `signoff/pump_core.toml` ends SIGNOFF OPEN on one tool row:
@@ -288,11 +290,12 @@ signoff's own LVS check cannot read an isolation box, so the own netgen row
 stands in its place. The pending list `signoff/pending`, which CI prints,
 also holds the parts not built and the misses of the project's own runs
 outside CI, each with its reason: the clock driver misses its own
-block-bench rows at the fast corners and the crossings
+block-bench rows (least gap at the fast corners, greatest gap at the slow
+ones, edge delay, and two wrong halves at ss_hot_low)
 (`doc/failures/clk_driver_crossings.rst`,
 `doc/failures/clk_driver_quiescent.rst` section 5), and the negative
-companion rail is not built yet. A CI run costs 306 CPU-minutes, above the
-200 aimed at.
+companion rail is not built yet. A CI run costs 312 CPU-minutes, above the
+200 aimed at (section 3).
 
 ## 6 Documents
 
