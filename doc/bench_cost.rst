@@ -246,3 +246,9 @@ own code sources and the 100 ps step in the run of daee6d1: the loads and
 d_cosim cost about what the larger step saved. The whole run took 312
 CPU-minutes (18,712 s of user time, 51.8 minutes on 8 cores), against 306 for
 daee6d1, and still misses the 200 CPU-minutes aimed at.
+
+A second sign-off run of CI on a clean clone of commit 2e10930 (2026-12-26),
+which changes only documents and the text of a pending row against 71a6c0a,
+took 372 CPU-minutes (22,303 s of user time) and 60.0 minutes on 8 cores,
+exit 0, with a trim case at 1485 to 1615 s: the same decks on the same
+machine spread by about 20% in CPU time from run to run.
