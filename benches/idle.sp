@@ -3,7 +3,7 @@ bugle_rail whole circuit under rail_ctrl: regulation with no load
 * idle.sp -- no load, steady regulation from a transient, 7 us
 * ============================================================================
 
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=7 rshunt=1e12
 .include spice/bugle_rail.spice
 
 * ---------------------------------------------------------------- supply and inputs
@@ -40,6 +40,8 @@ cload    vrail     0         0.5p
 
 .control
 set filetype = binary
+* without xtrtol, ngspice cuts trtol to 1 for the XSPICE devices of rail_ctrl
+set xtrtol = 7
 run
 rusage time accept rejected
 write idle.raw

@@ -3,7 +3,7 @@ bugle_rail whole circuit under rail_ctrl: enable step into the photodiode load
 * rail.sp -- whole rail, enable step at code 16, 6.3 us
 * ============================================================================
 
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=7 rshunt=1e12
 .include spice/bugle_rail.spice
 
 * ---------------------------------------------------------------- supply and inputs
@@ -42,6 +42,8 @@ bload    load      0         i = 50u*min(1, max(v(load), 0)/0.3)
 
 .control
 set filetype = binary
+* without xtrtol, ngspice cuts trtol to 1 for the XSPICE devices of rail_ctrl
+set xtrtol = 7
 run
 rusage time accept rejected
 write rail.raw

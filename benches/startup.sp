@@ -3,7 +3,7 @@ bugle_rail whole circuit under rail_ctrl: power-up with enable high
 * startup.sp -- supply ramp 0 to vdd in 1 us, enable high
 * ============================================================================
 
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=7 rshunt=1e12
 .include spice/bugle_rail.spice
 
 * ---------------------------------------------------------------- supply and inputs
@@ -41,6 +41,8 @@ bload    load      0         i = 50u*min(1, max(v(load), 0)/0.3)
 
 .control
 set filetype = binary
+* without xtrtol, ngspice cuts trtol to 1 for the XSPICE devices of rail_ctrl
+set xtrtol = 7
 run
 rusage time accept rejected
 write startup.raw

@@ -3,7 +3,7 @@ bugle_rail whole circuit: photocurrent steps from a regulated start
 * step.sp -- photocurrent steps 50 to 5 to 50 uA at the pin
 * ============================================================================
 
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 gmin=1e-13 trtol=7 rshunt=1e12
 .include spice/bugle_rail.spice
 
 * ---------------------------------------------------------------- supply and inputs

@@ -38,7 +38,8 @@ EXTREMES     = (("m40", -40), ("85", 85))
 # about 20 mV for 0.4 us, so the window at the high supply opens 0.6 us after it.
 PERIOD       = 40e-9
 POWER_UP     = 0.1e-6     # supply ramp from 0, so the operating point is unpowered
-SETTLED      = 1.8e-6     # end of the first settling interval
+SETTLED      = 1.8e-6     # end of the search's first settling interval
+RESETTLED    = 1.2e-6     # end of a crossing run's settling, from the search's last state
 STEP         = 0.6e-6     # search step, from the code change, before SLEW
 SLEW         = 50e-9      # added per code of the change
 LOAD         = 7 * PERIOD # longest wait from a decision to its code
@@ -56,6 +57,8 @@ SAVED        = "v(vrail) v(supply) " + " ".join(f"v({pin})" for pin in PINS)
 # ---------------------------------------------------------------- start
 BELOW        = 0.05       # vfb exactly at vref stalls the comparator
 FILTER_DROP  = 0.08       # 53 uA through the filter's 1.5 kOhm
+WRITTEN      = "search_end.txt"
+STATE        = "search_state.ic"
 
 
 class BenchError(RuntimeError):
@@ -142,12 +145,11 @@ def write_deck(folder, name, fields):
     return path
 
 
-def common_fields(env, temperature, stop, initial, stored):
+def common_fields(env, temperature, stop, start, stored):
     """Fields of both decks; stored is the store's code, or None for an unprogrammed part."""
     fields = {"header": env["HEADER"], "netlist": env["NETLIST"], "root": ROOT,
               "control": control_include(env["DIR"]), "temperature": temperature,
-              "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:.3e}",
-              "vrail_start": f"{initial:.4f}", "vpump_start": f"{initial + FILTER_DROP:.4f}",
+              "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:.3e}", "start": start,
               "valid": 0 if stored is None else 1}
     for bit, level in zip(range(4, -1, -1), trim.code_bits(stored or 0)):
         fields[f"store{bit}"] = level
@@ -156,20 +158,23 @@ def common_fields(env, temperature, stop, initial, stored):
 
 def search_deck(env, stop):
     """Whole rail at 1.2 V and 27 C from an unprogrammed store, so at code 16."""
-    fields = common_fields(env, TRIM_TEMP, stop, trim.TARGET - BELOW, None)
+    initial = trim.TARGET - BELOW
+    start = f".ic v(vrail)={initial:.4f} v(vpump)={initial + FILTER_DROP:.4f}"
+    fields = common_fields(env, TRIM_TEMP, stop, start, None)
     fields |= {"supply": level_pwl([(0, 0), (POWER_UP, TRIM_SUPPLY)]),
                "clock_high": TRIM_SUPPLY, "clock_step": "dc 0"}
     return write_deck(env["DIR"], "search", fields)
 
 
-def crossing_deck(env, name, temperature, code, initial):
-    """Whole rail with code in the store, supply stepped from low to high after settling."""
-    stop = SETTLED + RAMP + HOLD
-    supply = [(0, 0), (POWER_UP, LOW_SUPPLY), (SETTLED, LOW_SUPPLY),
-              (SETTLED + RAMP, HIGH_SUPPLY)]
+def crossing_deck(env, name, temperature, code):
+    """Whole rail with code in the store, from the search's last state at the low supply,
+    the supply stepped to high after settling."""
+    stop = RESETTLED + RAMP + HOLD
+    supply = [(0, LOW_SUPPLY), (RESETTLED, LOW_SUPPLY), (RESETTLED + RAMP, HIGH_SUPPLY)]
     # the clock's high level steps at the first clock period past the supply ramp
-    periods = int((SETTLED + RAMP - CLOCK_DELAY) / PERIOD) + 1
-    fields = common_fields(env, temperature, stop, initial, code)
+    periods = int((RESETTLED + RAMP - CLOCK_DELAY) / PERIOD) + 1
+    start = f'.include "{os.path.join(env["DIR"], STATE)}"'
+    fields = common_fields(env, temperature, stop, start, code)
     fields |= {"supply": level_pwl(supply), "clock_high": LOW_SUPPLY,
                "clock_step": (f"pulse(0 {HIGH_SUPPLY - LOW_SUPPLY:.6g} "
                               f"{CLOCK_DELAY + periods * PERIOD:.6e} 1n 1n 19n 40n)")}
@@ -267,6 +272,20 @@ class Rail:
             self.session.command(f"alter @{source}[pwl] = [ {levels} ]")
         return taken + EDGE
 
+    def keep_state(self, written, kept):
+        """Write the circuit's node voltages at the last time point as .ic lines."""
+        if os.path.exists(written):
+            os.remove(written)
+        self.session.command(f"wrnodev {written}")
+        try:
+            with open(written) as stream:
+                lines = trim.circuit_state(stream.read())
+        except OSError as problem:
+            raise SimulationError(f"wrnodev wrote no state: {problem}") from None
+        with open(kept, "w") as stream:
+            stream.write(f"* state of the search at {self.now * 1e6:.4f} us, written by trim.py\n")
+            stream.write("\n".join(lines) + "\n")
+
     def close(self):
         """Keep the waveform beside the deck, and free the circuit."""
         self.session.command(f"write {os.path.splitext(self.deck)[0]}.raw {SAVED}")
@@ -305,20 +324,21 @@ def run_search(env):
         return state["mean"]
 
     code, steps = trim.search(measure)
+    rail.keep_state(WRITTEN, STATE)
     rail.close()
     session.close()
     return code, steps
 
 
-def run_crossing(env, name, temperature, code, initial):
+def run_crossing(env, name, temperature, code):
     """Low and high supply means at one temperature; returns them by crossing name."""
     session = open_session(env["DIR"], f"crossing_{name}")
-    deck, stop = crossing_deck(env, f"crossing_{name}", temperature, code, initial)
+    deck, stop = crossing_deck(env, f"crossing_{name}", temperature, code)
     rail = Rail(session, deck)
     start = cpu_seconds()
-    rail.advance(SETTLED)
+    rail.advance(RESETTLED)
     rail.expect_code(code)
-    low, low_drift = rail.mean(SETTLED), rail.drift_mv(SETTLED)
+    low, low_drift = rail.mean(RESETTLED), rail.drift_mv(RESETTLED)
     low_cpu = cpu_seconds() - start
     # the last time point can fall a rounding short of stop
     end = rail.finish(stop)
@@ -376,11 +396,9 @@ def main():
     log(f"trim: header {header_options(env['HEADER'])}")
     start = cpu_with_children()
     code, steps = in_child(run_search, env)
-    # start each crossing run below the mean that the search measured at the code found
-    initial = dict(steps).get(code, trim.TARGET) - BELOW
     means = {}
     for name, temperature in EXTREMES:
-        means |= in_child(run_crossing, env, name, temperature, code, initial)
+        means |= in_child(run_crossing, env, name, temperature, code)
     errors = trim.crossing_errors(means)
     _, error = trim.worst(errors)
     figure("code", code)

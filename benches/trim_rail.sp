@@ -10,11 +10,13 @@ trim rail: whole circuit for the trim search and the crossing runs
 .include "${root}/spice/bugle_rail.spice"
 .temp ${temperature}
 
-* ---------------------------------------------------------------- start near the set point
-* The filter's capacitors start charged, so the rail settles in about a microsecond
-* after the supply's ramp. Leave the well supply to the ramp: held at vpump with the
-* supply at 0, one mismatch sample stopped at its first time step.
-.ic v(vrail)=${vrail_start} v(vpump)=${vpump_start}
+* ---------------------------------------------------------------- start
+* The search starts with the filter's capacitors charged, and settles in about
+* a microsecond after the supply's ramp. Leave the well supply to the ramp:
+* held at vpump with the supply at 0, one mismatch sample stopped at its first
+* time step. Each crossing run starts from every node of the circuit as the
+* search left it.
+${start}
 
 * ---------------------------------------------------------------- supply
 vsupply     supply    0          ${supply}

@@ -252,3 +252,65 @@ which changes only documents and the text of a pending row against 71a6c0a,
 took 372 CPU-minutes (22,303 s of user time) and 60.0 minutes on 8 cores,
 exit 0, with a trim case at 1485 to 1615 s: the same decks on the same
 machine spread by about 20% in CPU time from run to run.
+
+
+9 Truncation tolerance under d_cosim
+====================================
+
+Since rail_ctrl runs in the whole-rail decks, each of them holds XSPICE
+devices (d_cosim and its bridges), and ngspice then cuts trtol to 1 before
+the transient unless the control variable xtrtol is set ("Reducing trtol to
+1 for xspice 'A' devices" in its log). Every run with rail_ctrl in it has
+therefore used trtol 1 whatever its options said. On a 0.8 us cut of the
+rail deck at tt (plain ngspice on the deck that ``signoff sim`` wrote, one
+thread, 2026-12-26) trtol 7 in the options alone gave exactly the points of
+trtol 1 (16,925 accepted, 6,452 rejected). With xtrtol set as well, the
+time points fell as the table below gives (runs of the same hour, five to
+eight at once on 8 cores, so CPU is only compared within the table).
+
+=========================  ===========  ==========  ==========  ========
+Tolerances, 0.8 us cut     Corner       Accepted    Rejected    CPU
+=========================  ===========  ==========  ==========  ========
+reltol 1e-4, trtol 1       tt           16,925      6,452       169 s
+reltol 1e-4, trtol 3       tt           12,362      4,759       140 s
+reltol 1e-4, trtol 7       tt           9,701       3,486       114 s
+reltol 1e-4, trtol 1       fast_hot     16,403      6,037       176 s
+reltol 1e-4, trtol 3       fast_hot     12,084      4,465       157 s
+reltol 1e-4, trtol 7       fast_hot     9,595       3,353       116 s
+reltol 2e-4, trtol 1       tt           13,877      5,435       170 s
+reltol 1e-3, trtol 1       tt           8,731       2,968       95 s
+KLU, reltol 1e-4, trtol 1  tt           16,910      6,443       158 s
+=========================  ===========  ==========  ==========  ========
+
+Every whole-rail deck and the model's block decks now run at reltol 1e-4
+and trtol 7, with ``set xtrtol=7`` in the configuration's ngspice start-up
+lines. Reltol stays at 1e-4, since every stop seen (sections 3 and 7) came at
+a looser reltol or with the first cut's clock driver. KLU gave the same
+points for 7% less time and was not taken. The table below sets the
+benches at trtol 7 (``signoff sim`` on 2026-12-26, eight runs at once)
+beside the sign-off run of CI on a clean clone of commit 71a6c0a, whose
+whole-rail decks ran at trtol 1.
+
+==========================  ============  ============  ============  ============  ============  ============
+Figure                      tt, 1         tt, 7         slow_cold, 1  slow_cold, 7  fast_hot, 1   fast_hot, 7
+==========================  ============  ============  ============  ============  ============  ============
+rail: output                2.4030 V      2.4029 V      2.4002 V      2.4005 V      2.4046 V      2.4044 V
+rail: ripple                4.54 mV       4.48 mV       3.83 mV       2.87 mV       6.00 mV       6.17 mV
+rail: fired share, burst    0.265, 1      0.259, 1      0.380, 1      0.385, 1      0.216, 1      0.217, 1
+rail: efficiency            38.75 %       39.09 %       38.6 %        38.58 %       34.5 %        34.30 %
+rail: settling              2.32 us       2.32 us       2.95 us       2.94 us       1.83 us       1.83 us
+rail: sg13_lv, sg13_hv      1.2037, 2.314 1.2036, 2.316 1.1595, 2.162 1.1564, 2.162 1.3120, 2.372 1.3117, 2.373
+rail: accepted points       145,073       82,092        -             88,258        -             76,727
+startup: settling           -             -             2.99 us       2.99 us       1.89 us       1.89 us
+startup: sg13_hv pair       -             -             2.159 V       2.157 V       2.390 V       2.372 V
+idle: quiescent, interval   35.3 uA, 1.48 35.1 uA, 1.50 -             -             -             -
+step: load_step_recovery    +2.95 mV      +3.07 mV      +4.04 mV      +3.27 mV      +1.20 mV      +1.05 mV
+==========================  ============  ============  ============  ============  ============  ============
+
+The rail bench at tt with trtol 1 is a rerun of 2026-12-26 beside the
+others (folder base_rail_tt), which gave the CI run's figures. Every figure
+lies within the bounds set for a cheaper bench: output within 0.3 mV, the
+same longest burst, fired shares within 0.007 (30 fired halves of 116 in
+place of 113 at tt), efficiency within 0.34 point and stress within 18 mV.
+The ripple moved by 1.0 mV at slow_cold, where it is least, and by 0.17 mV
+at fast_hot, where it is greatest. No run at trtol 7 stopped.

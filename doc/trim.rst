@@ -26,11 +26,14 @@ give the code. Each new code is shifted in on trim_load and trim_data, MSB
 first, from the next falling clock edge; rail_ctrl applies it on the rising
 edge after trim_load falls, 5.5 clock periods after the first bit. The bench
 reads the five trim pins after every step and fails if they do not hold the
-code that it loaded. Then one run at -40 C and one at 85 C hold the code
-found in the store with nv_valid high, so rail_ctrl reloads it at reset as a
-trimmed part does at power-up, with the supply at 1.14 V and stepped to
-1.32 V inside the run. The simulator options come from the configuration's
-header, and the decks carry none of their own.
+code that it loaded. At its end the search writes every node voltage of
+the circuit (ngspice's wrnodev), and the bench keeps those inside the rail
+and its outputs as initial conditions. Then one run at -40 C and one at
+85 C start from that state, with the supply at 1.14 V from the start and
+stepped to 1.32 V inside the run. They hold the code found in the store
+with nv_valid high, so rail_ctrl reloads it at reset as a trimmed part does
+at power-up. The simulator options come from the configuration's header, and
+the decks carry none of their own.
 
 The table below gives the bench's timing. Each mean is taken over a window of
 20 half periods, which holds whole fire patterns at one fire every 4 or 5
@@ -39,9 +42,10 @@ halves.
 ========================================  ==========================
 Interval                                  Length
 ========================================  ==========================
-Supply ramp from 0, each run              0.1 us
+Supply ramp from 0, search                0.1 us
 rail_ctrl's reset, reload and enable      en at about 0.17 us
-First settling, each run                  1.8 us from the start
+First settling, search                    1.8 us from the start
+Settling, crossing runs                   1.2 us from the search's state
 Serial load, decision to new code         at most 7 clock periods
 Search step of n codes, from new code     0.6 us + n x 50 ns
 Supply step, crossing runs                0.1 us

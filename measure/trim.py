@@ -3,12 +3,14 @@
 # ============================================================================
 
 import math
+import re
 
 from measure.rail import MeasureError, mean
 
 TARGET     = 2.400
 THRESHOLD  = 2.405
 CROSSINGS  = ("1v14_m40", "1v32_m40", "1v14_85", "1v32_85")
+STATE_LINE = re.compile(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", re.IGNORECASE)
 
 
 def _volts(value, what):
@@ -97,6 +99,33 @@ def search(measure, bits=5, threshold=THRESHOLD):
         if value <= threshold:
             code = trial
     return code, steps
+
+
+# ---------------------------------------------------------------- start state
+def circuit_state(text, inside="xdut.", outputs=("vrail", "vpump", "pump_req")):
+    """.ic lines for the circuit's own nodes, from a state that ngspice's wrnodev wrote.
+
+    Nodes that a bench source drives are left out, so that a deck at another
+    supply starts them from its own sources.
+    """
+    kept = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        found = STATE_LINE.fullmatch(line)
+        if not found:
+            raise MeasureError(f"state line {number} is not an initial condition: {line!r}")
+        node, value = found.groups()
+        if node.startswith(inside) or node in outputs:
+            kept.append(f".ic v({node})={_volts(value, f'state of {node}'):.9g}")
+    names = {line[6:line.index(")")] for line in kept}
+    missing = [name for name in outputs if name not in names]
+    if missing:
+        raise MeasureError(f"the state holds no {', '.join(missing)}")
+    if not any(name.startswith(inside) for name in names):
+        raise MeasureError(f"the state holds no node inside {inside}")
+    return kept
 
 
 # ---------------------------------------------------------------- accuracy

@@ -10,8 +10,8 @@ import pytest
 
 from measure.rail import MeasureError
 from measure.raw import read_raw
-from measure.trim import (CROSSINGS, code_bits, crossing_errors, pin_code, search, serial_load,
-                          settled_mean, untrimmed_mv, worst)
+from measure.trim import (CROSSINGS, circuit_state, code_bits, crossing_errors, pin_code, search,
+                          serial_load, settled_mean, untrimmed_mv, worst)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -51,6 +51,42 @@ def test_mean_of_garbled_wave_fails():
     value[50] = math.nan
     with pytest.raises(MeasureError):
         settled_mean(time, value, 1e-6, 0.8e-6)
+
+
+# ---------------------------------------------------------------- start state
+@pytest.fixture
+def state_text():
+    with open(os.path.join(CASES, "trim_state.ic")) as stream:
+        return stream.read()
+
+
+def test_state_keeps_the_circuit_and_drops_the_sources(state_text):
+    assert circuit_state(state_text) == [
+        ".ic v(xdut.xpump.vwell)=2.61532",
+        ".ic v(xdut.xdiv.vfb)=0.799871",
+        ".ic v(vrail)=2.40213",
+        ".ic v(vpump)=2.47955",
+        ".ic v(pump_req)=-0.000412",
+        ".ic v(xdut.xclk.vlogic)=1.18764",
+    ]
+
+
+def test_state_without_the_rail_fails(state_text):
+    text = "\n".join(line for line in state_text.splitlines() if "v(vrail)" not in line)
+    with pytest.raises(MeasureError):
+        circuit_state(text)
+
+
+def test_state_with_a_garbled_line_fails(state_text):
+    with pytest.raises(MeasureError):
+        circuit_state(state_text + ".ic v(xdut.xdiv.p3) 0.8\n")
+    with pytest.raises(MeasureError):
+        circuit_state(state_text.replace("0.799871", "nan"))
+
+
+def test_empty_state_fails():
+    with pytest.raises(MeasureError):
+        circuit_state("* Intermediate Transient Solution\n")
 
 
 # ---------------------------------------------------------------- code
@@ -173,6 +209,7 @@ def test_search_deck_starts_unprogrammed(bench, image, tmp_path):
     assert "vvalid      valid_level  0       0" in deck
     assert "vload_level load_level   0       pwl(0 0 1 0)" in deck
     assert ".temp 27" in deck
+    assert ".ic v(vrail)=2.3500 v(vpump)=2.4300" in deck
     assert "vsupply     supply    0          pwl(0.000000e+00 0 1.000000e-07 1.2)" in deck
     with open(tmp_path / "control.inc") as stream:
         assert 'sim_args = ["./rail_ctrl.vvp"]' in stream.read()
@@ -180,15 +217,17 @@ def test_search_deck_starts_unprogrammed(bench, image, tmp_path):
 
 
 def test_crossing_deck_stores_the_code_and_steps_supply(bench, image, tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "SETTLED", 0.8e-6)
+    monkeypatch.setattr(bench, "RESETTLED", 0.8e-6)
     monkeypatch.setattr(bench, "HOLD", 1.0e-6)
-    path, stop = bench.crossing_deck(bench_environment(tmp_path), "crossing_m40", -40, 19, 2.35)
+    path, stop = bench.crossing_deck(bench_environment(tmp_path), "crossing_m40", -40, 19)
     with open(path) as stream:
         deck = stream.read()
     assert stop == pytest.approx(1.9e-6)
     assert "$" not in deck
     assert ".temp -40" in deck
-    assert "pwl(0.000000e+00 0 1.000000e-07 1.14 8.000000e-07 1.14 9.000000e-07 1.32)" in deck
+    assert f'.include "{tmp_path / bench.STATE}"' in deck
+    assert ".ic v(vrail)" not in deck
+    assert "pwl(0.000000e+00 1.14 8.000000e-07 1.14 9.000000e-07 1.32)" in deck
     stored = [line.split()[-1] for line in deck.splitlines() if line.startswith("vstore")]
     assert stored == ["1", "0", "0", "1", "1"]
     assert "vvalid      valid_level  0       1" in deck
@@ -371,3 +410,4 @@ def test_window_spans_whole_fire_patterns(bench):
     assert round(halves) % 4 == 0 and round(halves) % 5 == 0
     assert bench.STEP > bench.WINDOW and bench.SETTLED > bench.WINDOW + bench.DRIFT_SHIFT
     assert bench.HOLD > bench.WINDOW + bench.DRIFT_SHIFT
+    assert bench.RESETTLED > bench.WINDOW + bench.DRIFT_SHIFT

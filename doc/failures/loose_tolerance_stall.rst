@@ -62,3 +62,17 @@ timestep too small at node en, at 0.089 us (fast_hot) and 0.162 us
 (slow_cold), inside the supply ramp, where the same bench without the
 resistors runs through. The resistors were not kept, and no cure in the
 circuit has been found.
+
+
+6 Trtol under d_cosim
+=====================
+
+Since rail_ctrl runs in the whole-rail decks, they hold XSPICE devices, and
+ngspice then cuts trtol to 1 unless the control variable xtrtol is set, so
+trtol was no lever there (bench cost record, section 9). With ``set
+xtrtol=7`` the decks now run at reltol 1e-4 and trtol 7, which the first
+cut's clock driver did not survive (failure note Whole-rail benches past 30
+minutes, section 3). The reworked circuit ran the rail bench and step at the
+three corners, startup at slow_cold and fast_hot, idle, and the model and
+trim benches at tt through at those tolerances on 2026-12-26. The stall at
+reltol 1e-3 is not cured, and reltol stays at 1e-4.
