@@ -73,8 +73,12 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_SELF).ru_utime
+def cpu_seconds(children=False):
+    """User time of this process, and of its ended children where asked."""
+    used = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    if children:
+        used += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    return used
 
 
 # ---------------------------------------------------------------- environment
@@ -115,8 +119,12 @@ def open_session(folder, name):
 
 
 # ---------------------------------------------------------------- decks
+def pwl_points(points):
+    return " ".join(f"{when:.6e} {volts:.6g}" for when, volts in points)
+
+
 def level_pwl(points):
-    return "pwl(" + " ".join(f"{when:.6e} {volts:.6g}" for when, volts in points) + ")"
+    return f"pwl({pwl_points(points)})"
 
 
 def control_include(folder):
@@ -268,8 +276,7 @@ class Rail:
         """Shift code into rail_ctrl from the next falling clock edge; returns when it lands."""
         load, data, taken = trim.serial_load(code, next_fall(self.now), PERIOD, EDGE)
         for source, points in (("vload_level", load), ("vdata_level", data)):
-            levels = " ".join(f"{when:.9e} {volts:g}" for when, volts in points)
-            self.session.command(f"alter @{source}[pwl] = [ {levels} ]")
+            self.session.command(f"alter @{source}[pwl] = [ {pwl_points(points)} ]")
         return taken + EDGE
 
     def keep_state(self, written, kept):
@@ -383,18 +390,13 @@ def in_child(work, *arguments):
     return value
 
 
-def cpu_with_children():
-    own = resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    return own + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 # ---------------------------------------------------------------- main
 def main():
     env = environment()
     log(f"trim: corner {env['CORNER']} ({env['VDD']} V, {env['TEMP']} C), "
         f"sample {env['SEED'] or 'none'}; search at {TRIM_SUPPLY} V and {TRIM_TEMP} C")
     log(f"trim: header {header_options(env['HEADER'])}")
-    start = cpu_with_children()
+    start = cpu_seconds(children=True)
     code, steps = in_child(run_search, env)
     means = {}
     for name, temperature in EXTREMES:
@@ -406,7 +408,7 @@ def main():
     for name, value in errors.items():
         figure(name, value)
     figure("error_mv", error)
-    log(f"trim: case took {cpu_with_children() - start:.0f} s of CPU")
+    log(f"trim: case took {cpu_seconds(children=True) - start:.0f} s of CPU")
 
 
 if __name__ == "__main__":

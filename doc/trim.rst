@@ -214,3 +214,43 @@ The same bench at tt with its five samples, run with ``signoff sim
 signoff/bugle_rail.toml trim --corner tt`` on 2026-12-25 before the load's
 wait was lengthened from 6.5 to 7 clock periods, found the same codes with
 every figure within 0.6 mV of the table above.
+
+
+7 Crossing runs from the search's state
+=======================================
+
+Each crossing run used to start from power-up like the search and spent
+1.8 us of its 2.9 us settling. It now starts from the node voltages that the
+search left at its end (section 1), at the low supply and the run's
+temperature, and takes its first mean 1.2 us in. rail_ctrl's reset holds
+en low for about 0.2 us at the start, so the rail first sags by about
+33 mV (2.3815 V over 0.25 to 0.30 us in the tt run below, against the
+search's last mean of 2.4138 V at code 17), recovers by 0.55 us, overshoots
+to 2.4056 V and lies within 1.5 mV of its later means from 0.8 us on. The
+0.4 us window that ends at 1.2 us read 2.39987 and 2.40060 V at tt (-40 C
+and 85 C), against 2.40128 and 2.40080 V for the window that ends at 1.8 us
+in the same runs, and 2.39980 and 2.39899 V against 2.40081 and 2.40023 V
+at slow_cold, within the wander of a fixed code (section 3).
+
+The table below gives the runs that weighed the change (``signoff sim
+signoff/bugle_rail.toml trim --corner CORNER --samples 0``, 2026-12-26,
+eight runs at once on 8 cores). The first row is commit 7135351 as it
+stood; the next two start the crossing runs from the search's state with a
+1.8 us settling at the old trtol 1; the last takes the 1.2 us settling and
+trtol 7 (bench cost record, section 9).
+
+=====================================  =====  =========  =============  =============  ============  ============  ======
+Run                                    Code   Untrimmed  1.14 V, -40 C  1.32 V, -40 C  1.14 V, 85 C  1.32 V, 85 C  CPU
+=====================================  =====  =========  =============  =============  ============  ============  ======
+tt, power-up starts, trtol 1           16     +2.69 mV   2.23 mV        3.66 mV        2.53 mV       3.81 mV       2759 s
+tt, state, 1.8 us, trtol 1             16     +2.69 mV   1.28 mV        3.35 mV        0.80 mV       4.41 mV       2669 s
+slow_cold, state, 1.8 us, trtol 1      16     +2.47 mV   0.81 mV        3.10 mV        0.23 mV       2.71 mV       2851 s
+tt, state, 1.2 us, trtol 7             16     +2.30 mV   0.84 mV        3.68 mV        0.09 mV       4.07 mV       1181 s
+=====================================  =====  =========  =============  =============  ============  ============  ======
+
+Every run finds code 16, and the crossing errors move by up to 2.4 mV
+between runs, about the wander of a 0.4 us window at a fixed code, which the
+trim rows' 25 mV leave room for. The high-supply means, which follow 1 us
+after the supply step in every run, agree within 0.6 mV. The CPU figures
+come from a loaded machine and are compared only within the table: a case
+now costs less than half of what it did.
