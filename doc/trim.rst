@@ -254,3 +254,41 @@ trim rows' 25 mV leave room for. The high-supply means, which follow 1 us
 after the supply step in every run, agree within 0.6 mV. The CPU figures
 come from a loaded machine and are compared only within the table: a case
 now costs less than half of what it did.
+
+
+8 Sign-off run with the crossing runs from the search's state
+=============================================================
+
+The table below gives the eight cases of the sign-off run of CI on a clean
+clone of commit fa29e44 (2026-12-26), with trtol 7 and the crossing runs from
+the search's state; CPU is the bench's own figure for each case, its three
+processes together, with eight simulations at once on this machine.
+
+==============  =====  =========  =============  =============  ============  ============  ========  ======
+Case            Code   Untrimmed  1.14 V, -40 C  1.32 V, -40 C  1.14 V, 85 C  1.32 V, 85 C  error_mv  CPU
+==============  =====  =========  =============  =============  ============  ============  ========  ======
+tt              16     +2.3 mV    0.8 mV         3.7 mV         0.1 mV        4.1 mV        4.1 mV    1629 s
+slow_cold       16     +2.8 mV    0.4 mV         3.5 mV         0.9 mV        3.1 mV        3.5 mV    1827 s
+fast_hot        16     +2.2 mV    0.3 mV         3.2 mV         1.0 mV        4.2 mV        4.2 mV    1708 s
+tt, sample 1    14     +20.7 mV   2.9 mV         2.7 mV         4.1 mV        0.7 mV        4.1 mV    1939 s
+tt, sample 2    15     +13.2 mV   0.4 mV         1.8 mV         1.6 mV        0.7 mV        1.8 mV    1843 s
+tt, sample 3    19     -30.9 mV   3.8 mV         3.1 mV         6.1 mV        4.1 mV        6.1 mV    1803 s
+tt, sample 4    18     -17.9 mV   0.1 mV         10.5 mV        7.7 mV        7.0 mV        10.5 mV   1887 s
+tt, sample 5    18     -21.8 mV   5.2 mV         3.4 mV         7.3 mV        1.1 mV        7.3 mV    1727 s
+==============  =====  =========  =============  =============  ============  ============  ========  ======
+
+Every case finds the code of the run of 71a6c0a (section 6) but sample 4.
+Its search mean at code 18 read 2.40489 V, 0.11 mV under the 2.405 V
+threshold, so it kept the bit and took code 18, where that run had read code
+18 above the threshold and taken code 17. Both codes meet the 25 mV, and the
+worst error of all cases falls from 15.0 to 10.5 mV. The other figures lie
+within 3.5 mV of that run's, which is the wander of a fixed code (section 3)
+and the different start of the crossing runs (section 7).
+
+The CPU figures are not comparable with section 6: that run was made on
+another machine. The tt case of commit 7135351, whose decks are those of
+71a6c0a, took 2759 s here with five to eight other simulations beside it, against
+1298 s in the run of 71a6c0a, so this machine takes about 2.1 times the CPU
+for the same deck; a deck run alone here takes the same CPU as beside seven
+others (bench cost record, section 10). At that rate a case now costs about 810 to
+920 s of the earlier machine's CPU, against 1243 to 1369 s.

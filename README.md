@@ -64,9 +64,10 @@ netlist with the other blocks as schematics, with the kit's models at the
 three corners of the specification: tt (1.20 V, 27 C), slow_cold (ss,
 1.14 V, -40 C, rppd wcs, MIM bcs) and fast_hot (ff, 1.32 V, 85 C, rppd and
 MIM bcs). They come from the sign-off run of CI on a clean clone of commit
-71a6c0a on 2026-12-26 (`signoff run signoff/bugle_rail.toml`, verdict
+fa29e44 on 2026-12-26 (`signoff run signoff/bugle_rail.toml`, verdict
 SIGNOFF PASS, 26 of 26 rows and 4 of 4 faults), unless a table names another
-run. The rail, startup and idle benches run rail_ctrl in ngspice's d_cosim,
+run. Every transient runs at reltol 1e-4 and trtol 7 (bench cost record,
+section 9). The rail, startup and idle benches run rail_ctrl in ngspice's d_cosim,
 which reloads code 16 from the store and drives en and the code; the trim
 bench runs it too and shifts each code of its search in serially. The rail
 bench runs 6.3 us with en_in rising at 0.3 us and 50 uA of load, counts
@@ -75,19 +76,19 @@ until it holds 30 fired halves. The table below gives its figures.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Output, untrimmed (regulate, regulate_typical) | 2.25 to 2.55 V | 2.4030 V | 2.4002 V | 2.4046 V | met |
-| Ripple at the pin, peak to peak | 10 mV (stretch 5 mV) | 4.54 mV | 3.83 mV | 6.00 mV | met; stretch missed at fast_hot |
-| Window, its drift | none | 2.27 us, +0.03 mV | 1.59 us, -0.33 mV | 2.79 us, +0.07 mV | printed |
-| Longest burst, fired share | none | 1, 0.265 | 1, 0.380 | 1, 0.216 | printed |
-| Settling to 2% after en_in | 6 us | 2.32 us | 2.95 us | 1.83 us | met |
-| sg13_hv terminal pair | 3.3 V | 2.314 V | 2.162 V | 2.372 V | met |
-| sg13_lv terminal pair | 1.32 V | 1.2037 V | 1.1595 V | 1.3120 V | met |
+| Output, untrimmed (regulate, regulate_typical) | 2.25 to 2.55 V | 2.4029 V | 2.4005 V | 2.4044 V | met |
+| Ripple at the pin, peak to peak | 10 mV (stretch 5 mV) | 4.46 mV | 3.90 mV | 6.16 mV | met; stretch missed at fast_hot |
+| Window, its drift | none | 2.33 us, +0.05 mV | 1.63 us, -0.03 mV | 2.77 us, +0.14 mV | printed |
+| Longest burst, fired share | none | 1, 0.259 | 1, 0.370 | 1, 0.217 | printed |
+| Settling to 2% after en_in | 6 us | 2.32 us | 2.94 us | 1.83 us | met |
+| sg13_hv terminal pair | 3.3 V | 2.316 V | 2.162 V | 2.373 V | met |
+| sg13_lv terminal pair | 1.32 V | 1.2036 V | 1.1566 V | 1.3117 V | met |
 | Isolation-well forward bias (own row) | 0.3 V | 0.240 V | 0.191 V | 0.263 V | met |
-| Efficiency at 50 uA | 30% (stretch 50% at tt) | 38.8% | 38.6% | 34.5% | met, stretch missed |
-| Supply current at 50 uA | none | 259 uA | 273 uA | 264 uA | printed |
+| Efficiency at 50 uA | 30% (stretch 50% at tt) | 39.1% | 39.4% | 34.3% | met, stretch missed |
+| Supply current at 50 uA | none | 256 uA | 267 uA | 266 uA | printed |
 
 The sg13_lv pair at fast_hot is set by the clock driver's window gate
-(xclk.xm27, drain to source) with 8 mV of margin; the divider's code
+(xclk.xm27, drain to source) with 8.3 mV of margin; the divider's code
 inverters, which set 1.321 V before, moved to sg13_hv on a filtered code
 supply (`doc/failures/divider_code_stress.rst`), and the clock input became
 one sg13_hv inverter with a 250 kOhm bleeder on the logic supply
@@ -109,7 +110,7 @@ the schematic again since.
 | Settling | 2.20 us | 2.22 us | 2.77 us | 2.87 us | 1.72 us | 1.72 us |
 | sg13_lv pair | 1.2024 V | 1.2023 V | 1.1599 V | 1.1600 V | 1.3210 V | 1.3210 V |
 
-The table below gives the other benches of the sign-off run of 71a6c0a.
+The table below gives the other benches of the sign-off run of fa29e44.
 Startup ramps the supply in 1 us with en_in high and rail_ctrl held in
 reset until the ramp ends; idle runs 7 us at no load from charged
 capacitors and takes its figures over its last three fires; step starts from
@@ -119,45 +120,47 @@ for 0.3 us and measures the output 0.3 to 0.7 us after it returns.
 | Bench | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | startup | settle_power_up, from the end of the ramp | 6 us | 2.38 us | 2.99 us | 1.89 us | met |
-| startup | stress_hv_power_up | 3.3 V | 2.314 V | 2.159 V | 2.390 V | met |
-| startup | stress_lv_power_up | 1.32 V | 1.2037 V | 1.1597 V | 1.3120 V | met |
+| startup | stress_hv_power_up | 3.3 V | 2.316 V | 2.157 V | 2.372 V | met |
+| startup | stress_lv_power_up | 1.32 V | 1.2036 V | 1.1564 V | 1.3117 V | met |
 | startup | well_forward_power_up (own row) | 0.3 V | 0.108 V | 0.096 V | 0.145 V | met |
-| idle | quiescent | 40 uA | 35.3 uA | - | - | met |
-| idle | pin step per fire, fire interval | none | 13.4 mV, 1.48 us | - | - | printed |
-| step | load_step_recovery (own row) | -5 to 5 mV | +2.95 mV | +4.04 mV | +1.20 mV | met |
-| step | rise at 5 uA, dip on return | none | 13.0, 17.4 mV | 20.4, 16.1 mV | 19.9, 15.8 mV | printed |
+| idle | quiescent | 40 uA | 35.1 uA | - | - | met |
+| idle | pin step per fire, fire interval | none | 13.5 mV, 1.50 us | - | - | printed |
+| step | load_step_recovery (own row) | -5 to 5 mV | +3.07 mV | +3.90 mV | +1.05 mV | met |
+| step | rise at 5 uA, dip on return | none | 13.7, 16.6 mV | 21.9, 15.6 mV | 19.9, 15.8 mV | printed |
 | noise (.noise, estimate) | noise_estimate | none | 5.07 uV | 4.72 uV | 5.82 uV | printed |
 | divider | divider_setpoint (own row) | 2.395 to 2.405 V | 2.4001 V | 2.4002 V | 2.3999 V | met |
 | divider | divider_step_down, divider_step_up (own rows) | 8 to 12 mV | 10.05, 10.14 mV | 10.02, 10.11 mV | 10.10, 10.17 mV | met |
 | divider | divider_span (own row) | 300 mV | 312.8 mV | 312.0 mV | 314.1 mV | met |
-| model | model_agreement (2% settling, model against transistors) | 0.6 us | 0.111 us | 0.130 us | 0.075 us | met |
+| model | model_agreement (2% settling, model against transistors) | 0.6 us | 0.110 us | 0.123 us | 0.074 us | met |
 
 The trim bench runs the production trim on the whole rail: the search at
 27 C and 1.2 V from charged capacitors, each code shifted into rail_ctrl
-inside one run, then one run at -40 C and one at 85 C with the code found
-reloaded from the store and the supply stepped from 1.14 to 1.32 V inside
-each. The table below gives its cases from the same sign-off
+inside one run, then one run at -40 C and one at 85 C from the search's last
+state, with the code found reloaded from the store and the supply stepped
+from 1.14 to 1.32 V inside each. The table below gives its cases from the same sign-off
 run; error_mv is the worst of the four crossings.
 
 | Case | Code | Untrimmed | 1.14 V, -40 C | 1.32 V, -40 C | 1.14 V, 85 C | 1.32 V, 85 C | error_mv (limit 25 mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 16 | +2.7 mV | 2.2 mV | 3.7 mV | 2.5 mV | 3.8 mV | 3.8 mV |
-| slow_cold | 16 | +2.5 mV | 2.0 mV | 3.9 mV | 1.0 mV | 2.3 mV | 3.9 mV |
-| fast_hot | 16 | +2.0 mV | 0.2 mV | 3.9 mV | 0.2 mV | 3.4 mV | 3.9 mV |
-| tt, sample 1 | 14 | +20.7 mV | 1.7 mV | 3.2 mV | 6.1 mV | 0.3 mV | 6.1 mV |
-| tt, sample 2 | 15 | +12.6 mV | 1.2 mV | 0.1 mV | 4.2 mV | 0.8 mV | 4.2 mV |
-| tt, sample 3 | 19 | -30.0 mV | 2.0 mV | 4.0 mV | 2.8 mV | 3.3 mV | 4.0 mV |
-| tt, sample 4 | 17 | -17.5 mV | 10.0 mV | 0.8 mV | 15.0 mV | 2.3 mV | 15.0 mV |
-| tt, sample 5 | 18 | -21.9 mV | 1.8 mV | 3.3 mV | 3.4 mV | 1.9 mV | 3.4 mV |
+| tt | 16 | +2.3 mV | 0.8 mV | 3.7 mV | 0.1 mV | 4.1 mV | 4.1 mV |
+| slow_cold | 16 | +2.8 mV | 0.4 mV | 3.5 mV | 0.9 mV | 3.1 mV | 3.5 mV |
+| fast_hot | 16 | +2.2 mV | 0.3 mV | 3.2 mV | 1.0 mV | 4.2 mV | 4.2 mV |
+| tt, sample 1 | 14 | +20.7 mV | 2.9 mV | 2.7 mV | 4.1 mV | 0.7 mV | 4.1 mV |
+| tt, sample 2 | 15 | +13.2 mV | 0.4 mV | 1.8 mV | 1.6 mV | 0.7 mV | 1.8 mV |
+| tt, sample 3 | 19 | -30.9 mV | 3.8 mV | 3.1 mV | 6.1 mV | 4.1 mV | 6.1 mV |
+| tt, sample 4 | 18 | -17.9 mV | 0.1 mV | 10.5 mV | 7.7 mV | 7.0 mV | 10.5 mV |
+| tt, sample 5 | 18 | -21.8 mV | 5.2 mV | 3.4 mV | 7.3 mV | 1.1 mV | 7.3 mV |
 
 All eight cases meet trim_accuracy and trim_accuracy_mismatch. The untrimmed
 spread over the five samples, three sigma about their mean, is printed by
-the stretch row untrimmed_spread: 67.3 mV (samples from -30.0 to +20.7 mV),
-against 29.8 mV in the run of 52bbfcd. The circuit changes added devices, so
+the stretch row untrimmed_spread: 68.5 mV about a mean of -7.4 mV (samples
+from -30.9 to +20.7 mV), against 29.8 mV in the run of 52bbfcd. The circuit changes added devices, so
 each sample now draws other mismatch values. The samples' 22 mV sigma at the
 output is near the 17 mV that the comparator's input offset sigma of 5.7 mV
 in the model's block fits gives through the divider's ratio of 3
-(`doc/model.rst`). Sample 4 keeps 10 mV of margin at 1.14 V and 85 C.
+(`doc/model.rst`). Sample 4 now takes code 18, whose search mean lay
+0.11 mV under the 2.405 V threshold, where the run of 71a6c0a took code 17;
+it keeps 14.5 mV of margin at 1.32 V and -40 C (`doc/trim.rst`, section 8).
 
 The pump core is signed off on its own in `signoff/pump_core.toml`
 (`doc/pump_core_layout.rst`). The table below gives its figures from
