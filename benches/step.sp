@@ -54,7 +54,6 @@ bload    load      0         i = 1u*v(light)*min(1, max(v(load), 0)/0.3)
 
 .control
 run
-rusage time accept rejected
 meas tran vout_v     avg v(vrail) from=1.8u to=2.2u
 meas tran light_max  max v(vrail) from=2.2u to=2.5u
 meas tran dark_min   min v(vrail) from=2.5u to=3.2u
