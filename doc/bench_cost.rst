@@ -314,3 +314,35 @@ same longest burst, fired shares within 0.007 (30 fired halves of 116 in
 place of 113 at tt), efficiency within 0.34 point and stress within 18 mV.
 The ripple moved by 1.0 mV at slow_cold, where it is least, and by 0.17 mV
 at fast_hot, where it is greatest. No run at trtol 7 stopped.
+
+
+10 Sign-off run at trtol 7
+==========================
+
+The sign-off run of CI on a clean clone of commit fa29e44 (2026-12-26, 8
+cores, empty HOME, exit 0) took 469 CPU-minutes (28,141 s of user time) and
+74.7 minutes of wall time, with bugle_rail at SIGNOFF PASS (26 of 26 rows,
+4 of 4 faults). The table below gives its whole-rail runs.
+
+==================  ==========  ==========  ==========
+Bench, corner       Accepted    Rejected    CPU
+==================  ==========  ==========  ==========
+rail, tt            82,103      30,407      1189 s
+rail, slow_cold     88,128      34,237      1411 s
+rail, fast_hot      76,730      27,120      1057 s
+startup, tt         62,007      22,235      1074 s
+startup, slow_cold  65,387      24,582      932 s
+startup, fast_hot   58,203      20,116      925 s
+idle, tt            68,994      23,439      953 s
+==================  ==========  ==========  ==========
+
+This machine is slower than the one that made the earlier runs. The tt trim
+case of commit 7135351, whose decks are those of 71a6c0a, took 2759 s here
+against 1298 s in the sign-off run of 71a6c0a, a ratio of 2.1. The 0.8 us
+cut of section 9 at trtol 7 took 122 s run alone on the idle machine, against
+114 s with seven other simulations beside it, so the load does not set the
+ratio. At that ratio the run would take about 223 CPU-minutes on the earlier
+machine, against 312 in the run of 71a6c0a: the trim cases about 114 in
+place of 172, the rail bench about 29 in place of 43. Both still miss the
+200 CPU-minutes aimed at, and the 6 CPU-minutes a rail corner and 12 a trim
+case.

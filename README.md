@@ -167,7 +167,7 @@ The pump core is signed off on its own in `signoff/pump_core.toml`
 `signoff run signoff/pump_core.toml` and `signoff sim signoff/pump_core.toml
 pump --corner CORNER --schematic` of 2026-12-25; the row at 1.14 V is from
 `signoff run signoff/pump_core.toml --only spec` the same day. The pump
-core's sign-off run in CI on 71a6c0a gave the same worst extracted figures
+core's sign-off run in CI on fa29e44 gave the same worst extracted figures
 (2.890 V, and 2.837 V at 1.14 V).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
@@ -202,33 +202,38 @@ and its output, and fails divider_setpoint (`doc/model.rst`);
 `tests/faults/skip_reload.patch` leaves out rail_ctrl's reload from the store
 and fails logic_bench; `tests/faults/shared_gate_track.patch` joins the
 output-switch gates of both branches in the layout and fails the netgen
-match of the pump core. Each was caught in the CI run of 71a6c0a.
+match of the pump core. Each was caught in the CI run of fa29e44.
 
 The table below gives the CPU time of each bench at one corner, from the CI
-run of 71a6c0a (ngspice's analysis time for the decks, the bench's own
-figure for the command benches), and the runs that one CI run makes.
+run of fa29e44 (ngspice's analysis time for the decks, the bench's own
+figure for the command benches), the runs that one CI run makes, and the CPU
+of the run of 71a6c0a, which ran at trtol 1 on another machine. The same
+trim case takes 2.1 times the CPU on this machine as on that one (trim
+record, section 8), so the two columns are not comparable directly.
 `doc/bench_cost.rst` gives the accepted time points and the runs before the
 changes.
 
-| Bench | Reltol | CPU a run | Runs in CI | CPU-minutes in CI |
-|---|---|---|---|---|
-| rail (6.3 us) | 1e-4 | 772 to 980 s | 3 | 43 |
-| startup (5 us) | 1e-4 | 475 to 621 s | 3 | 27 |
-| idle (7 us) | 1e-4 | 565 s | 1 | 9 |
-| step (3.2 us) | 1e-4 | not printed | 3, and 3 for its fault | about 30, the rest of the run |
-| trim (one case, 11.8 us, rail_ctrl in d_cosim) | 1e-4 | 1243 to 1369 s | 8 | 172 |
-| model (block decks, Icarus, whole rail to settling) | 1e-4 | 488 to 684 s | 3 | 29 |
-| divider, noise, logic, flow | 1e-4 | 1 to 45 s | 3 each, 1 for logic and flow, and 5 for faults | 2 |
-| pump (pump core) | 1e-4 | 43 to 51 s | 6 | 5 |
+| Bench | Accepted points a run | CPU a run | Runs in CI | CPU-minutes in CI | CPU-minutes, run of 71a6c0a |
+|---|---|---|---|---|---|
+| rail (6.3 us) | 76,730 to 88,128 | 1057 to 1411 s | 3 | 61 | 43 |
+| startup (5 us) | 58,203 to 65,387 | 925 to 1074 s | 3 | 49 | 27 |
+| idle (7 us) | 68,994 | 953 s | 1 | 16 | 9 |
+| trim (one case, 10.7 us, rail_ctrl in d_cosim) | not printed | 1629 to 1939 s | 8 | 239 | 172 |
+| model (block decks, Icarus, whole rail to settling) | not printed | 780 to 1040 s | 3 | 46 | 29 |
+| step (3.2 us), divider, noise, logic, flow, pump, tests, layout | not printed | - | step 3, and 3 for its fault | 58, the rest of the run | 32 |
 
-The whole CI run on a clean clone of commit 71a6c0a, with an empty HOME,
-took 312 CPU-minutes (18,712 s of user time) and 51.8 minutes of wall time
-on 8 cores, exit 0. It is above the 200 CPU-minutes aimed at, and would not
-finish within 120 minutes on 2 cores: every whole-rail bench runs at reltol
-1e-4 since a trim case at 1e-3 stopped on the CI machine (bench cost record,
-section 7), and the trim cases alone take 172 CPU-minutes. The trim bench's
-serial loads and d_cosim cost about as much as its larger time step saved
-(bench cost record, section 8).
+The whole CI run on a clean clone of commit fa29e44, with an empty HOME,
+took 469 CPU-minutes (28,141 s of user time) and 74.7 minutes of wall time
+on 8 cores of this machine, exit 0. At the machine ratio above it would take
+about 223 CPU-minutes on the machine of the run of 71a6c0a, against 312
+there, still above the 200 CPU-minutes aimed at. Two changes made the cut.
+The whole-rail decks, which hold rail_ctrl's XSPICE devices, had run at
+trtol 1 whatever their options said; with `set xtrtol=7` they run at
+trtol 7 and about 44% fewer time points, each costing about 20% more
+(bench cost record, section 9). The trim bench's crossing runs start from the
+search's last state and settle 1.2 us in place of 1.8 us (trim record,
+section 7). A deck run alone here took the same CPU as beside seven others,
+so the table's figures do not depend on the load.
 
 ## 4 Use
 
@@ -285,9 +290,9 @@ SIGNOFF OPEN means that every failing item is on the pending list
 
 ## 5 Open items
 
-Every row of the specification is met in the sign-off run of 71a6c0a, and
+Every row of the specification is met in the sign-off run of fa29e44, and
 `signoff/bugle_rail.toml` ends SIGNOFF PASS; the stretch rows for ripple
-(6.00 mV against 5 mV at fast_hot) and efficiency (38.8% against 50% at tt)
+(6.16 mV against 5 mV at fast_hot) and efficiency (39.1% against 50% at tt)
 are missed. `signoff/pump_core.toml` ends SIGNOFF OPEN on one tool row:
 signoff's own LVS check cannot read an isolation box, so the own netgen row
 stands in its place. The pending list `signoff/pending`, which CI prints,
@@ -297,8 +302,9 @@ block-bench rows (least gap at the fast corners, greatest gap at the slow
 ones, edge delay, and two wrong halves at ss_hot_low)
 (`doc/failures/clk_driver_crossings.rst`,
 `doc/failures/clk_driver_quiescent.rst` section 5), and the negative
-companion rail is not built yet. A CI run costs 312 CPU-minutes, above the
-200 aimed at (section 3).
+companion rail is not built yet. A CI run costs 469 CPU-minutes on this
+machine, about 223 on the machine of the earlier runs, above the 200 aimed
+at (section 3).
 
 ## 6 Documents
 
