@@ -395,12 +395,17 @@ CORNER`` on 2026-12-25 unless the row names another.
        devices, 24 accepted time points a ns), which keeps trim, mismatch
        and extracted runs out of CI.
      - The clock driver went from 145 to 102 PSP devices and the tap select
-       from 124 to 62; the step bench and the trim bench run at reltol
-       1e-3, where the means agree with reltol 1e-4; the rail bench keeps
-       1e-4, since at tt its fired share and efficiency did not agree.
-     - ``doc/bench_cost.rst``: rail at tt 1279 s before, 1104 s after at
-       reltol 1e-4 and 530 s at 1e-3; the 6-minute target for the rail
-       bench is not met.
+       from 124 to 62. Every whole-rail bench runs at reltol 1e-4, since a
+       trim case at 1e-3 stopped on the CI machine, and at trtol 7 with
+       xtrtol set, since rail_ctrl's XSPICE devices make ngspice cut trtol
+       to 1 otherwise. The trim bench's crossing runs start from the
+       search's last state.
+     - ``doc/bench_cost.rst``: rail at tt 1279 s before, 1104 s after the
+       rework at reltol 1e-4; 145,073 accepted points at trtol 1 and 82,103
+       at trtol 7 (2026-12-26). The CI run of fa29e44 took 469 CPU-minutes
+       on a machine 2.1 times slower than the earlier one, about 223 there;
+       the 6-minute target for the rail bench and the 200 CPU-minutes of a
+       CI run are not met.
    * - R5
      - At looser tolerances the time step stalls near enable at the first
        stage's isolation-box diode, and without it at node vdd.
@@ -411,6 +416,8 @@ CORNER`` on 2026-12-25 unless the row names another.
        pump core.
      - Rail at reltol 1e-3 and trtol 1 ran through at every corner; with
        trtol 7 it stopped at 0.47 us (fast_hot) and 0.90 us (slow_cold).
+       At reltol 1e-4 and trtol 7 every whole-rail bench ran through at
+       every corner in the CI runs of fa29e44 and 30ab088 (2026-12-26).
    * - R6
      - Ripple comes from bursts of two fires every 160 to 200 ns, because
        vrail lags vpump by the filter.

@@ -145,7 +145,8 @@ The whole rail costs 140 to 175 s of CPU per simulated microsecond, so
 starts from charged capacitors take 39% of the case. A start that does not
 overshoot (the pump's own nodes primed, the rail started at its set point
 less a few millivolts) and a shorter hold at 1.32 V once the supply step's
-dip is understood are the largest savings left; neither has been tried.
+dip is understood are the largest savings left; neither had been tried
+then. Section 7 starts the crossing runs from the search's state.
 
 5 The bench as it stands
 ========================
