@@ -34,7 +34,7 @@ rail, slow_cold     rework     reltol 1e-3  632 s       79,874      30,683      
 rail, fast_hot      rework     reltol 1e-3  535 s *     71,729      25,191      optC
 rail, tt            rework     reltol 1e-4  1104 s      151,995     58,701      new8_rail_tt_committed
 rail, fast_hot      rework     reltol 1e-4  974 s       139,832     53,985      new6_rail_fast_hot
-startup, tt         rework     reltol 1e-4  830 s    114,848    43,545    new8_startup_tt
+startup, tt         rework     reltol 1e-4  830 s       114,848     43,545      new8_startup_tt
 startup, slow_cold  rework     reltol 1e-4  893 s       125,643     49,917      new5_startup_slow_cold
 startup, fast_hot   rework     reltol 1e-4  737 s       105,755     40,030      new5_startup_fast_hot
 idle, tt            rework     reltol 1e-4  735 s       107,139     39,764      new9_idle_tt
@@ -291,21 +291,21 @@ benches at trtol 7 (``signoff sim`` on 2026-12-26, eight runs at once)
 beside the sign-off run of CI on a clean clone of commit 71a6c0a, whose
 whole-rail decks ran at trtol 1.
 
-==========================  ============  ============  ============  ============  ============  ============
-Figure                      tt, 1         tt, 7         slow_cold, 1  slow_cold, 7  fast_hot, 1   fast_hot, 7
-==========================  ============  ============  ============  ============  ============  ============
-rail: output                2.4030 V      2.4029 V      2.4002 V      2.4005 V      2.4046 V      2.4044 V
-rail: ripple                4.54 mV       4.48 mV       3.83 mV       2.87 mV       6.00 mV       6.17 mV
-rail: fired share, burst    0.265, 1      0.259, 1      0.380, 1      0.385, 1      0.216, 1      0.217, 1
-rail: efficiency            38.75 %       39.09 %       38.6 %        38.58 %       34.5 %        34.30 %
-rail: settling              2.32 us       2.32 us       2.95 us       2.94 us       1.83 us       1.83 us
-rail: sg13_lv, sg13_hv      1.2037, 2.314 1.2036, 2.316 1.1595, 2.162 1.1564, 2.162 1.3120, 2.372 1.3117, 2.373
-rail: accepted points       145,073       82,092        -             88,258        -             76,727
-startup: settling           -             -             2.99 us       2.99 us       1.89 us       1.89 us
-startup: sg13_hv pair       -             -             2.159 V       2.157 V       2.390 V       2.372 V
-idle: quiescent, interval   35.3 uA, 1.48 35.1 uA, 1.50 -             -             -             -
-step: load_step_recovery    +2.95 mV      +3.07 mV      +4.04 mV      +3.27 mV      +1.20 mV      +1.05 mV
-==========================  ============  ============  ============  ============  ============  ============
+=========================  =============  =============  =============  =============  =============  =============
+Figure                     tt, 1          tt, 7          slow_cold, 1   slow_cold, 7   fast_hot, 1    fast_hot, 7
+=========================  =============  =============  =============  =============  =============  =============
+rail: output               2.4030 V       2.4029 V       2.4002 V       2.4005 V       2.4046 V       2.4044 V
+rail: ripple               4.54 mV        4.48 mV        3.83 mV        2.87 mV        6.00 mV        6.17 mV
+rail: fired share, burst   0.265, 1       0.259, 1       0.380, 1       0.385, 1       0.216, 1       0.217, 1
+rail: efficiency           38.75 %        39.09 %        38.6 %         38.58 %        34.5 %         34.30 %
+rail: settling             2.32 us        2.32 us        2.95 us        2.94 us        1.83 us        1.83 us
+rail: sg13_lv, sg13_hv     1.2037, 2.314  1.2036, 2.316  1.1595, 2.162  1.1564, 2.162  1.3120, 2.372  1.3117, 2.373
+rail: accepted points      145,073        82,092         -              88,258         -              76,727
+startup: settling          -              -              2.99 us        2.99 us        1.89 us        1.89 us
+startup: sg13_hv pair      -              -              2.159 V        2.157 V        2.390 V        2.372 V
+idle: quiescent, interval  35.3 uA, 1.48  35.1 uA, 1.50  -              -              -              -
+step: load_step_recovery   +2.95 mV       +3.07 mV       +4.04 mV       +3.27 mV       +1.20 mV       +1.05 mV
+=========================  =============  =============  =============  =============  =============  =============
 
 The rail bench at tt with trtol 1 is a rerun of 2026-12-26 beside the
 others (folder base_rail_tt), which gave the CI run's figures. Every figure
@@ -346,3 +346,15 @@ machine, against 312 in the run of 71a6c0a: the trim cases about 114 in
 place of 172, the rail bench about 29 in place of 43. Both still miss the
 200 CPU-minutes aimed at, and the 6 CPU-minutes a rail corner and 12 a trim
 case.
+
+The runs are not reproducible to the last digit on one machine. The sign-off
+run of CI on a clean clone of commit 30ab088, whose rail deck is that of
+fa29e44, gave the rail bench 82,123, 88,058 and 76,703 accepted points at
+tt, slow_cold and fast_hot against 82,103, 88,128 and 76,730, and ripples
+that differ by up to 5.4 uV. The ``signoff sim`` run of section 9 at
+slow_cold, made before the deck set xtrtol itself, read 2.87 mV of ripple
+and a fired share of 0.385 where both CI runs read 3.90 mV and 0.370: the
+loop's firing pattern amplifies such differences, while the output, the
+settling and the stress agree within 0.1 mV, 0.01 us and 0.2 mV. The source
+of the spread was not found; the CPU differed by up to 8% between the CI
+runs as well.
