@@ -40,8 +40,6 @@ cload    vrail     0         0.5p
 
 .control
 set filetype = binary
-* without xtrtol, ngspice cuts trtol to 1 for the XSPICE devices of rail_ctrl
-set xtrtol = 7
 run
 rusage time accept rejected
 write idle.raw

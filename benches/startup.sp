@@ -41,8 +41,6 @@ bload    load      0         i = 50u*min(1, max(v(load), 0)/0.3)
 
 .control
 set filetype = binary
-* without xtrtol, ngspice cuts trtol to 1 for the XSPICE devices of rail_ctrl
-set xtrtol = 7
 run
 rusage time accept rejected
 write startup.raw

@@ -38,8 +38,8 @@ EXTREMES     = (("m40", -40), ("85", 85))
 # about 20 mV for 0.4 us, so the window at the high supply opens 0.6 us after it.
 PERIOD       = 40e-9
 POWER_UP     = 0.1e-6     # supply ramp from 0, so the operating point is unpowered
-SETTLED      = 1.8e-6     # end of the search's first settling interval
-RESETTLED    = 1.2e-6     # end of a crossing run's settling, from the search's last state
+SETTLED      = 1.6e-6     # end of the search's first settling interval
+RESETTLED    = 1.0e-6     # end of a crossing run's settling, from the search's last state
 STEP         = 0.6e-6     # search step, from the code change, before SLEW
 SLEW         = 50e-9      # added per code of the change
 LOAD         = 7 * PERIOD # longest wait from a decision to its code

@@ -358,3 +358,83 @@ loop's firing pattern amplifies such differences, while the output, the
 settling and the stress agree within 0.1 mV, 0.01 us and 0.2 mV. The source
 of the spread was not found; the CPU differed by up to 8% between the CI
 runs as well.
+
+
+11 Largest time step, shorter runs and block decks
+==================================================
+
+The runs of this section were made on 2026-12-26 on the machine of the
+sign-off run of CI on a clean clone of commit 0f1c918, which takes less than
+half the CPU of the machine of section 10 for the same deck (the rail bench
+at tt: 494 s against 1189 s).
+
+On a 1.0 us cut of the rail deck at tt (plain ngspice on the deck that
+``signoff sim`` wrote, one thread, four cuts at once), a larger largest
+step removed the points between the clock edges, where 30% of the points
+lay at the 250 ps step, but those points converge in few iterations. The
+table below gives the cuts.
+
+==============  ==========  ==========  ========
+Largest step    Accepted    Rejected    CPU
+==============  ==========  ==========  ========
+250 ps          9,182       2,927       49.8 s
+500 ps          7,772       2,981       46.9 s
+1 ns            7,152       3,038       45.4 s
+2 ns            6,884       3,043       44.3 s
+==============  ==========  ==========  ========
+
+The whole rail bench with a 1 ns largest step (``signoff sim``, seven runs
+at once) is set beside the committed 250 ps in the table below.
+
+=======================  =================  =================  =================
+Figure                   tt, 250 ps / 1 ns  slow_cold          fast_hot
+=======================  =================  =================  =================
+CPU                      494 / 468 s        570 / 549 s        465 / 421 s
+vout                     2.4029 / 2.4030 V  2.4005 / 2.4004 V  2.4044 / 2.4044 V
+ripple                   4.48 / 4.46 mV     3.90 / 4.62 mV     6.16 / 7.17 mV
+fired share              0.259 / 0.261      0.370 / 0.375      0.217 / 0.210
+efficiency               39.09 / 39.54 %    39.40 / 39.07 %    34.30 / 35.01 %
+settling                 2.320 / 2.315 us   2.937 / 2.931 us   1.830 / 1.826 us
+=======================  =================  =================  =================
+
+The step saved 4 to 9% of the rail bench. The trim bench at tt with the
+same step stopped with timestep too small at 1.20006 us in its -40 C
+crossing run, at the start of the supply step, naming the first stage's
+isolation-box diode (xdut.xpump.xa.xi1.xdpwdnw.dinner), as in the failure
+note Loose tolerances stall at the isolation-box diode. The model bench's
+whole-rail transient took 299 s against 284 s. The 1 ns step was not taken.
+
+The rail bench's window runs back from the end of the run until it holds 30
+fired halves, so a shorter run moves the window towards start-up. Its raw
+files at 250 ps, cut short after the run, give the ripple below; its other
+figures moved by less than 0.6 mV and 0.7 point.
+
+===========  ========  ========  ========  ========
+Corner       6.3 us    5.9 us    5.7 us    5.5 us
+===========  ========  ========  ========  ========
+tt           4.48 mV   4.53 mV   4.53 mV   13.36 mV
+slow_cold    3.90 mV   4.45 mV   5.71 mV   7.47 mV
+fast_hot     6.16 mV   7.94 mV   7.94 mV   12.40 mV
+===========  ========  ========  ========  ========
+
+The rail is still settling 3 us after enable at fast_hot, so the run keeps
+its 6.3 us. The idle bench's raw file from the run of 0f1c918 gives the same
+figures cut at 6.5 us as at 7 us, but the saving, about 30 s, was not worth
+the last fire's margin of 0.19 us, and idle keeps 7 us.
+
+Two changes were taken. The trim bench settles 0.6 us less in each case
+(trim record, section 9). The model bench's block decks take larger steps:
+the pump deck 250 ps in place of 100 ps, the comparator deck 100 ps in place
+of 20 ps. In ``signoff sim`` of the model bench at tt, each run beside six
+other simulations, the pump deck took 86.7 s against 90.8 s (25,349 points
+against 31,752) and the comparator deck 20.4 s against 51.4 s (38,065
+points against 142,692), and the block decks 108 s against 143 s. Every fitted
+parameter moved by less than 0.3% (stage 1 resistance 2006 to 2000.5 ohm,
+decision delay 2.834 to 2.830 ns), and the model's settling time stayed at
+2.09 us.
+
+The CPU time of a deck depends on the load on this machine. The rail bench
+at tt took 494 s with six other simulations beside it, but 797 s in the
+sign-off run of 0f1c918, where eight of the run's own simulations shared the
+8 cores with seven others for its first 20 minutes. That run took 212.6
+CPU-minutes (12,754 s of user time) and 39.9 minutes of wall time, exit 0.

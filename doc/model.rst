@@ -69,15 +69,15 @@ pump.sp         clk_driver, phase_driver and pump_core,     Per stage: gain and 
                 supply, en and pump_req up in 50 ns,        stage nodes' mean peaks and the output
                 vpump held by a source at 0.8, 1.2, 1.6,    against the current (least-squares lines);
                 2.0 and 2.3 vdd, 0.3 us each (the first     bottom-plate ratio from the load-free charge
-                0.5 us), 1.7 us at reltol 1e-4              that each phase pushes per period over
-                                                            8.9 pF x vdd; clock edge to transfer start,
+                0.5 us), 1.7 us at reltol 1e-4, largest     that each phase pushes per period over
+                step 250 ps                                 8.9 pF x vdd; clock edge to transfer start,
                                                             transfer width, clock edge to comparator
                                                             clock
 comparator.sp   Comparator with the divider's source        Decision delay (comparator clock to
                 impedance and its load, 20 mV toggles for   pump_req, added to the clock driver's),
                 0.2 us, then a sweep up and down through    offset (mean of both thresholds, read at the
                 vref over 16 mV either side in 0.5 mV       settled tap) and hysteresis
-                steps, 2.79 us
+                steps, 2.79 us, largest step 100 ps
 divider.sp      Divider, vrail 2.4 V, operating points at   Ratio at code 16, its fall per code, string
                 codes 0, 16 and 31                          resistance
 filter.sp       Filter, one side at a time driven at        Series resistance, reservoir and output

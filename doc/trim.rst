@@ -44,8 +44,8 @@ Interval                                  Length
 ========================================  ==========================
 Supply ramp from 0, search                0.1 us
 rail_ctrl's reset, reload and enable      en at about 0.17 us
-First settling, search                    1.8 us from the start
-Settling, crossing runs                   1.2 us from the search's state
+First settling, search                    1.6 us from the start
+Settling, crossing runs                   1.0 us from the search's state
 Serial load, decision to new code         at most 7 clock periods
 Search step of n codes, from new code     0.6 us + n x 50 ns
 Supply step, crossing runs                0.1 us
@@ -293,3 +293,59 @@ another machine. The tt case of commit 7135351, whose decks are those of
 for the same deck; a deck run alone here takes the same CPU as beside seven
 others (bench cost record, section 10). At that rate a case now costs about 810 to
 920 s of the earlier machine's CPU, against 1243 to 1369 s.
+
+
+9 Shorter settling
+==================
+
+The first settling of the search now ends at 1.6 us in place of 1.8 us, and
+the crossing runs take their first mean 1.0 us in place of 1.2 us, which
+saves 0.6 us of the 10.7 us that a case simulated. The table below reads the
+raw files of the eight cases of the sign-off run of CI on a clean clone of
+commit 0f1c918 (2026-12-26, on the machine of this section) at the shorter
+times: each figure is the 0.4 us mean that the shorter bench would take,
+less the one that the bench took, in mV.
+
+==============  ===============  ==============  ==============
+Case            Search, code 16  -40 C, 1.14 V   85 C, 1.14 V
+==============  ===============  ==============  ==============
+tt              +0.54            -0.44           -0.22
+slow_cold       -0.63            -0.12           +0.48
+fast_hot        -0.47            -1.27           -0.93
+tt, sample 1    +0.93            +0.28           +0.16
+tt, sample 2    +0.47            -0.76           -0.91
+tt, sample 3    +1.20            +0.04           -0.19
+tt, sample 4    +1.04            -0.12           +1.95
+tt, sample 5    +1.25            +1.15           +0.74
+==============  ===============  ==============  ==============
+
+Every shift lies within 2 mV, of either sign, the wander of a fixed code
+(section 3). The means at the high supply were left at 1.0 us after the
+step: 0.2 us earlier they read up to 2.2 mV lower, mostly of one sign, so
+the rail is still rising there.
+
+The bench with the shorter settling was run at tt with its five mismatch
+samples (``signoff sim signoff/bugle_rail.toml trim --corner tt --samples
+5``, 2026-12-26, six cases at once beside one other simulation). The table
+below gives it.
+
+==============  =====  =========  =============  =============  ============  ============  ========  ======
+Case            Code   Untrimmed  1.14 V, -40 C  1.32 V, -40 C  1.14 V, 85 C  1.32 V, 85 C  error_mv  CPU
+==============  =====  =========  =============  =============  ============  ============  ========  ======
+tt              16     +2.8 mV    1.5 mV         4.0 mV         0.0 mV        3.5 mV        4.0 mV    751 s
+tt, sample 1    14     +21.6 mV   1.9 mV         2.4 mV         3.5 mV        0.8 mV        3.5 mV    767 s
+tt, sample 2    15     +13.7 mV   0.8 mV         0.7 mV         1.3 mV        0.7 mV        1.3 mV    751 s
+tt, sample 3    19     -29.7 mV   3.7 mV         2.9 mV         5.2 mV        3.3 mV        5.2 mV    743 s
+tt, sample 4    17     -16.9 mV   12.0 mV        0.1 mV         15.9 mV       3.9 mV        15.9 mV   754 s
+tt, sample 5    18     -20.5 mV   3.6 mV         3.7 mV         6.0 mV        2.2 mV        6.0 mV    743 s
+==============  =====  =========  =============  =============  ============  ============  ========  ======
+
+Sample 4 lies on the threshold between codes 17 and 18: its mean at code 18
+read 2.40504 V, 0.04 mV above 2.405 V, so the search dropped the bit and
+took code 17, as in the run of 71a6c0a (section 6), where the run of
+0f1c918 had read 2.40489 V and kept code 18 (worst error 11.4 mV, at
+1.32 V and -40 C). Between 1.14 and 1.32 V this sample's output moves by
+about 11 to 15 mV, against 3.5 to 5.5 mV for the nominal case, so either
+code leaves it 11 to 16 mV from 2.400 V at one supply extreme, inside the
+25 mV. The other cases lie within 1.6 mV of the run of 0f1c918 at every
+crossing.

@@ -108,7 +108,7 @@ def circuit_state(text, inside="xdut.", outputs=("vrail", "vpump", "pump_req")):
     Nodes that a bench source drives are left out, so that a deck at another
     supply starts them from its own sources.
     """
-    kept = []
+    kept, names = [], set()
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         if not line or line.startswith("*"):
@@ -119,7 +119,7 @@ def circuit_state(text, inside="xdut.", outputs=("vrail", "vpump", "pump_req")):
         node, value = found.groups()
         if node.startswith(inside) or node in outputs:
             kept.append(f".ic v({node})={_volts(value, f'state of {node}'):.9g}")
-    names = {line[6:line.index(")")] for line in kept}
+            names.add(node)
     missing = [name for name in outputs if name not in names]
     if missing:
         raise MeasureError(f"the state holds no {', '.join(missing)}")

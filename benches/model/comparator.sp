@@ -39,7 +39,7 @@ xml2p    load2     req       logic     logic     sg13_lv_pmos w=4u l=0.13u
 
 * ---------------------------------------------------------------- analysis
 .ic v(xdut.state)=0 v(xdut.state_bar)={vdd - 0.08} v(xdut.vdd_local)={vdd - 0.08}
-.tran 10p ${stop} 0 20p
+.tran 10p ${stop} 0 100p
 
 .control
 set filetype = binary

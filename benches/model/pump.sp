@@ -43,7 +43,7 @@ vmeter vpump_in vpump 0
 vhold  vpump    0     ${levels}
 
 * ---------------------------------------------------------------- analysis
-.tran 50p ${stop} 0 100p
+.tran 50p ${stop} 0 250p
 .save v(vdd) v(clk) v(a1) v(a2) v(b1) v(b2) v(cmp_clk) i(vmeter) i(vsupply)
 .save i(vma1) i(vma2) i(vmb1) i(vmb2) ${probes}
 
