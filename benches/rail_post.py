@@ -1,7 +1,8 @@
 # ============================================================================
-# rail_post.py -- figures of the rail, startup and idle benches
+# rail_post.py -- figures of the rail, startup, idle and loop-sign benches
 # ============================================================================
 
+import math
 import os
 import sys
 
@@ -24,6 +25,9 @@ IDLE_PRIMED  = 1e-6
 IDLE_FIRES   = 3
 # A fire's packet reaches the pin through the filter within about 0.3 us.
 FIRE_SETTLE  = 0.5e-6
+# The loop-sign benches count the halves from 0.3 us: until 0.23 us after
+# power-up the comparator requests whatever its inputs (fast_hot).
+SIGN_FROM    = 0.3e-6
 
 
 # ---------------------------------------------------------------- inputs
@@ -53,9 +57,9 @@ def stress_figures(waves, devices, wells=True):
 
 
 # ---------------------------------------------------------------- regulation
-def fired(waves):
-    return rail.fired_halves(waves.time, waves["xdut.a2"], waves["xdut.b2"], PERIOD,
-                             FIRST_EDGE, waves.time[-1], 0.5 * waves["vdd"][-1])
+def fired(waves, instance="xdut"):
+    return rail.fired_halves(waves.time, waves[f"{instance}.a2"], waves[f"{instance}.b2"],
+                             PERIOD, FIRST_EDGE, waves.time[-1], 0.5 * waves["vdd"][-1])
 
 
 def rail_figures(waves, start):
@@ -110,6 +114,14 @@ def idle_figures(waves):
     return begin, end
 
 
+def sign_figures(waves):
+    counted = fired(waves)[math.ceil((SIGN_FROM - FIRST_EDGE) / HALF):]
+    if not counted:
+        raise rail.MeasureError(f"the run ends before {SIGN_FROM * 1e6:.2f} us")
+    report("fired_pct", 100 * sum(counted) / len(counted),
+           f"{len(counted)} halves from {SIGN_FROM * 1e6:.2f} us")
+
+
 def power_figures(waves, begin, stop):
     time = waves.time
     supply = waves["vdd"] * -waves["i(vsupply)"]
@@ -120,11 +132,15 @@ def power_figures(waves, begin, stop):
 
 
 def main(arguments):
-    if len(arguments) != 3 or arguments[1] not in ("rail", "startup", "idle", "clk_driver_tb"):
-        raise ValueError("usage: rail_post.py rail|startup|idle|clk_driver_tb START_SECONDS")
+    benches = ("rail", "startup", "idle", "polarity_below", "polarity_above", "clk_driver_tb")
+    if len(arguments) != 3 or arguments[1] not in benches:
+        raise ValueError(f"usage: rail_post.py {'|'.join(benches)} START_SECONDS")
     bench = arguments[1]
     start = float(arguments[2])
     waves, devices = load(bench)
+    if bench.startswith("polarity"):
+        sign_figures(waves)
+        return
     # The clock driver's block bench has no rail and no isolation wells.
     if bench == "clk_driver_tb":
         stress_figures(waves, devices, wells=False)

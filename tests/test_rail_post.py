@@ -151,3 +151,43 @@ def test_unknown_bench_fails():
     with pytest.raises(ValueError):
         rail_post.main(["rail_post.py", "noise", "0"])
 
+
+
+# ---------------------------------------------------------------- loop sign
+def _sign_halves():
+    """Halves of a 0.5 us run, and the first one that the bench counts."""
+    halves = int((0.5e-6 - FIRST) / HALF)
+    return halves, int(numpy.ceil((rail_post.SIGN_FROM - FIRST) / HALF))
+
+
+def test_loop_sign_counts_only_halves_after_the_comparator_wakes(capsys):
+    halves, first = _sign_halves()
+    rail_post.sign_figures(_waves([0] * first + [1] * (halves - first), _flat))
+    assert _figures(capsys)["fired_pct"] == pytest.approx(100)
+    rail_post.sign_figures(_waves([1] * first + [0] * (halves - first), _flat))
+    assert _figures(capsys)["fired_pct"] == pytest.approx(0)
+
+
+def test_loop_sign_counts_both_branches(capsys):
+    halves, first = _sign_halves()
+    # only branch a fires: half of the counted halves, whichever branch leads
+    rail_post.sign_figures(_waves([1 - index % 2 for index in range(halves)], _flat))
+    share = _figures(capsys)["fired_pct"]
+    rail_post.sign_figures(_waves([index % 2 for index in range(halves)], _flat))
+    other = _figures(capsys)["fired_pct"]
+    assert share == pytest.approx(50, abs=100 / (halves - first))
+    assert share + other == pytest.approx(100)
+
+
+def test_loop_sign_run_ending_before_the_count_fails():
+    _, first = _sign_halves()
+    with pytest.raises(MeasureError):
+        rail_post.sign_figures(_waves([1] * (first - 1), _flat))
+
+
+def test_loop_sign_without_a_phase_fails():
+    halves, _ = _sign_halves()
+    waves = _waves([1] * halves, _flat)
+    kept = [index for index, name in enumerate(waves.names) if name != "xdut.a2"]
+    with pytest.raises(RawError):
+        rail_post.sign_figures(Waveforms([waves.names[i] for i in kept], waves.data[:, kept]))

@@ -1,0 +1,38 @@
+* ============================================================================
+* polarity.inc -- loop-sign benches: sources, code 16, analysis
+* ============================================================================
+
+* ---------------------------------------------------------------- supply and inputs
+* The supply ramps up in 0.1 us, so that the operating point is the
+* unpowered circuit; en, the clock and the code follow it.
+vsupply  supply    0         pwl(0 0 0.1u {vdd})
+rsupply  supply    vdd       1
+vshape   shape     0         pulse(0 1 10n 1n 1n 19n 40n)
+bclock   clock_in  0         v = v(supply)*v(shape)
+rclock   clock_in  clk       100
+benable  enable_in 0         v = v(supply)
+renable  enable_in en        100
+vref     ref_in    0         {vref}
+rref     ref_in    vref      100
+
+* ---------------------------------------------------------------- trim code 16
+btrim4   trim4_in  0         v = v(supply)
+vtrim3   trim3_in  0         0
+vtrim2   trim2_in  0         0
+vtrim1   trim1_in  0         0
+vtrim0   trim0_in  0         0
+rtrim4   trim4_in  trim4     100
+rtrim3   trim3_in  trim3     100
+rtrim2   trim2_in  trim2     100
+rtrim1   trim1_in  trim1     100
+rtrim0   trim0_in  trim0     100
+
+* ---------------------------------------------------------------- device under test
+xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_rail
+
+* ---------------------------------------------------------------- photodiode capacitance
+cload    vrail     0         0.5p
+
+* ---------------------------------------------------------------- analysis
+.tran 50p 0.5u 0 250p
+.save v(vdd) v(vrail) v(vpump) v(pump_req) v(xdut.a2) v(xdut.b2)
