@@ -95,3 +95,39 @@ vout            2.3988 V       2.3983 V    2.3995 V             2.4003 V
 
 At slow_cold the rework reads 38.4 % efficiency, 18.5 mV of ripple and
 2.75 us of settling; the first cut was not rerun there.
+
+
+4 Stack nodes at the high supply
+================================
+
+The rail bench at tt with the supply at 1.32 V (``signoff sim
+signoff/bugle_rail.toml rail --corner tt --at vdd=1.32``, the supply sweep
+of 2026-12-26 on commit 835efb0) read 1.3224 V across xclk.xm61, drain to
+source, against 1.32 V; the sign-off corners read at most 1.3117 V
+(fast_hot). xm61 is the upper NMOS of the b2 phase gate. With b_go and
+b1_low low, both devices of the stack are off and their middle node
+b2_stack is left where the falling gates pushed it: -28 mV, held between
+edges, while the gate's output sits at vlogic, 1.294 V. Every stack node of
+the phase and window gates sat 17 to 30 mV below ground at that supply, and
+26 mV below at fast_hot, each loaded by a 25 fF MIM.
+
+The MIM on each of those eight nodes is now 50 fF (request_s keeps 25 fF; it
+sat 9 to 11 mV below ground). The table below gives the rail bench with the
+larger MIM (``signoff sim``, 2026-12-26, four runs at once) beside the
+sign-off run of CI on 835efb0 and the supply sweep.
+
+=====================  =================  =================  =================  =================
+Figure                 tt, 1.32 V         tt                 slow_cold          fast_hot
+=====================  =================  =================  =================  =================
+sg13_lv pair           1.3224 / 1.3130 V  1.2036 / 1.1985 V  1.1564 / 1.1543 V  1.3117 / 1.3070 V
+device after the fix   xdiv.xtop.x0.xp    xcmp.xm_set_bn     xcmp.xm_set_bn     xdiv.xtop.x1.xp
+ripple                 7.71 / 7.96 mV     4.45 / 4.69 mV     3.90 / 4.24 mV     6.17 / 7.59 mV
+efficiency             37.69 / 37.57 %    39.09 / 38.96 %    39.40 / 38.86 %    34.30 / 34.95 %
+settling               1.88 / 1.88 us     2.32 / 2.32 us     2.94 / 2.95 us     1.83 / 1.83 us
+=====================  =================  =================  =================  =================
+
+The clock driver no longer sets the sg13_lv figure at any of these points;
+the divider's tap select (gate to source and gate to bulk of a PMOS switch
+on vcode) does at the high supply, with 7 mV of margin. The ripple moves
+with the firing pattern, by up to 1.4 mV at fast_hot. The clock driver's
+block bench and its crossings were not rerun with the larger MIM.
