@@ -438,3 +438,71 @@ at tt took 494 s with six other simulations beside it, but 797 s in the
 sign-off run of 0f1c918, where eight of the run's own simulations shared the
 8 cores with seven others for its first 20 minutes. That run took 212.6
 CPU-minutes (12,754 s of user time) and 39.9 minutes of wall time, exit 0.
+
+
+12 Loop-sign benches
+====================
+
+The planted fault swapped_comparator_inputs used to rerun the step bench
+(3.2 us) at each corner; in the sign-off run of CI on a clean clone of
+commit 99f9856 (2026-12-26) its three reruns took 388 s of wall time at
+once, and the step deck prints no CPU figure of its own. The fault now fails
+the own row loop_sign_below of a bench made for the loop's sign. Two decks,
+``benches/polarity_below.sp`` and ``benches/polarity_above.sp``, ramp the
+supply in 0.1 us with en high and code 16, start the output 100 mV below
+its setpoint with the 50 uA load or 50 mV above it with none, and run
+0.5 us. Each prints the share of fired halves from 0.3 us to the end
+(``benches/rail_post.py``); the rows ask for at least 90% below and at most
+10% above.
+
+Two limits set the decks. Started further off, at 2.25 or 2.50 V, the
+operating point with the output forced did not solve at slow_cold, so the
+starts lie 100 mV below and 50 mV above. Until 0.23 us after power-up at
+fast_hot the comparator requests whatever its inputs: the deck started
+above fired halves 5 to 10 (0.11 to 0.23 us) at 2.47 V, so the count opens
+at 0.3 us. Since the comparator first requested at 0.21 us at slow_cold in
+the deck started below, the count keeps 0.09 us of margin there.
+
+The table below gives the runs (``signoff sim signoff/bugle_rail.toml
+polarity_below polarity_above --corner CORNER``, 2026-12-26, six at once),
+and the deck started below on a copy with the fault's patch applied.
+
+=================  ===========  ===========  ===========
+Run                tt           slow_cold    fast_hot
+=================  ===========  ===========  ===========
+below              100%, 50 s   100%, 50 s   100%, 50 s
+above              0%, 29 s     0%, 36 s     0%, 40 s
+below, fault       0%           0%           0%
+=================  ===========  ===========  ===========
+
+With the inputs swapped the pump also fired in no half above its setpoint,
+in one run at tt of an earlier cut of the deck (output started at 2.55 V with
+the load, 0.4 us), so the fault stops the pump rather than reversing it; the
+cause inside the comparator was not traced.
+
+
+13 Sign-off runs of 99f9856 and 835efb0
+=======================================
+
+Both runs are CI on a clean clone (empty HOME, 8 cores, 2026-12-26), each
+alone on the machine; 835efb0 adds the loop-sign benches and moves the loop
+fault to them (section 12). The table below gives the whole-rail runs, CPU
+first for 99f9856 and then for 835efb0.
+
+==================  ===============  ===============
+Bench, corner       Accepted         CPU
+==================  ===============  ===============
+rail, tt            82,119 / 82,127  506 / 567 s
+rail, slow_cold     88,088 / 88,076  570 / 633 s
+rail, fast_hot      76,770 / 76,704  461 / 537 s
+startup, tt         61,994 / 61,949  383 / 416 s
+startup, slow_cold  65,347 / 65,402  422 / 460 s
+startup, fast_hot   58,204 / 58,183  356 / 376 s
+idle, tt            68,987 / 69,004  408 / 457 s
+trim, eight cases   not printed      725 to 761 / 787 to 829 s
+==================  ===============  ===============
+
+The same decks took 5 to 17% more CPU in the second run with the same time
+points, so the machine's speed, not the work, moved. The whole runs took
+203.5 and 215.0 CPU-minutes (12,213 and 12,899 s of user time) and 34.5 and
+31.1 minutes of wall time; the fault phase took 389 and 60 s.

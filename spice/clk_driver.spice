@@ -116,19 +116,17 @@ xm65  b2_drive b2_gate  vss      vss     sg13_lv_nmos w=3u    l=0.13u ng=2
 xm66  b2_drive b2_gate  vlogic   vlogic  sg13_lv_pmos w=6u    l=0.13u ng=3
 
 * ---------------------------------------------------------------- stack nodes
-* Load each node between stacked devices with a MIM: with junctions alone, a
-* falling gate kicked a released node 0.2 V below ground. With 25 fF the
-* phase gates' nodes still sat 30 mV below ground, which put 1.322 V across
-* the upper device at tt and 1.32 V; 50 fF halves that.
-xc_s1  request_s vss cap_cmim w=4u l=4u                          $ 25 fF
-xc_s2  a_go_s1   vss cap_cmim w=5.7u l=5.7u                      $ 50 fF each
-xc_s3  a_go_s2   vss cap_cmim w=5.7u l=5.7u
-xc_s4  b_go_s1   vss cap_cmim w=5.7u l=5.7u
-xc_s5  b_go_s2   vss cap_cmim w=5.7u l=5.7u
-xc_s6  a1_stack vss cap_cmim w=5.7u l=5.7u
-xc_s7  a2_stack vss cap_cmim w=5.7u l=5.7u
-xc_s8  b1_stack vss cap_cmim w=5.7u l=5.7u
-xc_s9  b2_stack vss cap_cmim w=5.7u l=5.7u
+* Load each node between stacked devices with a small MIM: with junctions
+* alone, a falling gate kicked a released node 0.2 V below ground.
+xc_s1  request_s vss cap_cmim w=4u l=4u                          $ 25 fF each
+xc_s2  a_go_s1   vss cap_cmim w=4u l=4u
+xc_s3  a_go_s2   vss cap_cmim w=4u l=4u
+xc_s4  b_go_s1   vss cap_cmim w=4u l=4u
+xc_s5  b_go_s2   vss cap_cmim w=4u l=4u
+xc_s6  a1_stack vss cap_cmim w=4u l=4u
+xc_s7  a2_stack vss cap_cmim w=4u l=4u
+xc_s8  b1_stack vss cap_cmim w=4u l=4u
+xc_s9  b2_stack vss cap_cmim w=4u l=4u
 xc_s10 xnor_n1   vss cap_cmim w=4u l=4u
 xc_s11 xnor_n2   vss cap_cmim w=4u l=4u
 xc_s12 xnor_p1   vss cap_cmim w=4u l=4u

@@ -111,23 +111,26 @@ edges, while the gate's output sits at vlogic, 1.294 V. Every stack node of
 the phase and window gates sat 17 to 30 mV below ground at that supply, and
 26 mV below at fast_hot, each loaded by a 25 fF MIM.
 
-The MIM on each of those eight nodes is now 50 fF (request_s keeps 25 fF; it
-sat 9 to 11 mV below ground). The table below gives the rail bench with the
-larger MIM (``signoff sim``, 2026-12-26, four runs at once) beside the
-sign-off run of CI on 835efb0 and the supply sweep.
+Attempt 1 (commit 5daa570, reverted) put 50 fF on each of those eight
+nodes. The table below gives the rail bench with it (``signoff sim``,
+2026-12-26, four runs at once) beside the sign-off run of CI on 835efb0 and
+the supply sweep.
 
 =====================  =================  =================  =================  =================
 Figure                 tt, 1.32 V         tt                 slow_cold          fast_hot
 =====================  =================  =================  =================  =================
 sg13_lv pair           1.3224 / 1.3130 V  1.2036 / 1.1985 V  1.1564 / 1.1543 V  1.3117 / 1.3070 V
-device after the fix   xdiv.xtop.x0.xp    xcmp.xm_set_bn     xcmp.xm_set_bn     xdiv.xtop.x1.xp
 ripple                 7.71 / 7.96 mV     4.45 / 4.69 mV     3.90 / 4.24 mV     6.17 / 7.59 mV
 efficiency             37.69 / 37.57 %    39.09 / 38.96 %    39.40 / 38.86 %    34.30 / 34.95 %
-settling               1.88 / 1.88 us     2.32 / 2.32 us     2.94 / 2.95 us     1.83 / 1.83 us
 =====================  =================  =================  =================  =================
 
-The clock driver no longer sets the sg13_lv figure at any of these points;
-the divider's tap select (gate to source and gate to bulk of a PMOS switch
-on vcode) does at the high supply, with 7 mV of margin. The ripple moves
-with the firing pattern, by up to 1.4 mV at fast_hot. The clock driver's
-block bench and its crossings were not rerun with the larger MIM.
+The clock driver then set no sg13_lv figure at these points; the divider's
+tap select did, 1.3130 V at tt and 1.32 V. But in the sign-off run of CI on
+a clean clone of 5daa570 (2026-12-26) the rail bench at slow_cold stopped
+at 3.41 us and the step bench at slow_cold at 1.57 us, each with timestep
+too small at the first stage's isolation-box diode (failure note Loose
+tolerances stall at the isolation-box diode), where the ``signoff sim`` run
+above had run through. The change was reverted, and the miss at tt and
+1.32 V is on the pending list. A next attempt should keep the stack nodes
+from being released: order each stack so that the device whose gate falls
+last sits next to ground, or hold the node with a keeper to ground.

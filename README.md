@@ -64,8 +64,8 @@ netlist with the other blocks as schematics, with the kit's models at the
 three corners of the specification: tt (1.20 V, 27 C), slow_cold (ss,
 1.14 V, -40 C, rppd wcs, MIM bcs) and fast_hot (ff, 1.32 V, 85 C, rppd and
 MIM bcs). They come from the sign-off run of CI on a clean clone of commit
-fa29e44 on 2026-12-26 (`signoff run signoff/bugle_rail.toml`, verdict
-SIGNOFF PASS, 26 of 26 rows and 4 of 4 faults), unless a table names another
+835efb0 on 2026-12-26 (`signoff run signoff/bugle_rail.toml`, verdict
+SIGNOFF PASS, 28 of 28 rows and 4 of 4 faults), unless a table names another
 run. Every transient runs at reltol 1e-4 and trtol 7 (bench cost record,
 section 9). The rail, startup and idle benches run rail_ctrl in ngspice's d_cosim,
 which reloads code 16 from the store and drives en and the code; the trim
@@ -77,12 +77,12 @@ until it holds 30 fired halves. The table below gives its figures.
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | Output, untrimmed (regulate, regulate_typical) | 2.25 to 2.55 V | 2.4029 V | 2.4005 V | 2.4044 V | met |
-| Ripple at the pin, peak to peak | 10 mV (stretch 5 mV) | 4.46 mV | 3.90 mV | 6.16 mV | met; stretch missed at fast_hot |
-| Window, its drift | none | 2.33 us, +0.05 mV | 1.63 us, -0.03 mV | 2.77 us, +0.14 mV | printed |
+| Ripple at the pin, peak to peak | 10 mV (stretch 5 mV) | 4.45 mV | 3.90 mV | 6.17 mV | met; stretch missed at fast_hot |
+| Window, its drift | none | 2.33 us, +0.04 mV | 1.63 us, -0.04 mV | 2.77 us, +0.14 mV | printed |
 | Longest burst, fired share | none | 1, 0.259 | 1, 0.370 | 1, 0.217 | printed |
 | Settling to 2% after en_in | 6 us | 2.32 us | 2.94 us | 1.83 us | met |
 | sg13_hv terminal pair | 3.3 V | 2.316 V | 2.162 V | 2.373 V | met |
-| sg13_lv terminal pair | 1.32 V | 1.2036 V | 1.1566 V | 1.3117 V | met |
+| sg13_lv terminal pair | 1.32 V | 1.2036 V | 1.1564 V | 1.3117 V | met |
 | Isolation-well forward bias (own row) | 0.3 V | 0.240 V | 0.191 V | 0.263 V | met |
 | Efficiency at 50 uA | 30% (stretch 50% at tt) | 39.1% | 39.4% | 34.3% | met, stretch missed |
 | Supply current at 50 uA | none | 256 uA | 267 uA | 266 uA | printed |
@@ -92,7 +92,11 @@ The sg13_lv pair at fast_hot is set by the clock driver's window gate
 inverters, which set 1.321 V before, moved to sg13_hv on a filtered code
 supply (`doc/failures/divider_code_stress.rst`), and the clock input became
 one sg13_hv inverter with a 250 kOhm bleeder on the logic supply
-(`doc/failures/clk_driver_quiescent.rst`).
+(`doc/failures/clk_driver_quiescent.rst`). The rail bench at tt with the
+supply at 1.32 V, outside the sign-off corners, reads 1.3224 V across the
+clock driver's b2 phase gate, whose stack node sits 28 mV below ground; this
+miss is on the pending list (`doc/failures/clk_driver_stress.rst`, section
+4).
 
 The rail bench of an earlier design with every block as a schematic
 (`signoff sim signoff/bugle_rail.toml rail --corner CORNER --schematic`,
@@ -110,12 +114,15 @@ the schematic again since.
 | Settling | 2.20 us | 2.22 us | 2.77 us | 2.87 us | 1.72 us | 1.72 us |
 | sg13_lv pair | 1.2024 V | 1.2023 V | 1.1599 V | 1.1600 V | 1.3210 V | 1.3210 V |
 
-The table below gives the other benches of the sign-off run of fa29e44.
+The table below gives the other benches of the sign-off run of 835efb0.
 Startup ramps the supply in 1 us with en_in high and rail_ctrl held in
 reset until the ramp ends; idle runs 7 us at no load from charged
 capacitors and takes its figures over its last three fires; step starts from
 charged capacitors, settles 1.8 us at 50 uA, drops the photocurrent to 5 uA
-for 0.3 us and measures the output 0.3 to 0.7 us after it returns.
+for 0.3 us and measures the output 0.3 to 0.7 us after it returns. The two
+loop-sign benches ramp the supply with the output started 100 mV below its
+setpoint at 50 uA, or 50 mV above it with no load, and count the fired
+halves from 0.3 us to 0.5 us (bench cost record, section 12).
 
 | Bench | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -124,14 +131,16 @@ for 0.3 us and measures the output 0.3 to 0.7 us after it returns.
 | startup | stress_lv_power_up | 1.32 V | 1.2036 V | 1.1564 V | 1.3117 V | met |
 | startup | well_forward_power_up (own row) | 0.3 V | 0.108 V | 0.096 V | 0.145 V | met |
 | idle | quiescent | 40 uA | 35.1 uA | - | - | met |
-| idle | pin step per fire, fire interval | none | 13.5 mV, 1.50 us | - | - | printed |
-| step | load_step_recovery (own row) | -5 to 5 mV | +3.07 mV | +3.90 mV | +1.05 mV | met |
-| step | rise at 5 uA, dip on return | none | 13.7, 16.6 mV | 21.9, 15.6 mV | 19.9, 15.8 mV | printed |
+| idle | pin step per fire, fire interval | none | 13.4 mV, 1.50 us | - | - | printed |
+| step | load_step_recovery (own row) | -5 to 5 mV | +3.07 mV | +3.27 mV | +1.05 mV | met |
+| step | rise at 5 uA, dip on return | none | 13.7, 16.6 mV | 21.0, 16.6 mV | 19.9, 15.8 mV | printed |
+| polarity_below | loop_sign_below (own row), fired halves from 0.3 us | at least 90% | 100% | 100% | 100% | met |
+| polarity_above | loop_sign_above (own row), fired halves from 0.3 us | at most 10% | 0% | 0% | 0% | met |
 | noise (.noise, estimate) | noise_estimate | none | 5.07 uV | 4.72 uV | 5.82 uV | printed |
 | divider | divider_setpoint (own row) | 2.395 to 2.405 V | 2.4001 V | 2.4002 V | 2.3999 V | met |
 | divider | divider_step_down, divider_step_up (own rows) | 8 to 12 mV | 10.05, 10.14 mV | 10.02, 10.11 mV | 10.10, 10.17 mV | met |
 | divider | divider_span (own row) | 300 mV | 312.8 mV | 312.0 mV | 314.1 mV | met |
-| model | model_agreement (2% settling, model against transistors) | 0.6 us | 0.110 us | 0.123 us | 0.074 us | met |
+| model | model_agreement (2% settling, model against transistors) | 0.6 us | 0.110 us | 0.126 us | 0.073 us | met |
 
 The trim bench runs the production trim on the whole rail: the search at
 27 C and 1.2 V from charged capacitors, each code shifted into rail_ctrl
@@ -142,32 +151,34 @@ run; error_mv is the worst of the four crossings.
 
 | Case | Code | Untrimmed | 1.14 V, -40 C | 1.32 V, -40 C | 1.14 V, 85 C | 1.32 V, 85 C | error_mv (limit 25 mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 16 | +2.3 mV | 0.8 mV | 3.7 mV | 0.1 mV | 4.1 mV | 4.1 mV |
-| slow_cold | 16 | +2.8 mV | 0.4 mV | 3.5 mV | 0.9 mV | 3.1 mV | 3.5 mV |
-| fast_hot | 16 | +2.2 mV | 0.3 mV | 3.2 mV | 1.0 mV | 4.2 mV | 4.2 mV |
-| tt, sample 1 | 14 | +20.7 mV | 2.9 mV | 2.7 mV | 4.1 mV | 0.7 mV | 4.1 mV |
-| tt, sample 2 | 15 | +13.2 mV | 0.4 mV | 1.8 mV | 1.6 mV | 0.7 mV | 1.8 mV |
-| tt, sample 3 | 19 | -30.9 mV | 3.8 mV | 3.1 mV | 6.1 mV | 4.1 mV | 6.1 mV |
-| tt, sample 4 | 18 | -17.9 mV | 0.1 mV | 10.5 mV | 7.7 mV | 7.0 mV | 10.5 mV |
-| tt, sample 5 | 18 | -21.8 mV | 5.2 mV | 3.4 mV | 7.3 mV | 1.1 mV | 7.3 mV |
+| tt | 16 | +2.8 mV | 1.5 mV | 4.0 mV | 0.0 mV | 3.6 mV | 4.0 mV |
+| slow_cold | 16 | +2.1 mV | 0.1 mV | 3.5 mV | 0.1 mV | 3.6 mV | 3.6 mV |
+| fast_hot | 16 | +1.8 mV | 1.0 mV | 3.2 mV | 0.9 mV | 3.8 mV | 3.8 mV |
+| tt, sample 1 | 14 | +21.6 mV | 1.9 mV | 2.4 mV | 3.5 mV | 0.8 mV | 3.5 mV |
+| tt, sample 2 | 15 | +13.7 mV | 0.8 mV | 0.7 mV | 1.3 mV | 0.7 mV | 1.3 mV |
+| tt, sample 3 | 19 | -29.7 mV | 3.7 mV | 2.9 mV | 5.3 mV | 3.3 mV | 5.3 mV |
+| tt, sample 4 | 17 | -16.9 mV | 12.0 mV | 0.1 mV | 15.9 mV | 3.2 mV | 15.9 mV |
+| tt, sample 5 | 18 | -20.5 mV | 3.7 mV | 3.7 mV | 6.0 mV | 2.2 mV | 6.0 mV |
 
 All eight cases meet trim_accuracy and trim_accuracy_mismatch. The untrimmed
 spread over the five samples, three sigma about their mean, is printed by
-the stretch row untrimmed_spread: 68.5 mV about a mean of -7.4 mV (samples
-from -30.9 to +20.7 mV), against 29.8 mV in the run of 52bbfcd. The circuit changes added devices, so
+the stretch row untrimmed_spread: 67.7 mV about a mean of -6.4 mV (samples
+from -29.7 to +21.6 mV), against 29.8 mV in the run of 52bbfcd. The circuit changes added devices, so
 each sample now draws other mismatch values. The samples' 22 mV sigma at the
 output is near the 17 mV that the comparator's input offset sigma of 5.7 mV
 in the model's block fits gives through the divider's ratio of 3
-(`doc/model.rst`). Sample 4 now takes code 18, whose search mean lay
-0.11 mV under the 2.405 V threshold, where the run of 71a6c0a took code 17;
-it keeps 14.5 mV of margin at 1.32 V and -40 C (`doc/trim.rst`, section 8).
+(`doc/model.rst`). Sample 4 lies on the 2.405 V threshold between codes 17
+and 18: with the shorter settling its search mean at code 18 read 0.04 mV
+above it, so it takes code 17 and keeps 9.1 mV of margin at 1.14 V and 85 C,
+where the run of 0f1c918 took code 18 with 11.4 mV of error (`doc/trim.rst`,
+sections 8 and 9).
 
 The pump core is signed off on its own in `signoff/pump_core.toml`
 (`doc/pump_core_layout.rst`). The table below gives its figures from
 `signoff run signoff/pump_core.toml` and `signoff sim signoff/pump_core.toml
 pump --corner CORNER --schematic` of 2026-12-25; the row at 1.14 V is from
 `signoff run signoff/pump_core.toml --only spec` the same day. The pump
-core's sign-off run in CI on fa29e44 gave the same worst extracted figures
+core's sign-off run in CI on 835efb0 gave the same worst extracted figures
 (2.890 V, and 2.837 V at 1.14 V).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
@@ -195,45 +206,50 @@ corner and 0.109 ns at the fast corner, both set by hold, with a 5% derate
 Five planted faults run in CI. `tests/faults/swapped_divider_halves.patch`
 swaps the halves of the tap select, so code 16 takes the top tap, and fails
 divider_setpoint; `tests/faults/swapped_comparator_inputs.patch` swaps the
-comparator's inputs at the top level and fails load_step_recovery;
+comparator's inputs at the top level and fails loop_sign_below;
 `tests/faults/divider_bottom_length.patch` types one length of the divider's
 bottom arm with two digits swapped, moves the model's fitted divider ratio
 and its output, and fails divider_setpoint (`doc/model.rst`);
 `tests/faults/skip_reload.patch` leaves out rail_ctrl's reload from the store
 and fails logic_bench; `tests/faults/shared_gate_track.patch` joins the
 output-switch gates of both branches in the layout and fails the netgen
-match of the pump core. Each was caught in the CI run of fa29e44.
+match of the pump core. Each was caught in the CI run of 835efb0.
 
-The table below gives the CPU time of each bench at one corner, from the CI
-run of fa29e44 (ngspice's analysis time for the decks, the bench's own
-figure for the command benches), the runs that one CI run makes, and the CPU
-of the run of 71a6c0a, which ran at trtol 1 on another machine. The same
-trim case takes 2.1 times the CPU on this machine as on that one (trim
-record, section 8), so the two columns are not comparable directly.
-`doc/bench_cost.rst` gives the accepted time points and the runs before the
-changes.
+The table below gives the CPU time of each bench at one corner in the CI
+run of 835efb0 (ngspice's analysis time for the rail, startup and idle decks,
+the bench's own figures for trim and model), the runs that one CI run makes,
+and the CPU-minutes of the CI run of 99f9856, whose benches are those of
+835efb0 but for the loop-sign benches and the fault's bench. Both ran on 8
+cores of this machine, alone. `doc/bench_cost.rst` gives the accepted time
+points and the runs before the changes.
 
-| Bench | Accepted points a run | CPU a run | Runs in CI | CPU-minutes in CI | CPU-minutes, run of 71a6c0a |
+| Bench | Accepted points a run | CPU a run | Runs in CI | CPU-minutes in CI | CPU-minutes, run of 99f9856 |
 |---|---|---|---|---|---|
-| rail (6.3 us) | 76,730 to 88,128 | 1057 to 1411 s | 3 | 61 | 43 |
-| startup (5 us) | 58,203 to 65,387 | 925 to 1074 s | 3 | 49 | 27 |
-| idle (7 us) | 68,994 | 953 s | 1 | 16 | 9 |
-| trim (one case, 10.7 us, rail_ctrl in d_cosim) | not printed | 1629 to 1939 s | 8 | 239 | 172 |
-| model (block decks, Icarus, whole rail to settling) | not printed | 780 to 1040 s | 3 | 46 | 29 |
-| step (3.2 us), divider, noise, logic, flow, pump, tests, layout | not printed | - | step 3, and 3 for its fault | 58, the rest of the run | 32 |
+| rail (6.3 us) | 76,704 to 88,076 | 537 to 633 s | 3 | 29.0 | 25.6 |
+| startup (5 us) | 58,183 to 65,402 | 376 to 460 s | 3 | 20.9 | 19.4 |
+| idle (7 us) | 69,004 | 457 s | 1 | 7.6 | 6.8 |
+| trim (one case, 10.1 us, rail_ctrl in d_cosim) | not printed | 787 to 829 s | 8 | 106.4 | 98.9 |
+| model (block decks, whole rail to settling) | not printed | 379 to 541 s | 3 | 22.7 | 20.8 |
+| step (3.2 us), loop sign (0.5 us), divider, noise, logic, flow, pump, tests, layout, faults | not printed | - | step 3, loop sign 6 and 3 for the fault | 28.5, the rest of the run | 32.1, with 3 step runs for the fault |
 
-The whole CI run on a clean clone of commit fa29e44, with an empty HOME,
-took 469 CPU-minutes (28,141 s of user time) and 74.7 minutes of wall time
-on 8 cores of this machine, exit 0. At the machine ratio above it would take
-about 223 CPU-minutes on the machine of the run of 71a6c0a, against 312
-there, still above the 200 CPU-minutes aimed at. Two changes made the cut.
-The whole-rail decks, which hold rail_ctrl's XSPICE devices, had run at
-trtol 1 whatever their options said; with `set xtrtol=7` they run at
-trtol 7 and about 44% fewer time points, each costing about 20% more
-(bench cost record, section 9). The trim bench's crossing runs start from the
-search's last state and settle 1.2 us in place of 1.8 us (trim record,
-section 7). A deck run alone here took the same CPU as beside seven others,
-so the table's figures do not depend on the load.
+The CI run on a clean clone of commit 835efb0, with an empty HOME, took 215
+CPU-minutes (12,899 s of user time) and 31.1 minutes of wall time on 8
+cores, exit 0; the run of 99f9856 took 203.5 CPU-minutes and 34.5 minutes.
+The same decks took 8 to 12% more CPU in the later run (the rail bench at tt
+567 s against 506 s), so the runs of this machine spread by about that much;
+the run's fault phase took 389 s of wall time with the loop fault on the
+step bench and 60 s with it on the loop-sign bench. A run takes about the 200 CPU-minutes aimed at
+and about 31 to 35 minutes on 8 cores, against 30 aimed at; the rail
+bench (9 to 11 minutes a corner), startup (6 to 8), idle (8) and a trim
+case (13 to 14) each stay above the 6, 5, 5 and 12 minutes of that budget.
+Since the last record on an older machine three changes made the cut: the
+whole-rail decks run at trtol 7 with `set xtrtol=7` in the configuration
+(bench cost record, section 9), the trim bench's crossing runs start from
+the search's state and each case settles 0.6 us less (trim record, sections
+7 and 9), and the planted loop fault runs on the 0.5 us loop-sign benches
+(bench cost record, section 12). CPU time here depends on the load: the
+rail bench at tt took 494 s beside six other simulations and 797 s when
+fifteen shared the 8 cores (bench cost record, section 11).
 
 ## 4 Use
 
@@ -290,9 +306,9 @@ SIGNOFF OPEN means that every failing item is on the pending list
 
 ## 5 Open items
 
-Every row of the specification is met in the sign-off run of fa29e44, and
+Every row of the specification is met in the sign-off run of 835efb0, and
 `signoff/bugle_rail.toml` ends SIGNOFF PASS; the stretch rows for ripple
-(6.16 mV against 5 mV at fast_hot) and efficiency (39.1% against 50% at tt)
+(6.17 mV against 5 mV at fast_hot) and efficiency (39.1% against 50% at tt)
 are missed. `signoff/pump_core.toml` ends SIGNOFF OPEN on one tool row:
 signoff's own LVS check cannot read an isolation box, so the own netgen row
 stands in its place. The pending list `signoff/pending`, which CI prints,
@@ -301,10 +317,13 @@ outside CI, each with its reason: the clock driver misses its own
 block-bench rows (least gap at the fast corners, greatest gap at the slow
 ones, edge delay, and two wrong halves at ss_hot_low)
 (`doc/failures/clk_driver_crossings.rst`,
-`doc/failures/clk_driver_quiescent.rst` section 5), and the negative
-companion rail is not built yet. A CI run costs 469 CPU-minutes on this
-machine, about 223 on the machine of the earlier runs, above the 200 aimed
-at (section 3).
+`doc/failures/clk_driver_quiescent.rst` section 5), the rail bench at tt
+and 1.32 V reads 1.3224 V on an sg13_lv device against 1.32 V (one attempt
+recorded in `doc/failures/clk_driver_stress.rst` section 4), and the negative
+companion rail is not built yet. A CI run costs 204 to 215 CPU-minutes and
+31 to 35 minutes on 8 cores of this machine, about the 200 CPU-minutes and
+30 minutes aimed at; the rail, startup, idle and trim benches each stay
+above their share of that budget (section 3).
 
 ## 6 Documents
 
