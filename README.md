@@ -234,12 +234,14 @@ points and the runs before the changes.
 
 The CI run on a clean clone of commit 835efb0, with an empty HOME, took 215
 CPU-minutes (12,899 s of user time) and 31.1 minutes of wall time on 8
-cores, exit 0; the run of 99f9856 took 203.5 CPU-minutes and 34.5 minutes.
+cores, exit 0; the run of 99f9856 took 203.5 CPU-minutes and 34.5 minutes,
+and the run of 5e29018, whose circuit and benches are those of 835efb0,
+226.0 CPU-minutes (13,561 s) and 32.5 minutes with the same figures.
 The same decks took 8 to 12% more CPU in the later run (the rail bench at tt
 567 s against 506 s), so the runs of this machine spread by about that much;
 the run's fault phase took 389 s of wall time with the loop fault on the
-step bench and 60 s with it on the loop-sign bench. A run takes about the 200 CPU-minutes aimed at
-and about 31 to 35 minutes on 8 cores, against 30 aimed at; the rail
+step bench and 60 s with it on the loop-sign bench. A run takes 204 to 226 CPU-minutes, against
+about 200 aimed at, and 31 to 35 minutes on 8 cores, against 30; the rail
 bench (9 to 11 minutes a corner), startup (6 to 8), idle (8) and a trim
 case (13 to 14) each stay above the 6, 5, 5 and 12 minutes of that budget.
 Since the last record on an older machine three changes made the cut: the
@@ -320,8 +322,8 @@ ones, edge delay, and two wrong halves at ss_hot_low)
 `doc/failures/clk_driver_quiescent.rst` section 5), the rail bench at tt
 and 1.32 V reads 1.3224 V on an sg13_lv device against 1.32 V (one attempt
 recorded in `doc/failures/clk_driver_stress.rst` section 4), and the negative
-companion rail is not built yet. A CI run costs 204 to 215 CPU-minutes and
-31 to 35 minutes on 8 cores of this machine, about the 200 CPU-minutes and
+companion rail is not built yet. A CI run costs 204 to 226 CPU-minutes and
+31 to 35 minutes on 8 cores of this machine, against the 200 CPU-minutes and
 30 minutes aimed at; the rail, startup, idle and trim benches each stay
 above their share of that budget (section 3).
 

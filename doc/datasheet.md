@@ -12,7 +12,7 @@ half periods to regulate, and an RC pi filter cleans the output.
 
 Every figure below is a transistor-level simulation in ngspice, with the
 drawn pump core's extracted netlist and every other block as its schematic,
-from the sign-off run of CI on a clean clone of commit fa29e44 (2026-12-26, `signoff run signoff/bugle_rail.toml` and `signoff run signoff/pump_core.toml`), unless a figure names another source.
+from the sign-off run of CI on a clean clone of commit 5e29018 (2026-12-26, `signoff run signoff/bugle_rail.toml` and `signoff run signoff/pump_core.toml`), unless a figure names another source.
 
 ## 2 Block diagram
 
@@ -52,7 +52,7 @@ well junction.
 | sg13_hv terminal-pair voltage, enable and steady state | at most 3.3 | V | 2.3158 | 2.162 | 2.3728 | met |
 | sg13_hv terminal-pair voltage, power-up | at most 3.3 | V | 2.3156 | 2.157 | 2.3724 | met |
 | sg13_lv terminal-pair voltage, enable and steady state | at most 1.32 | V | 1.2036 | 1.1566 | 1.3117 | met |
-| sg13_lv terminal-pair voltage, power-up | at most 1.32 | V | 1.2036 | 1.1564 | 1.3117 | met |
+| sg13_lv terminal-pair voltage, power-up | at most 1.32 | V | 1.2036 | 1.1563 | 1.3117 | met |
 | Worst forward bias of an isolation-well junction, power-up | at most 0.3 | V | 0.10799 | 0.096276 | 0.14453 | met |
 
 ## 5 Electrical characteristics
@@ -63,13 +63,13 @@ over the three sign-off corners, with the specification's limit.
 | Figure | Limit | Unit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | Regulated output, untrimmed (code 16), within the trim span | at least 2.25, at most 2.55 | V | 2.4029 | 2.4005 | 2.4044 | met |
-| Mean output error after trim, over supply and temperature | at most 25 | mV | 4.073 | 3.504 | 4.18 | met |
-| Ripple at the filtered pin, peak to peak | at most 10 | mV | 4.464 | 3.899 | 6.165 | met |
+| Mean output error after trim, over supply and temperature | at most 25 | mV | 4.021 | 3.573 | 3.816 | met |
+| Ripple at the filtered pin, peak to peak | at most 10 | mV | 4.46 | 3.9 | 6.17 | met |
 | Output within 2% of its setpoint after enable | at most 6 | us | 2.32 | 2.937 | 1.83 | met |
 | Output within 2% of its setpoint after power-up with enable high | at most 6 | us | 2.381 | 2.99 | 1.89 | met |
 | Power efficiency at 50 uA | at least 30 | % | 39.09 | 39.4 | 34.3 | met |
 | Worst forward bias of an isolation-well junction, enable and steady state | at most 0.3 | V | 0.24039 | 0.19066 | 0.26266 | met |
-| Output 0.3 to 0.7 us after the photocurrent returns from 5 to 50 uA, less the output before | at least -5, at most 5 | mV | 3.074 | 3.904 | 1.051 | met |
+| Output 0.3 to 0.7 us after the photocurrent returns from 5 to 50 uA, less the output before | at least -5, at most 5 | mV | 3.068 | 3.273 | 1.052 | met |
 | Divider and filter output noise from .noise, 1 kHz to 100 MHz (estimate) | no limit | uV | 5.072 | 4.718 | 5.823 | measured |
 | Rail setpoint of the divider at code 16 | at least 2.395, at most 2.405 | V | 2.4001 | 2.4002 | 2.3999 | met |
 | Setpoint step from code 15 to code 16 | at least 8, at most 12 | mV | 10.05 | 10.02 | 10.1 | met |
@@ -82,9 +82,9 @@ mismatch samples.
 | Figure | Limit | Unit | Worst | Status |
 |---|---|---|---|---|
 | Supply current with no load, regulating | at most 40 | uA | 35.14 (1 value) | met |
-| Mean output error after trim, mismatch samples | at most 25 | mV | 10.49 (5 values) | met |
-| Untrimmed output error at 27 C and 1.2 V (reported) | no limit | mV | -75.82 (2 values) | measured |
-| Model against transistors, 2% settling time | at most 0.6 | us | 0.1228 (3 values) | met |
+| Mean output error after trim, mismatch samples | at most 25 | mV | 15.9 (5 values) | met |
+| Untrimmed output error at 27 C and 1.2 V (reported) | no limit | mV | -74.14 (2 values) | measured |
+| Model against transistors, 2% settling time | at most 0.6 | us | 0.1258 (3 values) | met |
 | Self-checking logic bench, failed checks | at most 0 |  | 0 (1 value) | met |
 | Outputs unknown after reset | at most 0 |  | 0 (1 value) | met |
 | Routing and antenna violations after the flow | at most 0 |  | 0 (1 value) | met |
@@ -104,14 +104,14 @@ the same run).
 ![Ripple](datasheet/ripple.png)
 
 Efficiency and supply current against supply at tt and 27 C come from the
-rail bench at each supply (`make supply_sweep`, `signoff sim signoff/bugle_rail.toml rail --corner tt --at vdd=1.14,1.20,1.26,1.32` on the design of commit daee6d1, 2026-12-25). The table below gives the points.
+rail bench at each supply (`make supply_sweep`, `signoff sim signoff/bugle_rail.toml rail --corner tt --at vdd=1.14,1.20,1.26,1.32` on commit 835efb0, whose circuit 5e29018 keeps, 2026-12-26). The table below gives the points.
 
 | Supply (V) | Output (V) | Ripple (mV) | Supply current (uA) | Efficiency (%) |
 |---|---|---|---|---|
-| 1.14 | 2.4017 | 4.23 | 270.7 | 39.0 |
-| 1.20 | 2.4030 | 4.54 | 258.7 | 38.8 |
-| 1.26 | 2.4043 | 4.95 | 247.8 | 38.6 |
-| 1.32 | 2.4052 | 7.17 | 244.5 | 37.3 |
+| 1.14 | 2.4016 | 3.59 | 269.5 | 39.1 |
+| 1.20 | 2.4029 | 4.48 | 256.4 | 39.1 |
+| 1.26 | 2.4044 | 5.93 | 245.7 | 38.9 |
+| 1.32 | 2.4052 | 7.71 | 242.1 | 37.7 |
 
 ![Supply](datasheet/supply.png)
 
