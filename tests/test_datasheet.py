@@ -45,3 +45,13 @@ def test_sweep_sorted_by_supply():
 def test_sweep_without_runs_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.collect_sweep(os.path.join(CASES, "absent"))
+
+
+def test_idle_step_and_interval():
+    step, interval = datasheet.idle_step(os.path.join(CASES, "idle_run"))
+    assert (step, interval) == (13.4, 1.5)
+
+
+def test_idle_without_log_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.idle_step(os.path.join(CASES, "absent"))

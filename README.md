@@ -82,7 +82,7 @@ until it holds 30 fired halves. The table below gives its figures.
 | Longest burst, fired share | none | 1, 0.259 | 1, 0.370 | 1, 0.217 | printed |
 | Settling to 2% after en_in | 6 us | 2.32 us | 2.94 us | 1.83 us | met |
 | sg13_hv terminal pair | 3.3 V | 2.316 V | 2.162 V | 2.373 V | met |
-| sg13_lv terminal pair | 1.32 V | 1.2036 V | 1.1564 V | 1.3117 V | met |
+| sg13_lv terminal pair | 1.32 V | 1.2036 V | 1.1564 V | 1.3117 V | met with 1 ns clock edges |
 | Isolation-well forward bias (own row) | 0.3 V | 0.240 V | 0.191 V | 0.263 V | met |
 | Efficiency at 50 uA | 30% (stretch 50% at tt) | 39.1% | 39.4% | 34.3% | met, stretch missed |
 | Supply current at 50 uA | none | 256 uA | 267 uA | 266 uA | printed |
@@ -92,11 +92,26 @@ The sg13_lv pair at fast_hot is set by the clock driver's window gate
 inverters, which set 1.321 V before, moved to sg13_hv on a filtered code
 supply (`doc/failures/divider_code_stress.rst`), and the clock input became
 one sg13_hv inverter with a 250 kOhm bleeder on the logic supply
-(`doc/failures/clk_driver_quiescent.rst`). The rail bench at tt with the
-supply at 1.32 V, outside the sign-off corners, reads 1.3224 V across the
-clock driver's b2 phase gate, whose stack node sits 28 mV below ground; this
-miss is on the pending list (`doc/failures/clk_driver_stress.rst`, section
-4).
+(`doc/failures/clk_driver_quiescent.rst`).
+
+In the rail and startup benches at the three sign-off corners the devices
+stay within the ratings above. The sg13_lv rows are met only with the
+benches' clock, 1 ns edges through 100 ohm; a clock with the edges of a
+standard-cell buffer kicks clk_n below ground at each falling edge and takes
+the clock driver past 1.32 V at fast_hot. At 1.32 V supply the clock driver
+exceeds the sg13_lv rating: 1.3224 V in the rail bench at tt, 27 C, across
+the b2 phase gate, whose stack node sits 28 mV below ground, and on its
+block bench 1.3214 V at fast_hot and 1.3240 V at ff, -40 C. The whole rail
+at ff, 1.32 V, -40 C also fails this rating. These misses are on the pending
+list (`doc/failures/clk_driver_stress.rst`, section 4).
+
+Every figure holds for the pins driven as the benches drive them: the
+supply through 1 ohm; clk, en and the trim pins swinging from vss to the
+supply with 1 ns edges through 100 ohm; vref through 100 ohm. The ripple
+figures hold at 50 uA with the supply through 1 ohm, and a stiffer supply
+gives a larger ripple at fast_hot, still within 10 mV. With no load each
+pump packet lands whole on the filter, and the pin steps 13.4 mV per fire
+(idle bench, below).
 
 The rail bench of an earlier design with every block as a schematic
 (`signoff sim signoff/bugle_rail.toml rail --corner CORNER --schematic`,
@@ -128,7 +143,7 @@ halves from 0.3 us to 0.5 us (bench cost record, section 12).
 |---|---|---|---|---|---|---|
 | startup | settle_power_up, from the end of the ramp | 6 us | 2.38 us | 2.99 us | 1.89 us | met |
 | startup | stress_hv_power_up | 3.3 V | 2.316 V | 2.157 V | 2.372 V | met |
-| startup | stress_lv_power_up | 1.32 V | 1.2036 V | 1.1564 V | 1.3117 V | met |
+| startup | stress_lv_power_up | 1.32 V | 1.2036 V | 1.1564 V | 1.3117 V | met with 1 ns clock edges |
 | startup | well_forward_power_up (own row) | 0.3 V | 0.108 V | 0.096 V | 0.145 V | met |
 | idle | quiescent | 40 uA | 35.1 uA | - | - | met |
 | idle | pin step per fire, fire interval | none | 13.4 mV, 1.50 us | - | - | printed |
@@ -321,8 +336,13 @@ ones, edge delay, and two wrong halves at ss_hot_low)
 (`doc/failures/clk_driver_crossings.rst`,
 `doc/failures/clk_driver_quiescent.rst` section 5), the rail bench at tt
 and 1.32 V reads 1.3224 V on an sg13_lv device against 1.32 V (one attempt
-recorded in `doc/failures/clk_driver_stress.rst` section 4), and the negative
-companion rail is not built yet. A CI run costs 204 to 226 CPU-minutes and
+recorded in `doc/failures/clk_driver_stress.rst` section 4), the clock
+driver's block bench reads 1.3214 V at fast_hot and 1.3240 V at ff, 1.32 V,
+-40 C, and the whole rail at ff, 1.32 V, -40 C also fails the sg13_lv
+rating, and the negative companion rail is not built yet. In the rail and
+startup benches at the three sign-off corners the devices stay within their
+ratings; the sg13_lv rows are met only with the benches' clock, 1 ns edges
+through 100 ohm. A CI run costs 204 to 226 CPU-minutes and
 31 to 35 minutes on 8 cores of this machine, against the 200 CPU-minutes and
 30 minutes aimed at; the rail, startup, idle and trim benches each stay
 above their share of that budget (section 3).

@@ -6,7 +6,7 @@
 bugle-rail is a trimmable charge-pump bias rail on IHP SG13G2 for the
 photodiode of an optical-link receiver. From the 1.14 to 1.32 V core supply
 it delivers a 2.40 V rail, trimmed at test in steps of about 10 mV, with a
-few millivolts of ripple at its pin. A two-branch NCP2 pump with a modified
+few millivolts of ripple at its pin at 50 uA. A two-branch NCP2 pump with a modified
 PGI-1 output stage lifts the supply, a StrongARM comparator skips pump
 half periods to regulate, and an RC pi filter cleans the output.
 
@@ -32,7 +32,7 @@ The top-level subcircuit bugle_rail has the pins below.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | Core supply, 1.14 to 1.32 V |
-| clk | input | 25 MHz clock |
+| clk | input | 25 MHz clock; the clock driver's sg13_lv figure holds for 1 ns edges, and a standard-cell buffer's faster edges exceed it at fast_hot |
 | en | input | Pump enable, high to regulate |
 | vref | input | 0.8 V reference |
 | trim4 .. trim0 | input | Divider code, 16 for 2.40 V untrimmed |
@@ -40,19 +40,34 @@ The top-level subcircuit bugle_rail has the pins below.
 | vpump | output | Pump output ahead of the filter |
 | pump_req | output | Comparator's request, high while the rail is below its setpoint |
 
+Every figure of this datasheet holds for the pins driven as in the table
+below, as the benches drive them. The sg13_lv figure at fast_hot depends on
+the clock's edges, and the ripple on the supply's source resistance: a
+stiffer supply gives a larger ripple at fast_hot, still within 10 mV.
+
+| Pin | Source | Edges |
+|---|---|---|
+| vdd | supply through 1 ohm | - |
+| clk, en, trim4 .. trim0 | swing from vss to the supply, through 100 ohm | 1 ns |
+| vref | 0.8 V through 100 ohm | - |
+
 ## 4 Absolute maximum ratings
 
-The rail holds its own devices within their ratings at every corner. The
-table below gives the greatest voltage across any terminal pair of each
-device class, bulk included, and the greatest forward bias of an isolation
-well junction.
+In the rail and startup benches at the three sign-off corners the devices
+stay within the ratings below. The table gives the greatest voltage across
+any terminal pair of each device class, bulk included, and the greatest
+forward bias of an isolation well junction. The sg13_lv rows are met only
+with the clock of section 3, 1 ns edges through 100 ohm. At 1.32 V supply
+the clock driver exceeds the sg13_lv rating: 1.3224 V in the rail bench at
+tt, 27 C, and on its block bench 1.3214 V at fast_hot and 1.3240 V at ff,
+-40 C. The whole rail at ff, 1.32 V, -40 C also fails this rating.
 
 | Figure | Limit | Unit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | sg13_hv terminal-pair voltage, enable and steady state | at most 3.3 | V | 2.3158 | 2.162 | 2.3728 | met |
 | sg13_hv terminal-pair voltage, power-up | at most 3.3 | V | 2.3156 | 2.157 | 2.3724 | met |
-| sg13_lv terminal-pair voltage, enable and steady state | at most 1.32 | V | 1.2036 | 1.1566 | 1.3117 | met |
-| sg13_lv terminal-pair voltage, power-up | at most 1.32 | V | 1.2036 | 1.1563 | 1.3117 | met |
+| sg13_lv terminal-pair voltage, enable and steady state | at most 1.32 | V | 1.2036 | 1.1566 | 1.3117 | met with 1 ns clock edges |
+| sg13_lv terminal-pair voltage, power-up | at most 1.32 | V | 1.2036 | 1.1563 | 1.3117 | met with 1 ns clock edges |
 | Worst forward bias of an isolation-well junction, power-up | at most 0.3 | V | 0.10799 | 0.096276 | 0.14453 | met |
 
 ## 5 Electrical characteristics
@@ -75,6 +90,11 @@ over the three sign-off corners, with the specification's limit.
 | Setpoint step from code 15 to code 16 | at least 8, at most 12 | mV | 10.05 | 10.02 | 10.1 | met |
 | Setpoint step from code 16 to code 17 | at least 8, at most 12 | mV | 10.14 | 10.11 | 10.17 | met |
 | Setpoint span from code 0 to code 31 | at least 300 | mV | 312.8 | 312 | 314.1 | met |
+
+The ripple holds at 50 uA, where the filter averages several pump packets.
+With no load each packet lands whole on the filter, and at tt the idle bench
+of the same run steps the pin by 13.4 mV per fire, one fire every
+1.50 us.
 
 The table below gives the figures that are measured at one corner or over
 mismatch samples.
