@@ -16,7 +16,7 @@ mismatch  = $(if $(filter 1,$(MC)),--samples $(SAMPLES),--samples 0)
 
 SOURCES := benches/rail.sp spice/clk_driver.spice spice/phase_driver.spice \
            spice/pump_core.spice spice/comparator.spice spice/divider.spice \
-           spice/filter.spice
+           spice/filter.spice spice/precharge.spice
 
 MODEL   ?= model/bugle_rail_model.sv
 

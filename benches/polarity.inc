@@ -30,9 +30,6 @@ rtrim0   trim0_in  trim0     100
 * ---------------------------------------------------------------- device under test
 xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_rail
 
-* ---------------------------------------------------------------- photodiode capacitance
-cload    vrail     0         0.5p
-
 * ---------------------------------------------------------------- analysis
 .tran 50p 0.5u 0 250p
 .save v(vdd) v(vrail) v(vpump) v(pump_req) v(xdut.a2) v(xdut.b2)

@@ -13,6 +13,11 @@ bugle_rail whole circuit: loop sign with the output started above its setpoint
 * operating point with the output forced to 2.50 V does not solve.
 .ic v(vrail)=2.45 v(vpump)=2.53 v(xdut.xpump.vwell)=2.53 v(xdut.xpump.vhigh)=2.53
 
+* ---------------------------------------------------------------- photodiode load
+* No light.
+vlight   light     0         0
+.include benches/photodiode.inc
+
 .control
 set filetype = binary
 run

@@ -14,8 +14,8 @@ bugle_rail whole circuit: loop sign with the output started below its setpoint
 .ic v(vrail)=2.30 v(vpump)=2.38 v(xdut.xpump.vwell)=2.38 v(xdut.xpump.vhigh)=2.38
 
 * ---------------------------------------------------------------- photodiode load
-* The sink falls linearly to zero below 0.3 V, as a biased photodiode does.
-bload    vrail     0         i = 50u*min(1, max(v(vrail), 0)/0.3)
+vlight   light     0         50
+.include benches/photodiode.inc
 
 .control
 set filetype = binary

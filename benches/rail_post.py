@@ -28,6 +28,8 @@ FIRE_SETTLE  = 0.5e-6
 # The loop-sign benches count the halves from 0.3 us: until 0.23 us after
 # power-up the comparator requests whatever its inputs (fast_hot).
 SIGN_FROM    = 0.3e-6
+# The hold level before enable, over the light bench's last 0.1 us of hold.
+LIGHT_HOLD   = 0.1e-6
 
 
 # ---------------------------------------------------------------- inputs
@@ -122,6 +124,17 @@ def sign_figures(waves):
            f"{len(counted)} halves from {SIGN_FROM * 1e6:.2f} us")
 
 
+def light_figures(waves, start):
+    time = waves.time
+    vrail = waves["vrail"]
+    if time[-1] <= start:
+        raise rail.MeasureError(f"the run ends before enable at {start * 1e6:.2f} us")
+    report("pin_hold_v", rail.mean(time, vrail, start - LIGHT_HOLD, start),
+           f"mean over the last {LIGHT_HOLD * 1e6:.1f} us before enable")
+    after = time >= start
+    report("pin_low_v", float(vrail[after].min()), "lowest from enable on")
+
+
 def power_figures(waves, begin, stop):
     time = waves.time
     supply = waves["vdd"] * -waves["i(vsupply)"]
@@ -132,7 +145,8 @@ def power_figures(waves, begin, stop):
 
 
 def main(arguments):
-    benches = ("rail", "startup", "idle", "polarity_below", "polarity_above", "clk_driver_tb")
+    benches = ("rail", "startup", "idle", "light_start", "polarity_below", "polarity_above",
+               "clk_driver_tb")
     if len(arguments) != 3 or arguments[1] not in benches:
         raise ValueError(f"usage: rail_post.py {'|'.join(benches)} START_SECONDS")
     bench = arguments[1]
@@ -146,6 +160,9 @@ def main(arguments):
         stress_figures(waves, devices, wells=False)
         return
     stress_figures(waves, devices)
+    if bench == "light_start":
+        light_figures(waves, start)
+        return
     if bench == "rail":
         begin, stop = rail_figures(waves, start)
     elif bench == "startup":

@@ -44,9 +44,7 @@ xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_
 * The first 1.8 us ramp the supply and settle the pump's own nodes; at
 * slow_cold 1.2 us left the rail 4 mV short.
 vlight   light     0         pwl(0 50 2.2u 50 2.201u 5 2.5u 5 2.501u 50)
-cload    vrail     0         0.5p
-vload    vrail     load      0
-bload    load      0         i = 1u*v(light)*min(1, max(v(load), 0)/0.3)
+.include benches/photodiode.inc
 
 * ---------------------------------------------------------------- analysis
 .tran 50p 3.2u 0 250p

@@ -52,10 +52,8 @@ vvalid      valid_level  0       ${valid}
 xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_rail
 
 * ---------------------------------------------------------------- photodiode load
-* The sink falls linearly to zero below 0.3 V, as a biased photodiode does.
-cload       vrail     0          0.5p
-vload       vrail     load       0
-bload       load      0          i = 50u*min(1, max(v(load), 0)/0.3)
+vlight      light     0          50
+.include "${root}/benches/photodiode.inc"
 
 * ---------------------------------------------------------------- analysis
 .tran 50p ${stop} 0 ${max_step}

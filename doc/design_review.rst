@@ -62,11 +62,15 @@ the reason for none) and the run that covers it.
      - rail and startup benches vmax_lv_v at fast_hot; one run at ff, 1.32 V,
        -40 C outside CI.
    * - DR6
-     - Before enable an ideal 50 uA sink drags vrail to about -0.75 V.
+     - Before enable the photocurrent drags vrail below ground, to -0.62 V
+       at tt, and the tap select reads 1.41 V.
      - serious
-     - The bench load falls to zero below 0.3 V, as a biased photodiode does.
-     - stress figures over the pre-enable interval; settle_us from the real
-       pre-enable level.
+     - The cell precharge, an sg13_hv NMOS diode from vdd, sources the
+       photocurrent and rests the pin at 0.26 to 0.55 V. The benches load
+       the pin with a photodiode lit from power-up, junction included.
+     - light_start bench rows stress_lv_light_start, stress_hv_light_start
+       and well_forward_light_start at every corner; rail and startup
+       stress rows over the whole run.
    * - DR7
      - The limit cycle's shift of the mean over supply was not budgeted.
      - serious
@@ -152,8 +156,11 @@ tt on the committed cells.
        -40 C (7 us bench), each set by the clock driver's xm130 (unmet,
        pending)
    * - DR6
-     - rail and startup over the whole run
-     - no device or well figure is set before enable
+     - light_start, rail and startup over the whole run
+     - light_start worst sg13_lv pair 1.1992, 1.1588 and 1.3115 V, pin at
+       0.373, 0.259 and 0.552 V before enable (tt, slow_cold, fast_hot,
+       2026-12-27; failure note Light before enable pulls the pin below
+       ground)
    * - DR7, DR9
      - trim bench at tt, one case
      - code 16; errors 0.6 mV (1.14 V, -40 C), 3.1 mV (1.32 V, -40 C),
@@ -478,3 +485,74 @@ CORNER`` on 2026-12-25 unless the row names another.
        pump_headroom 3.056, 2.890 and 3.283 V extracted against 3.070, 2.917
        and 3.302 V on the schematic; signoff's own LVS check stays a tool
        row.
+
+
+6 Review of the rail's rest state
+=================================
+
+A grounded clamp (an sg13_hv NMOS from vrail to vss, gated by not en) was
+reviewed before it was built, by working cases through it and simulating
+them on the schematic pump core in plain ngspice. The clamp was replaced by
+the precharge diode from vdd. The table below gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 24 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - en falling at fast_hot: the clamp draws 3.4 mA and takes vrail to
+       0.1 V in 172 ns; vfb floats to -86 mV and the tap select reads
+       1.406 V.
+     - serious
+     - The precharge diode is off above vdd less a threshold and never
+       discharges the rail.
+     - by design; no bench drops en
+   * - P2
+     - A 10 ns supply ramp with the light on: the code pins reach vdd while
+       the pin is still below ground; 1.44 V for about 50 ns.
+     - serious
+     - None here: the supply must ramp in 0.1 us or more. Gates of the tap
+       select on vcode would cut it.
+     - copy of light_start with a 10 ns ramp, 1.4171 V at fast_hot; pending
+   * - P3
+     - The clamp would discharge the charged start of the trim crossing
+       runs while rail_ctrl holds en low, 660 mV of error.
+     - serious
+     - The precharge diode is off at a charged rail.
+     - trim bench in CI
+   * - P4
+     - After en falls the pump's storage nodes stay at 2.45 V while vwell
+       follows vpump down: xmpk 0.47 to 0.65 V forward. It does not depend
+       on the clamp.
+     - serious
+     - Not mended here: the pump core is unchanged.
+     - pending
+   * - P5
+     - With the supply off the pin sits at -0.43 to -0.61 V, and an n+
+       junction on the pin conducts part of the photocurrent.
+     - minor
+     - None can be powered from a supply that is off; stated as a limit.
+     - failure note, section 5
+   * - P6
+     - The supply collapsing with the rail at 2.3 V forward-biases the tap
+       select's p+ to its vcode well by 0.59 V.
+     - minor
+     - Not mended here.
+     - pending
+   * - P7
+     - The model's clamp was a fixed resistance at any supply.
+     - minor
+     - The model's precharge diode follows vdd; its two values are set
+       from the light_start bench at tt.
+     - model_agreement at every corner
+   * - P8
+     - light_start costs about 4 CPU-minutes a run.
+     - minor
+     - Kept: it is the case's own row at every corner, at 0.8 us.
+     - CPU table of the README
+

@@ -20,8 +20,14 @@ steps of 0.25 ns and reads as its equations:
   transfer share of the half, so that both branches firing every half give
   the pump's continuous characteristic. Each step charges vpump with the
   exact exponential of that source and the reservoir.
-- The pi filter, the 50 uA photodiode sink (falling to zero below 0.3 V),
-  its 0.5 pF and the divider's string current are integrated between steps.
+- The pi filter, the photodiode's 50 uA of photocurrent, drawn from power-up
+  whatever the pin's level, its 0.5 pF, the divider's string current and
+  the precharge diode from vdd (PRECHARGE_RESISTANCE from vdd less
+  PRECHARGE_DROP, conducting only toward the pin) are integrated between
+  steps. The photodiode's own junction is left out: the precharge diode
+  keeps the pin above ground once the supply is up. The diode's two values
+  are not fitted; they give the pin's rest of 0.37 V before enable in the
+  light_start bench at tt.
 - ratio(code) = DIVIDER_RATIO - DIVIDER_STEP (code - 16).
 - The supply current (internal, not a port) is three times the pumped
   current, plus the bottom plates' charge per transfer and a fixed 15 uA.

@@ -10,7 +10,8 @@
 // A transferring branch is a source of vdd (1 + g1 + g2 + g3) behind the
 // stage resistances scaled by the transfer share of the half, so that both
 // branches firing every half give the pump's continuous characteristic.
-// The pi filter, the load and the divider are integrated between steps.
+// The pi filter, the photocurrent, the precharge diode and the divider are
+// integrated between steps.
 //
 // +params=FILE overrides any parameter below: one "NAME value" a line.
 
@@ -20,38 +21,39 @@ module bugle_rail_model #(
     // ------------------------------------------------------------ pump, per stage
     // Defaults: the tt fit of signoff sim model --corner tt, 2026-12-25;
     // both branches share them. Resistances act with both branches firing.
-    parameter real STAGE1_GAIN        = 1.165,      // volts added per volt of vdd
-    parameter real STAGE2_GAIN        = 0.905,
-    parameter real OUTPUT_GAIN        = -0.051,     // PGI output stage: a small loss
-    parameter real STAGE1_RESISTANCE  = 2016.0,     // ohm
-    parameter real STAGE2_RESISTANCE  = 1475.0,
-    parameter real OUTPUT_RESISTANCE  = 2219.0,
-    parameter real STAGE1_BOTTOM      = 0.144,      // bottom-plate to stage capacitance
-    parameter real STAGE2_BOTTOM      = 0.166,
-    parameter real STAGE_CAPACITANCE  = 8.9e-12,    // farad, each stage of a branch
+    parameter real STAGE1_GAIN          = 1.165,      // volts added per volt of vdd
+    parameter real STAGE2_GAIN          = 0.905,
+    parameter real OUTPUT_GAIN          = -0.051,     // PGI output stage: a small loss
+    parameter real STAGE1_RESISTANCE    = 2016.0,     // ohm
+    parameter real STAGE2_RESISTANCE    = 1475.0,
+    parameter real OUTPUT_RESISTANCE    = 2219.0,
+    parameter real STAGE1_BOTTOM        = 0.144,      // bottom-plate to stage capacitance
+    parameter real STAGE2_BOTTOM        = 0.166,
+    parameter real STAGE_CAPACITANCE    = 8.9e-12,    // farad, each stage of a branch
     // ------------------------------------------------------------ clock path
-    parameter real CLOCK_PERIOD       = 40e-9,      // bench clock, not fitted
-    parameter real PHASE_DELAY        = 8.74e-9,    // clock edge to transfer start
-    parameter real TRANSFER_WIDTH     = 18.09e-9,
-    parameter real DRIVER_CURRENT     = 15e-6,      // drivers and comparator, not fitted
+    parameter real CLOCK_PERIOD         = 40e-9,      // bench clock, not fitted
+    parameter real PHASE_DELAY          = 8.74e-9,    // clock edge to transfer start
+    parameter real TRANSFER_WIDTH       = 18.09e-9,
+    parameter real DRIVER_CURRENT       = 15e-6,      // drivers and comparator, not fitted
     // ------------------------------------------------------------ comparator
-    parameter real REFERENCE          = 0.8,
-    parameter real OFFSET             = -1.00e-3,   // mean threshold at the tap less vref
-    parameter real HYSTERESIS         = 0.19e-3,    // rising less falling threshold
-    parameter real DECISION_DELAY     = 4.32e-9,    // clock edge to pump_req
+    parameter real REFERENCE            = 0.8,
+    parameter real OFFSET               = -1.00e-3,   // mean threshold at the tap less vref
+    parameter real HYSTERESIS           = 0.19e-3,    // rising less falling threshold
+    parameter real DECISION_DELAY       = 4.32e-9,    // clock edge to pump_req
     // ------------------------------------------------------------ divider
-    parameter real DIVIDER_RATIO      = 0.33332,    // vfb / vrail at code 16
-    parameter real DIVIDER_STEP       = 1.401e-3,   // ratio fall per code
-    parameter real DIVIDER_RESISTANCE = 850e3,
+    parameter real DIVIDER_RATIO        = 0.33332,    // vfb / vrail at code 16
+    parameter real DIVIDER_STEP         = 1.401e-3,   // ratio fall per code
+    parameter real DIVIDER_RESISTANCE   = 850e3,
     // ------------------------------------------------------------ filter and load
-    parameter real RESERVOIR          = 80.55e-12,
-    parameter real FILTER_RESISTANCE  = 1482.0,
-    parameter real OUTPUT_CAPACITANCE = 161.1e-12,
-    parameter real LOAD_CURRENT       = 50e-6,
-    parameter real LOAD_CAPACITANCE   = 0.5e-12,
-    parameter real LOAD_KNEE          = 0.3,        // sink falls to zero below this
+    parameter real RESERVOIR            = 80.55e-12,
+    parameter real FILTER_RESISTANCE    = 1482.0,
+    parameter real OUTPUT_CAPACITANCE   = 161.1e-12,
+    parameter real LOAD_CURRENT         = 50e-6,
+    parameter real LOAD_CAPACITANCE     = 0.5e-12,
+    parameter real PRECHARGE_DROP       = 0.73,       // vdd less the pin where it conducts
+    parameter real PRECHARGE_RESISTANCE = 2000.0,     // its slope beyond that, not fitted
     // ------------------------------------------------------------ integration
-    parameter real TIME_STEP          = 0.25e-9
+    parameter real TIME_STEP            = 0.25e-9
 ) (
     input  real        vdd,
     input  logic       clk,
@@ -70,9 +72,9 @@ module bugle_rail_model #(
     real reference, offset, hysteresis, decision_delay;
     real divider_ratio, divider_step, divider_resistance;
     real reservoir, filter_resistance, output_capacitance;
-    real load_current, load_capacitance, load_knee, time_step;
+    real load_current, load_capacitance, precharge_drop, precharge_resistance, time_step;
 
-    real feedback, supply_current, pump_current, sink_current, filter_current;
+    real feedback, supply_current, pump_current, precharge_current, filter_current;
     real open_voltage, transfer_resistance;
     real edge_time, now;
     real window_start [2];
@@ -81,33 +83,34 @@ module bugle_rail_model #(
     logic opened [2];
 
     initial begin
-        stage1_gain        = STAGE1_GAIN;
-        stage2_gain        = STAGE2_GAIN;
-        output_gain        = OUTPUT_GAIN;
-        stage1_resistance  = STAGE1_RESISTANCE;
-        stage2_resistance  = STAGE2_RESISTANCE;
-        output_resistance  = OUTPUT_RESISTANCE;
-        stage1_bottom      = STAGE1_BOTTOM;
-        stage2_bottom      = STAGE2_BOTTOM;
-        stage_capacitance  = STAGE_CAPACITANCE;
-        clock_period       = CLOCK_PERIOD;
-        phase_delay        = PHASE_DELAY;
-        transfer_width     = TRANSFER_WIDTH;
-        driver_current     = DRIVER_CURRENT;
-        reference          = REFERENCE;
-        offset             = OFFSET;
-        hysteresis         = HYSTERESIS;
-        decision_delay     = DECISION_DELAY;
-        divider_ratio      = DIVIDER_RATIO;
-        divider_step       = DIVIDER_STEP;
-        divider_resistance = DIVIDER_RESISTANCE;
-        reservoir          = RESERVOIR;
-        filter_resistance  = FILTER_RESISTANCE;
-        output_capacitance = OUTPUT_CAPACITANCE;
-        load_current       = LOAD_CURRENT;
-        load_capacitance   = LOAD_CAPACITANCE;
-        load_knee          = LOAD_KNEE;
-        time_step          = TIME_STEP;
+        stage1_gain          = STAGE1_GAIN;
+        stage2_gain          = STAGE2_GAIN;
+        output_gain          = OUTPUT_GAIN;
+        stage1_resistance    = STAGE1_RESISTANCE;
+        stage2_resistance    = STAGE2_RESISTANCE;
+        output_resistance    = OUTPUT_RESISTANCE;
+        stage1_bottom        = STAGE1_BOTTOM;
+        stage2_bottom        = STAGE2_BOTTOM;
+        stage_capacitance    = STAGE_CAPACITANCE;
+        clock_period         = CLOCK_PERIOD;
+        phase_delay          = PHASE_DELAY;
+        transfer_width       = TRANSFER_WIDTH;
+        driver_current       = DRIVER_CURRENT;
+        reference            = REFERENCE;
+        offset               = OFFSET;
+        hysteresis           = HYSTERESIS;
+        decision_delay       = DECISION_DELAY;
+        divider_ratio        = DIVIDER_RATIO;
+        divider_step         = DIVIDER_STEP;
+        divider_resistance   = DIVIDER_RESISTANCE;
+        reservoir            = RESERVOIR;
+        filter_resistance    = FILTER_RESISTANCE;
+        output_capacitance   = OUTPUT_CAPACITANCE;
+        load_current         = LOAD_CURRENT;
+        load_capacitance     = LOAD_CAPACITANCE;
+        precharge_drop       = PRECHARGE_DROP;
+        precharge_resistance = PRECHARGE_RESISTANCE;
+        time_step            = TIME_STEP;
         read_parameters();
     end
 
@@ -132,33 +135,34 @@ module bugle_rail_model #(
     endtask
 
     task automatic set_parameter(input string name, input real value);
-        if (name == "STAGE1_GAIN")        stage1_gain        = value;
-        else if (name == "STAGE2_GAIN")        stage2_gain        = value;
-        else if (name == "OUTPUT_GAIN")        output_gain        = value;
-        else if (name == "STAGE1_RESISTANCE")  stage1_resistance  = value;
-        else if (name == "STAGE2_RESISTANCE")  stage2_resistance  = value;
-        else if (name == "OUTPUT_RESISTANCE")  output_resistance  = value;
-        else if (name == "STAGE1_BOTTOM")      stage1_bottom      = value;
-        else if (name == "STAGE2_BOTTOM")      stage2_bottom      = value;
-        else if (name == "STAGE_CAPACITANCE")  stage_capacitance  = value;
-        else if (name == "CLOCK_PERIOD")       clock_period       = value;
-        else if (name == "PHASE_DELAY")        phase_delay        = value;
-        else if (name == "TRANSFER_WIDTH")     transfer_width     = value;
-        else if (name == "DRIVER_CURRENT")     driver_current     = value;
-        else if (name == "REFERENCE")          reference          = value;
-        else if (name == "OFFSET")             offset             = value;
-        else if (name == "HYSTERESIS")         hysteresis         = value;
-        else if (name == "DECISION_DELAY")     decision_delay     = value;
-        else if (name == "DIVIDER_RATIO")      divider_ratio      = value;
-        else if (name == "DIVIDER_STEP")       divider_step       = value;
-        else if (name == "DIVIDER_RESISTANCE") divider_resistance = value;
-        else if (name == "RESERVOIR")          reservoir          = value;
-        else if (name == "FILTER_RESISTANCE")  filter_resistance  = value;
-        else if (name == "OUTPUT_CAPACITANCE") output_capacitance = value;
-        else if (name == "LOAD_CURRENT")       load_current       = value;
-        else if (name == "LOAD_CAPACITANCE")   load_capacitance   = value;
-        else if (name == "LOAD_KNEE")          load_knee          = value;
-        else if (name == "TIME_STEP")          time_step          = value;
+        if (name == "STAGE1_GAIN")          stage1_gain          = value;
+        else if (name == "STAGE2_GAIN")          stage2_gain          = value;
+        else if (name == "OUTPUT_GAIN")          output_gain          = value;
+        else if (name == "STAGE1_RESISTANCE")    stage1_resistance    = value;
+        else if (name == "STAGE2_RESISTANCE")    stage2_resistance    = value;
+        else if (name == "OUTPUT_RESISTANCE")    output_resistance    = value;
+        else if (name == "STAGE1_BOTTOM")        stage1_bottom        = value;
+        else if (name == "STAGE2_BOTTOM")        stage2_bottom        = value;
+        else if (name == "STAGE_CAPACITANCE")    stage_capacitance    = value;
+        else if (name == "CLOCK_PERIOD")         clock_period         = value;
+        else if (name == "PHASE_DELAY")          phase_delay          = value;
+        else if (name == "TRANSFER_WIDTH")       transfer_width       = value;
+        else if (name == "DRIVER_CURRENT")       driver_current       = value;
+        else if (name == "REFERENCE")            reference            = value;
+        else if (name == "OFFSET")               offset               = value;
+        else if (name == "HYSTERESIS")           hysteresis           = value;
+        else if (name == "DECISION_DELAY")       decision_delay       = value;
+        else if (name == "DIVIDER_RATIO")        divider_ratio        = value;
+        else if (name == "DIVIDER_STEP")         divider_step         = value;
+        else if (name == "DIVIDER_RESISTANCE")   divider_resistance   = value;
+        else if (name == "RESERVOIR")            reservoir            = value;
+        else if (name == "FILTER_RESISTANCE")    filter_resistance    = value;
+        else if (name == "OUTPUT_CAPACITANCE")   output_capacitance   = value;
+        else if (name == "LOAD_CURRENT")         load_current         = value;
+        else if (name == "LOAD_CAPACITANCE")     load_capacitance     = value;
+        else if (name == "PRECHARGE_DROP")       precharge_drop       = value;
+        else if (name == "PRECHARGE_RESISTANCE") precharge_resistance = value;
+        else if (name == "TIME_STEP")            time_step            = value;
         else $fatal(1, "bugle_rail_model: unknown parameter %s", name);
     endtask
 
@@ -239,11 +243,13 @@ module bugle_rail_model #(
             supply_current = supply_current + 3.0 * pump_current;
 
             filter_current = (vpump - vrail) / filter_resistance;
-            sink_current   = load_current * ((vrail > load_knee) ? 1.0
-                                             : ((vrail > 0.0) ? vrail / load_knee : 0.0));
+            precharge_current = vdd - precharge_drop - vrail;
+            precharge_current = (precharge_current > 0.0) ? precharge_current / precharge_resistance
+                                                          : 0.0;
             vpump = vpump + time_step * (pump_current - filter_current) / reservoir;
             vrail = vrail + time_step
-                            * (filter_current - sink_current - vrail / divider_resistance)
+                            * (filter_current + precharge_current - load_current
+                               - vrail / divider_resistance)
                             / (output_capacitance + load_capacitance);
             #(time_step * 1e9);
         end

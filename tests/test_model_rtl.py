@@ -39,10 +39,14 @@ def test_code_steps_the_rail_up(program):
     assert high - low == pytest.approx(0.0202, abs=0.006)
 
 
-def test_disabled_rail_stays_down(program):
+@pytest.mark.parametrize("drop, rest", [(0.7, 0.399), (0.9, 0.1995)])
+def test_disabled_rail_rests_on_the_precharge_diode(program, drop, rest):
+    # 1.2 V less the drop, less 50 uA through 2 kOhm, less the divider's share
     folder, path = program
-    _, vrail, _, request = bench.run_model(path, folder, "off", BASE, enable=10e-6, stop=2e-6)
-    assert vrail.max() < 1e-3
+    _, vrail, _, request = bench.run_model(path, folder, "off", BASE | {"PRECHARGE_DROP": drop},
+                                           enable=10e-6, stop=3e-6)
+    assert vrail[-1] == pytest.approx(rest, abs=2e-3)
+    assert vrail.max() < 1.2 - drop
     assert request[-1] == 1
 
 
@@ -75,19 +79,22 @@ def test_startup_enables_on_the_fifth_rise_after_reset(startup, ramp, enable):
     time, vrail, _, pump_en = bench.run_model(path, folder, "ramp", BASE, ramp=ramp,
                                               stop=ramp + 0.4e-6)
     assert fit.first_high(time, pump_en) - ramp == pytest.approx(enable, abs=1.5e-9)
-    assert vrail[time < ramp + enable].max() < 1e-3
-    assert vrail[-1] > 0.05
+    resting = vrail[time < ramp + enable].max()
+    assert resting < 1.2 - 0.7
+    assert vrail[-1] > resting + 0.05
 
 
 def test_startup_settles_from_the_ramp(startup, program):
     # the pump starts only with pump_en, at full supply: an enable step
-    # at full supply settles in the same time less the enable delay
+    # at full supply settles in the same time less the enable delay. A stiff
+    # precharge diode starts both from the same level.
+    stiff = BASE | {"PRECHARGE_RESISTANCE": 200.0}
     folder, path = startup
-    settle, final, enable = bench.model_startup(path, folder, "settle", BASE, 1.2)
+    settle, final, enable = bench.model_startup(path, folder, "settle", stiff, 1.2)
     assert final == pytest.approx(2.40, abs=0.02)
     assert enable == pytest.approx(0.171, abs=0.002)
     folder, path = program
-    time, vrail, _, _ = bench.run_model(path, folder, "step", BASE, enable=1.171e-6, stop=7e-6)
+    time, vrail, _, _ = bench.run_model(path, folder, "step", stiff, enable=1.171e-6, stop=7e-6)
     step, _ = fit.settle_us(time, vrail, 1.171e-6, 1e-6)
     assert 1.5 < step < 3.0
     assert settle - enable == pytest.approx(step, abs=0.02)

@@ -191,3 +191,31 @@ def test_loop_sign_without_a_phase_fails():
     kept = [index for index, name in enumerate(waves.names) if name != "xdut.a2"]
     with pytest.raises(RawError):
         rail_post.sign_figures(Waveforms([waves.names[i] for i in kept], waves.data[:, kept]))
+
+
+# ---------------------------------------------------------------- light before enable
+def _light(hold, dip, enable=0.5e-6):
+    """Pin held at hold until enable, then a dip of depth dip 20 ns later, then a rise."""
+    def vrail(time):
+        value = numpy.where(time < enable, hold, hold + 1e6 * (time - enable))
+        return numpy.where(numpy.abs(time - enable - 20e-9) < 1e-9, hold - dip, value)
+    return _waves([0] * 40, vrail)
+
+
+def test_light_hold_level_and_dip_after_enable(capsys):
+    rail_post.light_figures(_light(-0.004, 0.010), 0.5e-6)
+    figures = _figures(capsys)
+    assert figures["pin_hold_v"] == pytest.approx(-0.004, abs=1e-4)
+    assert figures["pin_low_v"] == pytest.approx(-0.014, abs=1e-4)
+
+
+def test_light_dip_below_the_hold_is_found_in_both_signs(capsys):
+    rail_post.light_figures(_light(0.002, 0.030), 0.5e-6)
+    figures = _figures(capsys)
+    assert figures["pin_hold_v"] == pytest.approx(0.002, abs=1e-4)
+    assert figures["pin_low_v"] == pytest.approx(-0.028, abs=1e-4)
+
+
+def test_light_run_that_ends_before_enable_fails():
+    with pytest.raises(MeasureError):
+        rail_post.light_figures(_light(0.0, 0.0), 2e-6)

@@ -6,7 +6,9 @@ receiver, with low ripple at the pin, because the TIA sees every millivolt of
 it. A two-branch NCP2 pump with a modified PGI-1 output stage lifts the supply
 to about three times its value, a StrongARM comparator gates the pump clock
 half period by half period, and an RC pi filter cleans the output. A 5-bit tap
-code on the feedback divider trims the output at test.
+code on the feedback divider trims the output at test. A diode from vdd holds
+the pin above ground while the pump rests, whatever light falls on the
+photodiode.
 
 ## 1 Design
 
@@ -20,7 +22,7 @@ subcircuit in `spice/`; `spice/bugle_rail.spice` only connects them.
   en ---->|   clk_driver   |-| phase_driver |------------>|   pump_core    |--vpump->|   filter    |--vrail--+--> photodiode
           | (sg13_lv, on   | |  (sg13_hv)   |             | (sg13_hv, MIM) |    |    | (rppd, MIM) |         |    50 uA, 0.5 pF
           |  local supply) | +--------------+             +----------------+    |    +-------------+         |
-          +---^--------+---+                                                    | lead                     |
+          +---^--------+---+                                                    | lead    vdd --precharge--+
       pump_req|        |cmp_clk                                                 |                          |
           +---+--------v---+                +------------------+                |                          |
           |   comparator   |<-----vfb-------|     divider      |<---------------+--------------------------+
@@ -40,6 +42,7 @@ The blocks are listed in the table below.
 | comparator | sg13_lv, rppd, cap_cmim | StrongARM with buffered set and clear into an output latch, on a local supply below vdd; reference input balanced to the divider's impedance |
 | divider | rppd, cap_cmim, sg13_lv, sg13_hv | Ratio 3 at code 16, 32 taps from 2.25 to 2.56 V in 10 mV steps, a MIM across each arm, PMOS tap select on a filtered local supply, and a lead from vpump so that the comparator sees each packet as it lands |
 | filter | rppd, cap_cmim | 80 pF reservoir, 1.5 kOhm series arm, 160 pF at the pin |
+| precharge | sg13_hv | NMOS diode from vdd to the pin: sources the photocurrent while the pump rests, so the lit pin stays one threshold below vdd and never below ground; off once the pump lifts the pin above vdd |
 | rail_ctrl | SystemVerilog on the kit's standard cells | Two-flop en synchroniser, trim register loaded serially at test and reloaded from the chip's non-volatile store at every reset, pump enable after the reload, ready once the rail first regulates (`logic/rail_ctrl.sv`, `doc/logic.rst`) |
 | model | real-number SystemVerilog | The whole rail for Icarus, its parameters fitted from block simulations at each corner (`model/bugle_rail_model.sv`, `doc/model.rst`) |
 
