@@ -65,7 +65,7 @@ picture: layout
 # corners, outside CI: one run folder each, two runs at once. Give
 # CROSSING_BENCHES to run some of them, and a fresh OUT for each round.
 CROSSINGS         := benches/crossings.toml
-CROSSING_BENCHES  ?= comparator_tb pump pump_core_device_tb divider filter clk_driver_tb
+CROSSING_BENCHES  ?= comparator_tb pump pump_core_device_tb divider filter clk_driver_tb light_start
 CROSSING_CORNERS  := tt slow_cold fast_hot ss_cold_low ff_hot_low ff_passives_wcs ss_passives_bcs ss_hot_low ff_cold_high
 CROSSING_RUNS     := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),crossing/$(b)/$(c)))
 

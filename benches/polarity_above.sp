@@ -15,7 +15,7 @@ bugle_rail whole circuit: loop sign with the output started above its setpoint
 
 * ---------------------------------------------------------------- photodiode load
 * No light.
-vlight   light     0         0
+iphoto   load      0         dc 0
 .include benches/photodiode.inc
 
 .control

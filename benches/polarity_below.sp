@@ -14,7 +14,7 @@ bugle_rail whole circuit: loop sign with the output started below its setpoint
 .ic v(vrail)=2.30 v(vpump)=2.38 v(xdut.xpump.vwell)=2.38 v(xdut.xpump.vhigh)=2.38
 
 * ---------------------------------------------------------------- photodiode load
-vlight   light     0         50
+iphoto   load      0         dc 50u
 .include benches/photodiode.inc
 
 .control

@@ -30,7 +30,7 @@ xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_
 
 * ---------------------------------------------------------------- photodiode load
 * Light on from power-up.
-vlight   light     0         50
+iphoto   load      0         dc 50u
 .include benches/photodiode.inc
 
 * ---------------------------------------------------------------- analysis

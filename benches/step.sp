@@ -40,15 +40,15 @@ xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_
 .ic v(vrail)=2.40 v(vpump)=2.48 v(xdut.xpump.vwell)=2.48 v(xdut.xpump.vhigh)=2.48
 
 * ---------------------------------------------------------------- photodiode load
-* light sets the photocurrent in uA: 50, down to 5 at 2.2 us, back at 2.5 us.
-* The first 1.8 us ramp the supply and settle the pump's own nodes; at
-* slow_cold 1.2 us left the rail 4 mV short.
-vlight   light     0         pwl(0 50 2.2u 50 2.201u 5 2.5u 5 2.501u 50)
+* Photocurrent 50 uA, down to 5 uA at 2.2 us, back at 2.5 us. The first
+* 1.8 us ramp the supply and settle the pump's own nodes; at slow_cold
+* 1.2 us left the rail 4 mV short.
+iphoto   load      0         pwl(0 50u 2.2u 50u 2.201u 5u 2.5u 5u 2.501u 50u)
 .include benches/photodiode.inc
 
 * ---------------------------------------------------------------- analysis
 .tran 50p 3.2u 0 250p
-.save v(vrail) v(vpump) v(light)
+.save v(vrail) v(vpump)
 
 .control
 run

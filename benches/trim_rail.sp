@@ -52,7 +52,7 @@ vvalid      valid_level  0       ${valid}
 xdut vdd 0 clk en vref trim4 trim3 trim2 trim1 trim0 vrail vpump pump_req bugle_rail
 
 * ---------------------------------------------------------------- photodiode load
-vlight      light     0          50
+iphoto      load      0          dc 50u
 .include "${root}/benches/photodiode.inc"
 
 * ---------------------------------------------------------------- analysis

@@ -23,7 +23,7 @@ CORNER_TEXT = {
     "fast_hot":  "ff, 1.32 V, 85 C",
 }
 # The clock driver's sg13_lv figure holds for the benches' 1 ns clock edges.
-CLOCK_BOUND = ("stress_lv", "stress_lv_power_up")
+CLOCK_BOUND = ("stress_lv", "stress_lv_power_up", "stress_lv_light_start")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*(\$.*)?$")
 
 
@@ -291,8 +291,9 @@ def build(arguments):
     electrical = ["regulate", "trim_accuracy", "ripple", "settle", "settle_power_up", "efficiency",
                   "well_forward", "load_step_recovery", "noise_estimate", "divider_setpoint",
                   "divider_step_down", "divider_step_up", "divider_span"]
-    stress = ["stress_hv", "stress_hv_power_up", "stress_lv", "stress_lv_power_up",
-              "well_forward_power_up"]
+    stress = ["stress_hv", "stress_hv_power_up", "stress_hv_light_start", "stress_lv",
+              "stress_lv_power_up", "stress_lv_light_start", "well_forward_power_up",
+              "well_forward_light_start"]
     single = ["quiescent", "trim_accuracy_mismatch", "untrimmed_spread", "model_agreement",
               "logic_bench", "logic_reset", "flow_clean", "slack_slow", "slack_fast"]
 
@@ -343,7 +344,9 @@ photodiode of an optical-link receiver. From the 1.14 to 1.32 V core supply
 it delivers a 2.40 V rail, trimmed at test in steps of about 10 mV, with a
 few millivolts of ripple at its pin at 50 uA. A two-branch NCP2 pump with a modified
 PGI-1 output stage lifts the supply, a StrongARM comparator skips pump
-half periods to regulate, and an RC pi filter cleans the output.
+half periods to regulate, and an RC pi filter cleans the output. While the
+pump rests, a diode from vdd holds the pin above ground whatever light falls
+on the photodiode.
 
 Every figure below is a transistor-level simulation in ngspice, with the
 drawn pump core's extracted netlist and every other block as its schematic,
@@ -354,6 +357,7 @@ from {run}, unless a figure names another source.
 ```
  clk --> clk_driver --> phase_driver --a1 a2 b1 b2--> pump_core --vpump--> filter --vrail--> pin
  en  -->     ^                                                   |                  |
+             |                                                   |   vdd --precharge+
              | pump_req                                          +------ lead ------+
         comparator <------------- vfb ------------------- divider <--- trim[4:0]
              ^
@@ -382,20 +386,25 @@ stiffer supply gives a larger ripple at fast_hot, still within 10 mV.
 
 | Pin | Source | Edges |
 |---|---|---|
-| vdd | supply through 1 ohm | - |
+| vdd | supply through 1 ohm, ramped from 0 | 0.1 us or more |
 | clk, en, trim4 .. trim0 | swing from vss to the supply, through 100 ohm | 1 ns |
 | vref | 0.8 V through 100 ohm | - |
+| vrail | photodiode: 50 uA of photocurrent from power-up, its junction, 0.5 pF | - |
 
 ## 4 Absolute maximum ratings
 
-In the rail and startup benches at the three sign-off corners the devices
-stay within the ratings below. The table gives the greatest voltage across
+In the rail, startup and light_start benches at the three sign-off corners
+the devices stay within the ratings below. The table gives the greatest voltage across
 any terminal pair of each device class, bulk included, and the greatest
 forward bias of an isolation well junction. The sg13_lv rows are met only
 with the clock of section 3, 1 ns edges through 100 ohm. At 1.32 V supply
 the clock driver exceeds the sg13_lv rating: 1.3224 V in the rail bench at
 tt, 27 C, and on its block bench 1.3214 V at fast_hot and 1.3240 V at ff,
--40 C. The whole rail at ff, 1.32 V, -40 C also fails this rating.
+-40 C. The whole rail at ff, 1.32 V, -40 C also fails this rating. The
+light_start bench lights the photodiode from power-up and holds en low for
+0.4 us after the supply's ramp. A supply ramp of 10 ns with the light on
+takes the divider's tap select to 1.4171 V at fast_hot while the pin is
+still below ground.
 
 {stress}
 

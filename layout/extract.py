@@ -251,15 +251,21 @@ def write(path, ports, lines, leftover, boxes, capacitors):
         out.append(f"xunmatched{n} {' '.join(nets)} {model} {values}".rstrip())
     for n, (length, width, *nets) in enumerate(boxes):
         out.append(f"xunmatched_box{n} {' '.join(nets)} isolbox l={length:.6g}u w={width:.6g}u")
-    for n, (a, b, value) in enumerate(capacitors):
-        if a != b:
-            out.append(f"Cw{n} {a} {b} {value}")
+    for n, (a, b, value) in enumerate(wiring(capacitors)):
+        out.append(f"Cw{n} {a} {b} {value}")
     out.append(f".ends {TOP}")
     for prefix in branches:
         nets = sorted({net for line in lines[prefix] for net in nets_of(line)})
         out += ["", f".subckt {TOP}_{prefix} {' '.join(nets)}", *lines[prefix], f".ends {TOP}_{prefix}"]
     with open(path, "w") as stream:
         stream.write("\n".join(out) + "\n")
+
+
+def wiring(capacitors):
+    """Capacitors between two nets in one order: Magic lists them in another
+    order, and each pair either way round, from one run to the next, and a
+    reordered matrix moves a transient's time steps."""
+    return sorted((min(a, b), max(a, b), value) for a, b, value in capacitors if a != b)
 
 
 def nets_of(line):

@@ -4,7 +4,7 @@
 
 import pytest
 
-from layout.extract import assign, mos_line
+from layout.extract import assign, mos_line, wiring
 from layout.lvs import counts, main as lvs_main
 
 FINGER = {"w": "4u", "l": "0.45u", "ad": "1p", "pd": "3u", "as": "2p", "ps": "5u"}
@@ -67,3 +67,10 @@ def test_missing_netlist_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
         lvs_main(["lvs.py", str(tmp_path / "absent.spice"), str(tmp_path / "absent.spice")])
     assert stop.value.code != 0
+
+
+def test_wiring_is_one_order_whatever_magic_gives():
+    listed = [("vpump", "xa_g2", "0.26f"), ("xa_n1", "a1", "10.7f"), ("a1", "a1", "1f")]
+    turned = [("a1", "xa_n1", "10.7f"), ("xa_g2", "vpump", "0.26f")]
+    assert wiring(listed) == wiring(turned)
+    assert wiring(listed) == [("a1", "xa_n1", "10.7f"), ("vpump", "xa_g2", "0.26f")]
