@@ -506,3 +506,35 @@ The same decks took 5 to 17% more CPU in the second run with the same time
 points, so the machine's speed, not the work, moved. The whole runs took
 203.5 and 215.0 CPU-minutes (12,213 and 12,899 s of user time) and 34.5 and
 31.1 minutes of wall time; the fault phase took 389 and 60 s.
+
+
+14 Sign-off runs of a88ae26 and 43d8d7b
+=======================================
+
+Both runs are CI on a clean clone (empty HOME, 8 cores, 2026-12-27), each
+alone on the machine. Both add the precharge diode, the photodiode load
+and the light_start bench; 43d8d7b also writes the extracted pump core in
+one order and draws the photocurrent from a plain current source. The run
+of a88ae26 stopped in the trim case at slow_cold at its operating point and
+ended SIGNOFF FAIL; the run of 43d8d7b ended SIGNOFF PASS. The table below
+gives the whole-rail runs, CPU first for a88ae26 and then for 43d8d7b.
+
+====================  ===============  ===================
+Bench, corner         Accepted         CPU
+====================  ===============  ===================
+rail, tt              81,416 / 81,416  636 / 1,302 s
+rail, slow_cold       88,211 / 88,213  740 / 1,380 s
+rail, fast_hot        75,618 / 75,617  607 / 1,186 s
+startup, tt           61,202 / 61,211  575 / 410 s
+startup, slow_cold    65,332 / 65,351  664 / 447 s
+startup, fast_hot     57,128 / 57,093  549 / 377 s
+idle, tt              69,037 / 69,004  614 / 439 s
+light_start, three    8,993 to 9,206   69 to 76 s
+trim, eight cases     not printed      - / 819 to 1,077 s
+====================  ===============  ===================
+
+The time points match those of the run of 835efb0 (section 13) within
+0.9%, so the decks' work is the same, while the CPU of one deck moved by a
+factor of two between the runs. The whole runs took 254.5 and 251.2
+CPU-minutes (15,269 and 15,074 s of user time) and 36.2 and 43.9 minutes of
+wall time; the run of a88ae26 lacks the trim case that stopped.

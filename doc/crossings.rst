@@ -833,7 +833,39 @@ its edge delay at every corner (2.37 to 4.76 ns), but missed its stress row
 everywhere (1.50 to 1.75 V) and its least gap at the four ff corners (0.70
 to 0.98 ns).
 
-7 Findings
+7 Precharge diode
+=================
+
+The precharge diode has no bench of its own; the whole rail's shortest
+bench, ``benches/light_start.sp``, judges it with the rest of the rail
+(schematic pump core). It lights the photodiode (50 uA, its junction and
+0.5 pF) from power-up, ramps the supply in 0.1 us, holds en low until
+0.5 us and runs to 0.8 us. The table below gives the pin's level before
+enable, its lowest level after, and the widest sg13_lv and sg13_hv pairs of
+the run (``make crossings CROSSING_BENCHES=light_start``, 2026-12-27, 56 to
+85 s of CPU a run).
+
+=================  ==========  ==========  ===================================  ========
+Corner             Pin held    Pin after   sg13_lv pair                         sg13_hv
+=================  ==========  ==========  ===================================  ========
+tt                 0.373 V     0.382 V     1.1990 V, xclk.xm49                  1.981 V
+slow_cold          0.259 V     0.267 V     1.1610 V, xcmp.xm_clock_n            1.842 V
+fast_hot           0.552 V     0.563 V     1.3115 V, xclk.xm27                  2.172 V
+ss_cold_low        0.254 V     0.262 V     1.1629 V, xcmp.xm_clock_n            1.861 V
+ff_hot_low         0.405 V     0.415 V     1.1329 V, xclk.xm35                  1.865 V
+ff_passives_wcs    0.530 V     0.542 V     1.3066 V, xdiv.xtop.x1.xp            2.179 V
+ss_passives_bcs    0.263 V     0.270 V     1.1660 V, xcmp.xm_clock_n            1.860 V
+ss_hot_low         0.282 V     0.292 V     1.1413 V, xclk.xm49                  1.839 V
+ff_cold_high       0.535 V     0.542 V     1.3240 V, xclk.xm49                  2.187 V
+=================  ==========  ==========  ===================================  ========
+
+The pin stays at least 0.254 V above ground at every crossing, and no tap
+switch or comparator input sets the sg13_lv figure except at
+ff_passives_wcs, 13 mV inside the limit. At ff_cold_high the clock
+driver's xm49 reads 1.3240 V before enable, the miss already listed for
+that corner.
+
+8 Findings
 ==========
 
 The table below lists what the crossings showed beyond the three sign-off
@@ -877,12 +909,15 @@ corners.
      - Drop 70.6 to 86.3 mV and pole 0.54 to 0.82 MHz; up to 1.9 dB less
        attenuation at 50 MHz with both passives at bcs than at tt.
      - met
+   * - Precharge diode
+     - Pin held 0.254 to 0.552 V before enable with the light on;
+       ff_cold_high reads 1.3240 V on the clock driver's xm49.
+     - met but for the listed clock driver miss
 
-8 Not run
+9 Not run
 =========
 
-- No whole-rail bench was run at a crossing. The only such run is the
-  README's rail run at ff, 1.32 V and -40 C.
+- No whole-rail bench but light_start was run at a crossing (section 7).
 - Every run is on the schematic, except one run of the pump core's
   extracted netlist at ff_hot_low (section 3).
 - No mismatch sample was run.

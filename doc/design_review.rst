@@ -491,9 +491,10 @@ CORNER`` on 2026-12-25 unless the row names another.
 =================================
 
 A grounded clamp (an sg13_hv NMOS from vrail to vss, gated by not en) was
-reviewed before it was built, by working cases through it and simulating
-them on the schematic pump core in plain ngspice. The clamp was replaced by
-the precharge diode from vdd. The table below gives the findings.
+reviewed while its first run was made, by working cases through it by hand
+and simulating them on the schematic pump core in plain ngspice. The review
+proposed a pull-up from vdd in its place, and the precharge diode from vdd
+was built. The table below gives the findings.
 
 .. list-table::
    :header-rows: 1

@@ -76,3 +76,20 @@ minutes, section 3). The reworked circuit ran the rail bench and step at the
 three corners, startup at slow_cold and fast_hot, idle, and the model and
 trim benches at tt through at those tolerances on 2026-12-26. The stall at
 reltol 1e-3 is not cured, and reltol stays at 1e-4.
+
+
+7 Stall in one run of the same decks
+====================================
+
+The model bench's own transient at slow_cold stopped at 3.453 us in one CI
+run of commit fea1ff0 and ran through in the runs of 835efb0 and 5e29018,
+whose circuit and decks are the same. Two builds of the pump core's
+extracted netlist (``make layout``) then differed: Magic lists the 228
+wiring capacitors in another order from one run to the next, each pair
+either way round, and layout/extract.py wrote them as listed. ngspice then
+solved a reordered matrix in each CI run, with other time steps, which
+can bring a stall at the isolation-box diode in one run and not in the
+next; the netlists of those runs were not kept, so this was not shown for
+them. extract.py now sorts the capacitors by their nets, and two builds and
+the build of a clean clone gave the same netlist byte for byte
+(2026-12-27). A stall is now the same in every run on this machine.

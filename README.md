@@ -67,38 +67,53 @@ netlist with the other blocks as schematics, with the kit's models at the
 three corners of the specification: tt (1.20 V, 27 C), slow_cold (ss,
 1.14 V, -40 C, rppd wcs, MIM bcs) and fast_hot (ff, 1.32 V, 85 C, rppd and
 MIM bcs). They come from the sign-off run of CI on a clean clone of commit
-835efb0 on 2026-12-26 (`signoff run signoff/bugle_rail.toml`, verdict
-SIGNOFF PASS, 28 of 28 rows and 4 of 4 faults), unless a table names another
+43d8d7b on 2026-12-27 (`signoff run signoff/bugle_rail.toml`, verdict
+SIGNOFF PASS, 31 of 31 rows and 4 of 4 faults), unless a table names another
 run. Every transient runs at reltol 1e-4 and trtol 7 (bench cost record,
 section 9). The rail, startup and idle benches run rail_ctrl in ngspice's d_cosim,
 which reloads code 16 from the store and drives en and the code; the trim
 bench runs it too and shifts each code of its search in serially. The rail
-bench runs 6.3 us with en_in rising at 0.3 us and 50 uA of load, counts
-settling from en_in, and measures over a window that runs back from its end
-until it holds 30 fired halves. The table below gives its figures.
+bench runs 6.3 us with en_in rising at 0.3 us, counts settling from en_in,
+and measures over a window that runs back from its end until it holds 30
+fired halves. Every whole-rail bench loads the pin with the photodiode
+(`benches/photodiode.inc`): 50 uA of photocurrent from power-up, the diode's
+own junction with its anode at ground, and 0.5 pF. The table below gives
+the rail bench's figures.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Output, untrimmed (regulate, regulate_typical) | 2.25 to 2.55 V | 2.4029 V | 2.4005 V | 2.4044 V | met |
-| Ripple at the pin, peak to peak | 10 mV (stretch 5 mV) | 4.45 mV | 3.90 mV | 6.17 mV | met; stretch missed at fast_hot |
-| Window, its drift | none | 2.33 us, +0.04 mV | 1.63 us, -0.04 mV | 2.77 us, +0.14 mV | printed |
-| Longest burst, fired share | none | 1, 0.259 | 1, 0.370 | 1, 0.217 | printed |
-| Settling to 2% after en_in | 6 us | 2.32 us | 2.94 us | 1.83 us | met |
-| sg13_hv terminal pair | 3.3 V | 2.316 V | 2.162 V | 2.373 V | met |
-| sg13_lv terminal pair | 1.32 V | 1.2036 V | 1.1564 V | 1.3117 V | met with 1 ns clock edges |
-| Isolation-well forward bias (own row) | 0.3 V | 0.240 V | 0.191 V | 0.263 V | met |
-| Efficiency at 50 uA | 30% (stretch 50% at tt) | 39.1% | 39.4% | 34.3% | met, stretch missed |
-| Supply current at 50 uA | none | 256 uA | 267 uA | 266 uA | printed |
+| Output, untrimmed (regulate, regulate_typical) | 2.25 to 2.55 V | 2.4029 V | 2.4004 V | 2.4042 V | met |
+| Ripple at the pin, peak to peak | 10 mV (stretch 5 mV) | 4.43 mV | 3.94 mV | 6.34 mV | met; stretch missed at fast_hot |
+| Window, its drift | none | 2.33 us, +0.06 mV | 1.61 us, -0.38 mV | 2.85 us, +0.20 mV | printed |
+| Longest burst, fired share | none | 1, 0.259 | 1, 0.375 | 1, 0.211 | printed |
+| Settling to 2% after en_in | 6 us | 2.10 us | 2.73 us | 1.57 us | met |
+| sg13_hv terminal pair | 3.3 V | 2.423 V | 2.415 V | 2.435 V | met |
+| sg13_lv terminal pair | 1.32 V | 1.2036 V | 1.1539 V | 1.3117 V | met with 1 ns clock edges |
+| Isolation-well forward bias (own row) | 0.3 V | 0.061 V | 0.104 V | 0.067 V | met |
+| Efficiency at 50 uA | 30% (stretch 50% at tt) | 39.1% | 39.0% | 35.1% | met, stretch missed |
+| Supply current at 50 uA | none | 256 uA | 270 uA | 260 uA | printed |
 
-The sg13_lv pair at fast_hot is set by the clock driver's window gate
-(xclk.xm27, drain to source) with 8.3 mV of margin; the divider's code
+The sg13_hv pair at every corner is the precharge diode's source to bulk,
+with the rail on its source. The sg13_lv pair at fast_hot is set by the
+clock driver's window gate (xclk.xm27, drain to source) with 8.3 mV of
+margin; the divider's code
 inverters, which set 1.321 V before, moved to sg13_hv on a filtered code
 supply (`doc/failures/divider_code_stress.rst`), and the clock input became
 one sg13_hv inverter with a 250 kOhm bleeder on the logic supply
 (`doc/failures/clk_driver_quiescent.rst`).
 
-In the rail and startup benches at the three sign-off corners the devices
-stay within the ratings above. The sg13_lv rows are met only with the
+Light on the photodiode before enable took the pin to -0.62 V at tt, below
+ground, and the divider's tap select to 1.41 V. The precharge diode now
+sources the photocurrent from vdd while the pump rests and holds the pin at
+0.373, 0.259 and 0.552 V before enable (tt, slow_cold, fast_hot), from the
+light_start bench, which lights the photodiode from power-up, ramps the
+supply in 0.1 us and holds en low until 0.5 us (failure note Light before
+enable pulls the pin below ground). The supply must ramp in 0.1 us or more:
+a ramp of 10 ns with the light on reads 1.4171 V at fast_hot, listed on the
+pending list.
+
+In the rail, startup and light_start benches at the three sign-off corners
+the devices stay within the ratings above. The sg13_lv rows are met only with the
 benches' clock, 1 ns edges through 100 ohm; a clock with the edges of a
 standard-cell buffer kicks clk_n below ground at each falling edge and takes
 the clock driver past 1.32 V at fast_hot. At 1.32 V supply the clock driver
@@ -114,7 +129,7 @@ supply with 1 ns edges through 100 ohm; vref through 100 ohm. The ripple
 figures hold at 50 uA with the supply through 1 ohm, and a stiffer supply
 gives a larger ripple at fast_hot, still within 10 mV. With no load each
 pump packet lands whole on the filter, and the pin steps 13.4 mV per fire
-(idle bench, below).
+(idle bench, below). The supply ramps from 0 in 0.1 us or more.
 
 The rail bench of an earlier design with every block as a schematic
 (`signoff sim signoff/bugle_rail.toml rail --corner CORNER --schematic`,
@@ -132,33 +147,38 @@ the schematic again since.
 | Settling | 2.20 us | 2.22 us | 2.77 us | 2.87 us | 1.72 us | 1.72 us |
 | sg13_lv pair | 1.2024 V | 1.2023 V | 1.1599 V | 1.1600 V | 1.3210 V | 1.3210 V |
 
-The table below gives the other benches of the sign-off run of 835efb0.
-Startup ramps the supply in 1 us with en_in high and rail_ctrl held in
-reset until the ramp ends; idle runs 7 us at no load from charged
-capacitors and takes its figures over its last three fires; step starts from
-charged capacitors, settles 1.8 us at 50 uA, drops the photocurrent to 5 uA
-for 0.3 us and measures the output 0.3 to 0.7 us after it returns. The two
+The table below gives the other benches of the sign-off run of 43d8d7b.
+Startup ramps the supply in 1 us with en_in high, the light on and rail_ctrl
+held in reset until the ramp ends; light_start is described above; idle
+runs 7 us at no load from charged capacitors and takes its figures over its
+last three fires; step starts from charged capacitors, settles 1.8 us at
+50 uA, drops the photocurrent to 5 uA for 0.3 us and measures the output
+0.3 to 0.7 us after it returns. The two
 loop-sign benches ramp the supply with the output started 100 mV below its
 setpoint at 50 uA, or 50 mV above it with no load, and count the fired
 halves from 0.3 us to 0.5 us (bench cost record, section 12).
 
 | Bench | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| startup | settle_power_up, from the end of the ramp | 6 us | 2.38 us | 2.99 us | 1.89 us | met |
-| startup | stress_hv_power_up | 3.3 V | 2.316 V | 2.157 V | 2.372 V | met |
-| startup | stress_lv_power_up | 1.32 V | 1.2036 V | 1.1564 V | 1.3117 V | met with 1 ns clock edges |
-| startup | well_forward_power_up (own row) | 0.3 V | 0.108 V | 0.096 V | 0.145 V | met |
+| startup | settle_power_up, from the end of the ramp | 6 us | 2.16 us | 2.79 us | 1.62 us | met |
+| startup | stress_hv_power_up | 3.3 V | 2.426 V | 2.411 V | 2.438 V | met |
+| startup | stress_lv_power_up | 1.32 V | 1.2033 V | 1.1538 V | 1.3117 V | met with 1 ns clock edges |
+| startup | well_forward_power_up (own row) | 0.3 V | 0.020 V | 0.062 V | 0.022 V | met |
+| light_start | stress_lv_light_start (own row) | 1.32 V | 1.1992 V | 1.1584 V | 1.3115 V | met with 1 ns clock edges |
+| light_start | stress_hv_light_start (own row) | 3.3 V | 1.974 V | 1.825 V | 2.175 V | met |
+| light_start | well_forward_light_start (own row) | 0.3 V | 0.061 V | 0.104 V | 0.067 V | met |
+| light_start | pin before enable | none | 0.373 V | 0.259 V | 0.552 V | printed |
 | idle | quiescent | 40 uA | 35.1 uA | - | - | met |
 | idle | pin step per fire, fire interval | none | 13.4 mV, 1.50 us | - | - | printed |
-| step | load_step_recovery (own row) | -5 to 5 mV | +3.07 mV | +3.27 mV | +1.05 mV | met |
-| step | rise at 5 uA, dip on return | none | 13.7, 16.6 mV | 21.0, 16.6 mV | 19.9, 15.8 mV | printed |
+| step | load_step_recovery (own row) | -5 to 5 mV | +3.07 mV | +3.89 mV | +1.05 mV | met |
+| step | rise at 5 uA, dip on return | none | 13.7, 16.6 mV | 21.9, 15.6 mV | 19.9, 15.8 mV | printed |
 | polarity_below | loop_sign_below (own row), fired halves from 0.3 us | at least 90% | 100% | 100% | 100% | met |
 | polarity_above | loop_sign_above (own row), fired halves from 0.3 us | at most 10% | 0% | 0% | 0% | met |
 | noise (.noise, estimate) | noise_estimate | none | 5.07 uV | 4.72 uV | 5.82 uV | printed |
 | divider | divider_setpoint (own row) | 2.395 to 2.405 V | 2.4001 V | 2.4002 V | 2.3999 V | met |
 | divider | divider_step_down, divider_step_up (own rows) | 8 to 12 mV | 10.05, 10.14 mV | 10.02, 10.11 mV | 10.10, 10.17 mV | met |
 | divider | divider_span (own row) | 300 mV | 312.8 mV | 312.0 mV | 314.1 mV | met |
-| model | model_agreement (2% settling, model against transistors) | 0.6 us | 0.110 us | 0.126 us | 0.073 us | met |
+| model | model_agreement (2% settling, model against transistors) | 0.6 us | 0.005 us | 0.025 us | 0.063 us | met |
 
 The trim bench runs the production trim on the whole rail: the search at
 27 C and 1.2 V from charged capacitors, each code shifted into rail_ctrl
@@ -169,35 +189,31 @@ run; error_mv is the worst of the four crossings.
 
 | Case | Code | Untrimmed | 1.14 V, -40 C | 1.32 V, -40 C | 1.14 V, 85 C | 1.32 V, 85 C | error_mv (limit 25 mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 16 | +2.8 mV | 1.5 mV | 4.0 mV | 0.0 mV | 3.6 mV | 4.0 mV |
-| slow_cold | 16 | +2.1 mV | 0.1 mV | 3.5 mV | 0.1 mV | 3.6 mV | 3.6 mV |
-| fast_hot | 16 | +1.8 mV | 1.0 mV | 3.2 mV | 0.9 mV | 3.8 mV | 3.8 mV |
-| tt, sample 1 | 14 | +21.6 mV | 1.9 mV | 2.4 mV | 3.5 mV | 0.8 mV | 3.5 mV |
-| tt, sample 2 | 15 | +13.7 mV | 0.8 mV | 0.7 mV | 1.3 mV | 0.7 mV | 1.3 mV |
-| tt, sample 3 | 19 | -29.7 mV | 3.7 mV | 2.9 mV | 5.3 mV | 3.3 mV | 5.3 mV |
-| tt, sample 4 | 17 | -16.9 mV | 12.0 mV | 0.1 mV | 15.9 mV | 3.2 mV | 15.9 mV |
-| tt, sample 5 | 18 | -20.5 mV | 3.7 mV | 3.7 mV | 6.0 mV | 2.2 mV | 6.0 mV |
+| tt | 16 | +2.9 mV | 1.5 mV | 4.0 mV | 0.0 mV | 3.5 mV | 4.0 mV |
+| slow_cold | 16 | +2.2 mV | 0.1 mV | 3.5 mV | 0.1 mV | 3.6 mV | 3.6 mV |
+| fast_hot | 16 | +2.2 mV | 0.6 mV | 3.9 mV | 0.9 mV | 3.5 mV | 3.9 mV |
+| tt, sample 1 | 17 | -7.0 mV | 0.8 mV | 6.9 mV | 4.5 mV | 4.6 mV | 6.9 mV |
+| tt, sample 2 | 15 | +7.8 mV | 5.5 mV | 3.4 mV | 5.7 mV | 4.2 mV | 5.7 mV |
+| tt, sample 3 | 14 | +21.3 mV | 2.6 mV | 3.0 mV | 3.3 mV | 1.8 mV | 3.3 mV |
+| tt, sample 4 | 16 | +3.8 mV | 1.1 mV | 3.5 mV | 1.8 mV | 2.9 mV | 3.5 mV |
+| tt, sample 5 | 15 | +6.3 mV | 8.1 mV | 1.6 mV | 10.0 mV | 2.6 mV | 10.0 mV |
 
 All eight cases meet trim_accuracy and trim_accuracy_mismatch. The untrimmed
 spread over the five samples, three sigma about their mean, is printed by
-the stretch row untrimmed_spread: 67.7 mV about a mean of -6.4 mV (samples
-from -29.7 to +21.6 mV), against 29.8 mV in the run of 52bbfcd. The circuit changes added devices, so
-each sample now draws other mismatch values. The samples' 22 mV sigma at the
-output is near the 17 mV that the comparator's input offset sigma of 5.7 mV
-in the model's block fits gives through the divider's ratio of 3
-(`doc/model.rst`). Sample 4 lies on the 2.405 V threshold between codes 17
-and 18: with the shorter settling its search mean at code 18 read 0.04 mV
-above it, so it takes code 17 and keeps 9.1 mV of margin at 1.14 V and 85 C,
-where the run of 0f1c918 took code 18 with 11.4 mV of error (`doc/trim.rst`,
-sections 8 and 9).
+the stretch row untrimmed_spread: 30.5 mV about a mean of +6.4 mV (samples
+from -7.0 to +21.3 mV). The precharge diode added a device, so each sample
+draws other mismatch values than in the run of 835efb0 (67.7 mV about
+-6.4 mV). Sample 5 searched at code 16 read 2.40625 V, 1.25 mV above the
+2.405 V threshold, so it takes code 15 and reads 10.0 mV low at 1.14 V and
+85 C.
 
 The pump core is signed off on its own in `signoff/pump_core.toml`
 (`doc/pump_core_layout.rst`). The table below gives its figures from
 `signoff run signoff/pump_core.toml` and `signoff sim signoff/pump_core.toml
 pump --corner CORNER --schematic` of 2026-12-25; the row at 1.14 V is from
 `signoff run signoff/pump_core.toml --only spec` the same day. The pump
-core's sign-off run in CI on 835efb0 gave the same worst extracted figures
-(2.890 V, and 2.837 V at 1.14 V).
+core's sign-off runs in CI on 835efb0 and 43d8d7b gave the same worst
+extracted figures (2.890 V, and 2.837 V at 1.14 V).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -231,45 +247,34 @@ and its output, and fails divider_setpoint (`doc/model.rst`);
 `tests/faults/skip_reload.patch` leaves out rail_ctrl's reload from the store
 and fails logic_bench; `tests/faults/shared_gate_track.patch` joins the
 output-switch gates of both branches in the layout and fails the netgen
-match of the pump core. Each was caught in the CI run of 835efb0.
+match of the pump core. Each was caught in the CI run of 43d8d7b.
 
 The table below gives the CPU time of each bench at one corner in the CI
-run of 835efb0 (ngspice's analysis time for the rail, startup and idle decks,
-the bench's own figures for trim and model), the runs that one CI run makes,
-and the CPU-minutes of the CI run of 99f9856, whose benches are those of
-835efb0 but for the loop-sign benches and the fault's bench. Both ran on 8
-cores of this machine, alone. `doc/bench_cost.rst` gives the accepted time
-points and the runs before the changes.
+run of 43d8d7b (ngspice's analysis time for the rail, startup, idle and
+light_start decks, the bench's own figures for trim and model), the runs
+that one CI run makes, and the CPU-minutes of the CI run of 835efb0. Both
+ran on 8 cores of this machine, alone. `doc/bench_cost.rst` gives the
+accepted time points and the runs before the changes.
 
-| Bench | Accepted points a run | CPU a run | Runs in CI | CPU-minutes in CI | CPU-minutes, run of 99f9856 |
+| Bench | Accepted points a run | CPU a run | Runs in CI | CPU-minutes in CI | CPU-minutes, run of 835efb0 |
 |---|---|---|---|---|---|
-| rail (6.3 us) | 76,704 to 88,076 | 537 to 633 s | 3 | 29.0 | 25.6 |
-| startup (5 us) | 58,183 to 65,402 | 376 to 460 s | 3 | 20.9 | 19.4 |
-| idle (7 us) | 69,004 | 457 s | 1 | 7.6 | 6.8 |
-| trim (one case, 10.1 us, rail_ctrl in d_cosim) | not printed | 787 to 829 s | 8 | 106.4 | 98.9 |
-| model (block decks, whole rail to settling) | not printed | 379 to 541 s | 3 | 22.7 | 20.8 |
-| step (3.2 us), loop sign (0.5 us), divider, noise, logic, flow, pump, tests, layout, faults | not printed | - | step 3, loop sign 6 and 3 for the fault | 28.5, the rest of the run | 32.1, with 3 step runs for the fault |
+| rail (6.3 us) | 75,617 to 88,213 | 1,186 to 1,380 s | 3 | 64.5 | 29.0 |
+| startup (5 us) | 57,093 to 65,351 | 377 to 447 s | 3 | 20.6 | 20.9 |
+| idle (7 us) | 69,004 | 439 s | 1 | 7.3 | 7.6 |
+| light_start (0.8 us) | 9,013 to 9,206 | 69 to 76 s | 3 | 3.6 | - |
+| trim (one case, 10.1 us, rail_ctrl in d_cosim) | not printed | 819 to 1,077 s | 8 | 129.3 | 106.4 |
+| model (block decks, whole rail to settling) | not printed | 350 to 525 s | 3 | 21.5 | 22.7 |
 
-The CI run on a clean clone of commit 835efb0, with an empty HOME, took 215
-CPU-minutes (12,899 s of user time) and 31.1 minutes of wall time on 8
-cores, exit 0; the run of 99f9856 took 203.5 CPU-minutes and 34.5 minutes,
-and the run of 5e29018, whose circuit and benches are those of 835efb0,
-226.0 CPU-minutes (13,561 s) and 32.5 minutes with the same figures.
-The same decks took 8 to 12% more CPU in the later run (the rail bench at tt
-567 s against 506 s), so the runs of this machine spread by about that much;
-the run's fault phase took 389 s of wall time with the loop fault on the
-step bench and 60 s with it on the loop-sign bench. A run takes 204 to 226 CPU-minutes, against
-about 200 aimed at, and 31 to 35 minutes on 8 cores, against 30; the rail
-bench (9 to 11 minutes a corner), startup (6 to 8), idle (8) and a trim
-case (13 to 14) each stay above the 6, 5, 5 and 12 minutes of that budget.
-Since the last record on an older machine three changes made the cut: the
-whole-rail decks run at trtol 7 with `set xtrtol=7` in the configuration
-(bench cost record, section 9), the trim bench's crossing runs start from
-the search's state and each case settles 0.6 us less (trim record, sections
-7 and 9), and the planted loop fault runs on the 0.5 us loop-sign benches
-(bench cost record, section 12). CPU time here depends on the load: the
-rail bench at tt took 494 s beside six other simulations and 797 s when
-fifteen shared the 8 cores (bench cost record, section 11).
+The CI run on a clean clone of commit 43d8d7b, with an empty HOME, took
+251.2 CPU-minutes (15,074 s of user time) and 43.9 minutes of wall time on
+8 cores, exit 0; the run of 835efb0 took 215 CPU-minutes and 31.1 minutes.
+The whole-rail decks took the same time points as in the run of 835efb0,
+but the rail decks took twice the CPU and the trim cases up to 30% more,
+while startup and idle took the same, so the machine's speed moved within
+the run; the bench figures above add up to more than the run's user time.
+light_start is the only new work, 3.6 CPU-minutes. A run now takes 204 to
+251 CPU-minutes on this machine, against about 200 aimed at, and 31 to 44
+minutes on 8 cores, against 30 (bench cost record, section 14).
 
 ## 4 Use
 
@@ -326,9 +331,9 @@ SIGNOFF OPEN means that every failing item is on the pending list
 
 ## 5 Open items
 
-Every row of the specification is met in the sign-off run of 835efb0, and
+Every row of the specification is met in the sign-off run of 43d8d7b, and
 `signoff/bugle_rail.toml` ends SIGNOFF PASS; the stretch rows for ripple
-(6.17 mV against 5 mV at fast_hot) and efficiency (39.1% against 50% at tt)
+(6.34 mV against 5 mV at fast_hot) and efficiency (39.1% against 50% at tt)
 are missed. `signoff/pump_core.toml` ends SIGNOFF OPEN on one tool row:
 signoff's own LVS check cannot read an isolation box, so the own netgen row
 stands in its place. The pending list `signoff/pending`, which CI prints,
@@ -342,18 +347,22 @@ and 1.32 V reads 1.3224 V on an sg13_lv device against 1.32 V (one attempt
 recorded in `doc/failures/clk_driver_stress.rst` section 4), the clock
 driver's block bench reads 1.3214 V at fast_hot and 1.3240 V at ff, 1.32 V,
 -40 C, and the whole rail at ff, 1.32 V, -40 C also fails the sg13_lv
-rating, and the negative companion rail is not built yet. In the rail and
-startup benches at the three sign-off corners the devices stay within their
-ratings; the sg13_lv rows are met only with the benches' clock, 1 ns edges
-through 100 ohm. A CI run costs 204 to 226 CPU-minutes and
-31 to 35 minutes on 8 cores of this machine, against the 200 CPU-minutes and
-30 minutes aimed at; the rail, startup, idle and trim benches each stay
-above their share of that budget (section 3).
+rating; a supply ramp of 10 ns with the light on reads 1.4171 V; after en
+falls the pump's storage nodes forward-bias their wells; a collapsing
+supply forward-biases the tap select's wells; no bench judges the MOS
+source and drain junctions, which conduct in normal pumping; and the
+negative companion rail is not built yet. In the rail, startup and
+light_start benches at the three sign-off corners the devices stay within
+their ratings; the sg13_lv rows are met only with the benches' clock, 1 ns
+edges through 100 ohm. A CI run costs 204 to 251 CPU-minutes and 31 to 44
+minutes on 8 cores of this machine, against the 200 CPU-minutes and 30
+minutes aimed at (section 3).
 
 ## 6 Documents
 
 The design review's findings and their coverage are in
-`doc/design_review.rst`, including the review of the first cut (R4 to R11).
+`doc/design_review.rst`, including the review of the first cut (R4 to R11)
+and of the rail's rest state (P1 to P8).
 Each design failure met so far has a short note in `doc/failures/`. The
 block benches' results are in `doc/pump_core_bench.rst`,
 `doc/divider_bench.rst` and `doc/crossings.rst`; the ripple runs in

@@ -6,19 +6,22 @@
 bugle-rail is a trimmable charge-pump bias rail on IHP SG13G2 for the
 photodiode of an optical-link receiver. From the 1.14 to 1.32 V core supply
 it delivers a 2.40 V rail, trimmed at test in steps of about 10 mV, with a
-few millivolts of ripple at its pin at 50 uA. A two-branch NCP2 pump with a modified
-PGI-1 output stage lifts the supply, a StrongARM comparator skips pump
-half periods to regulate, and an RC pi filter cleans the output.
+few millivolts of ripple at its pin at 50 uA. A two-branch NCP2 pump with a
+modified PGI-1 output stage lifts the supply, a StrongARM comparator skips
+pump half periods to regulate, and an RC pi filter cleans the output. While the
+pump rests, a diode from vdd holds the pin above ground whatever light falls
+on the photodiode.
 
 Every figure below is a transistor-level simulation in ngspice, with the
 drawn pump core's extracted netlist and every other block as its schematic,
-from the sign-off run of CI on a clean clone of commit 5e29018 (2026-12-26, `signoff run signoff/bugle_rail.toml` and `signoff run signoff/pump_core.toml`), unless a figure names another source.
+from the sign-off run of CI on a clean clone of commit 43d8d7b (2026-12-27, `signoff run signoff/bugle_rail.toml` and `signoff run signoff/pump_core.toml`), unless a figure names another source.
 
 ## 2 Block diagram
 
 ```
  clk --> clk_driver --> phase_driver --a1 a2 b1 b2--> pump_core --vpump--> filter --vrail--> pin
  en  -->     ^                                                   |                  |
+             |                                                   |   vdd --precharge+
              | pump_req                                          +------ lead ------+
         comparator <------------- vfb ------------------- divider <--- trim[4:0]
              ^
@@ -47,28 +50,36 @@ stiffer supply gives a larger ripple at fast_hot, still within 10 mV.
 
 | Pin | Source | Edges |
 |---|---|---|
-| vdd | supply through 1 ohm | - |
+| vdd | supply through 1 ohm, ramped from 0 | 0.1 us or more |
 | clk, en, trim4 .. trim0 | swing from vss to the supply, through 100 ohm | 1 ns |
 | vref | 0.8 V through 100 ohm | - |
+| vrail | photodiode: 50 uA of photocurrent from power-up, its junction, 0.5 pF | - |
 
 ## 4 Absolute maximum ratings
 
-In the rail and startup benches at the three sign-off corners the devices
-stay within the ratings below. The table gives the greatest voltage across
-any terminal pair of each device class, bulk included, and the greatest
-forward bias of an isolation well junction. The sg13_lv rows are met only
+In the rail, startup and light_start benches at the three sign-off corners
+the devices stay within the ratings below. The table gives the greatest
+voltage across any terminal pair of each device class, bulk included, and
+the greatest forward bias of an isolation well junction. The sg13_lv rows are met only
 with the clock of section 3, 1 ns edges through 100 ohm. At 1.32 V supply
 the clock driver exceeds the sg13_lv rating: 1.3224 V in the rail bench at
 tt, 27 C, and on its block bench 1.3214 V at fast_hot and 1.3240 V at ff,
--40 C. The whole rail at ff, 1.32 V, -40 C also fails this rating.
+-40 C. The whole rail at ff, 1.32 V, -40 C also fails this rating. The
+light_start bench lights the photodiode from power-up and holds en low for
+0.4 us after the supply's ramp. A supply ramp of 10 ns with the light on
+takes the divider's tap select to 1.4171 V at fast_hot while the pin is
+still below ground.
 
 | Figure | Limit | Unit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| sg13_hv terminal-pair voltage, enable and steady state | at most 3.3 | V | 2.3158 | 2.162 | 2.3728 | met |
-| sg13_hv terminal-pair voltage, power-up | at most 3.3 | V | 2.3156 | 2.157 | 2.3724 | met |
-| sg13_lv terminal-pair voltage, enable and steady state | at most 1.32 | V | 1.2036 | 1.1566 | 1.3117 | met with 1 ns clock edges |
-| sg13_lv terminal-pair voltage, power-up | at most 1.32 | V | 1.2036 | 1.1563 | 1.3117 | met with 1 ns clock edges |
-| Worst forward bias of an isolation-well junction, power-up | at most 0.3 | V | 0.10799 | 0.096276 | 0.14453 | met |
+| sg13_hv terminal-pair voltage, enable and steady state | at most 3.3 | V | 2.4229 | 2.4146 | 2.4351 | met |
+| sg13_hv terminal-pair voltage, power-up | at most 3.3 | V | 2.4259 | 2.4112 | 2.4379 | met |
+| sg13_hv terminal-pair voltage, light on from power-up, enable late | at most 3.3 | V | 1.9738 | 1.8253 | 2.1751 | met |
+| sg13_lv terminal-pair voltage, enable and steady state | at most 1.32 | V | 1.2036 | 1.1539 | 1.3117 | met with 1 ns clock edges |
+| sg13_lv terminal-pair voltage, power-up | at most 1.32 | V | 1.2033 | 1.1538 | 1.3117 | met with 1 ns clock edges |
+| sg13_lv terminal-pair voltage, light on from power-up, enable late | at most 1.32 | V | 1.1992 | 1.1583 | 1.3115 | met with 1 ns clock edges |
+| Worst forward bias of an isolation-well junction, power-up | at most 0.3 | V | 0.019574 | 0.061633 | 0.021945 | met |
+| Worst forward bias of an isolation-well junction, light on from power-up | at most 0.3 | V | 0.061012 | 0.10405 | 0.066599 | met |
 
 ## 5 Electrical characteristics
 
@@ -77,14 +88,14 @@ over the three sign-off corners, with the specification's limit.
 
 | Figure | Limit | Unit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Regulated output, untrimmed (code 16), within the trim span | at least 2.25, at most 2.55 | V | 2.4029 | 2.4005 | 2.4044 | met |
-| Mean output error after trim, over supply and temperature | at most 25 | mV | 4.021 | 3.573 | 3.816 | met |
-| Ripple at the filtered pin, peak to peak | at most 10 | mV | 4.46 | 3.9 | 6.17 | met |
-| Output within 2% of its setpoint after enable | at most 6 | us | 2.32 | 2.937 | 1.83 | met |
-| Output within 2% of its setpoint after power-up with enable high | at most 6 | us | 2.381 | 2.99 | 1.89 | met |
-| Power efficiency at 50 uA | at least 30 | % | 39.09 | 39.4 | 34.3 | met |
-| Worst forward bias of an isolation-well junction, enable and steady state | at most 0.3 | V | 0.24039 | 0.19066 | 0.26266 | met |
-| Output 0.3 to 0.7 us after the photocurrent returns from 5 to 50 uA, less the output before | at least -5, at most 5 | mV | 3.068 | 3.273 | 1.052 | met |
+| Regulated output, untrimmed (code 16), within the trim span | at least 2.25, at most 2.55 | V | 2.4029 | 2.4004 | 2.4042 | met |
+| Mean output error after trim, over supply and temperature | at most 25 | mV | 4.028 | 3.569 | 3.908 | met |
+| Ripple at the filtered pin, peak to peak | at most 10 | mV | 4.429 | 3.936 | 6.339 | met |
+| Output within 2% of its setpoint after enable | at most 6 | us | 2.103 | 2.734 | 1.567 | met |
+| Output within 2% of its setpoint after power-up with enable high | at most 6 | us | 2.156 | 2.788 | 1.623 | met |
+| Power efficiency at 50 uA | at least 30 | % | 39.09 | 38.99 | 35.14 | met |
+| Worst forward bias of an isolation-well junction, enable and steady state | at most 0.3 | V | 0.061011 | 0.10405 | 0.066598 | met |
+| Output 0.3 to 0.7 us after the photocurrent returns from 5 to 50 uA, less the output before | at least -5, at most 5 | mV | 3.067 | 3.89 | 1.048 | met |
 | Divider and filter output noise from .noise, 1 kHz to 100 MHz (estimate) | no limit | uV | 5.072 | 4.718 | 5.823 | measured |
 | Rail setpoint of the divider at code 16 | at least 2.395, at most 2.405 | V | 2.4001 | 2.4002 | 2.3999 | met |
 | Setpoint step from code 15 to code 16 | at least 8, at most 12 | mV | 10.05 | 10.02 | 10.1 | met |
@@ -102,9 +113,9 @@ mismatch samples.
 | Figure | Limit | Unit | Worst | Status |
 |---|---|---|---|---|
 | Supply current with no load, regulating | at most 40 | uA | 35.14 (1 value) | met |
-| Mean output error after trim, mismatch samples | at most 25 | mV | 15.9 (5 values) | met |
-| Untrimmed output error at 27 C and 1.2 V (reported) | no limit | mV | -74.14 (2 values) | measured |
-| Model against transistors, 2% settling time | at most 0.6 | us | 0.1258 (3 values) | met |
+| Mean output error after trim, mismatch samples | at most 25 | mV | 10 (5 values) | met |
+| Untrimmed output error at 27 C and 1.2 V (reported) | no limit | mV | 36.91 (2 values) | measured |
+| Model against transistors, 2% settling time | at most 0.6 | us | 0.06329 (3 values) | met |
 | Self-checking logic bench, failed checks | at most 0 |  | 0 (1 value) | met |
 | Outputs unknown after reset | at most 0 |  | 0 (1 value) | met |
 | Routing and antenna violations after the flow | at most 0 |  | 0 (1 value) | met |
@@ -124,14 +135,14 @@ the same run).
 ![Ripple](datasheet/ripple.png)
 
 Efficiency and supply current against supply at tt and 27 C come from the
-rail bench at each supply (`make supply_sweep`, `signoff sim signoff/bugle_rail.toml rail --corner tt --at vdd=1.14,1.20,1.26,1.32` on commit 835efb0, whose circuit 5e29018 keeps, 2026-12-26). The table below gives the points.
+rail bench at each supply (`make supply_sweep`, `signoff sim signoff/bugle_rail.toml rail --corner tt --at vdd=1.14,1.20,1.26,1.32` on commit 43d8d7b, 2026-12-27). The table below gives the points.
 
 | Supply (V) | Output (V) | Ripple (mV) | Supply current (uA) | Efficiency (%) |
 |---|---|---|---|---|
-| 1.14 | 2.4016 | 3.59 | 269.5 | 39.1 |
-| 1.20 | 2.4029 | 4.48 | 256.4 | 39.1 |
-| 1.26 | 2.4044 | 5.93 | 245.7 | 38.9 |
-| 1.32 | 2.4052 | 7.71 | 242.1 | 37.7 |
+| 1.14 | 2.4019 | 4.09 | 268.3 | 39.3 |
+| 1.20 | 2.4029 | 4.43 | 256.4 | 39.1 |
+| 1.26 | 2.4043 | 5.08 | 249.5 | 38.3 |
+| 1.32 | 2.4053 | 7.11 | 246.1 | 37.1 |
 
 ![Supply](datasheet/supply.png)
 
