@@ -537,4 +537,7 @@ The time points match those of the run of 835efb0 (section 13) within
 0.9%, so the decks' work is the same, while the CPU of one deck moved by a
 factor of two between the runs. The whole runs took 254.5 and 251.2
 CPU-minutes (15,269 and 15,074 s of user time) and 36.2 and 43.9 minutes of
-wall time; the run of a88ae26 lacks the trim case that stopped.
+wall time; the run of a88ae26 lacks the trim case that stopped. A third
+run, of 627422e (records only since 43d8d7b), gave the same values.csv to
+the last digit, so the runs are now repeatable, and took 288.9 CPU-minutes
+(17,334 s of user time) and 40.8 minutes.

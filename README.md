@@ -272,9 +272,12 @@ The whole-rail decks took the same time points as in the run of 835efb0,
 but the rail decks took twice the CPU and the trim cases up to 30% more,
 while startup and idle took the same, so the machine's speed moved within
 the run; the bench figures above add up to more than the run's user time.
-light_start is the only new work, 3.6 CPU-minutes. A run now takes 204 to
-251 CPU-minutes on this machine, against about 200 aimed at, and 31 to 44
-minutes on 8 cores, against 30 (bench cost record, section 14).
+light_start is the only new work, 3.6 CPU-minutes. The CI run of 627422e,
+whose circuit and benches are those of 43d8d7b, gave every figure of
+values.csv to the last digit and took 288.9 CPU-minutes and 40.8 minutes.
+A run now takes 204 to 289 CPU-minutes on this machine, against about 200
+aimed at, and 31 to 44 minutes on 8 cores, against 30 (bench cost record,
+section 14).
 
 ## 4 Use
 
@@ -354,7 +357,7 @@ source and drain junctions, which conduct in normal pumping; and the
 negative companion rail is not built yet. In the rail, startup and
 light_start benches at the three sign-off corners the devices stay within
 their ratings; the sg13_lv rows are met only with the benches' clock, 1 ns
-edges through 100 ohm. A CI run costs 204 to 251 CPU-minutes and 31 to 44
+edges through 100 ohm. A CI run costs 204 to 289 CPU-minutes and 31 to 44
 minutes on 8 cores of this machine, against the 200 CPU-minutes and 30
 minutes aimed at (section 3).
 
