@@ -528,8 +528,9 @@ was built. The table below gives the findings.
      - trim bench in CI
    * - P4
      - After en falls the pump's storage nodes stay at 2.45 V while vwell
-       follows vpump down: xmpk 0.47 to 0.65 V forward. It does not depend
-       on the clamp.
+       follows vpump down: xmpk 0.47 to 0.65 V forward, 0.6 us after the
+       clamp emptied the rail. The precharge diode's slower fall was not
+       run.
      - serious
      - Not mended here: the pump core is unchanged.
      - pending
